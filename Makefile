@@ -1,0 +1,54 @@
+# ocotillo-match build and checks
+
+PYTHON ?= python3
+TCLSH ?= tclsh
+SIGNOFF ?= signoff
+XSCHEM ?= xschem
+
+CELLS_XSCHEM := dck_cell nor11t_cell
+XSCHEM_NETLISTS := $(CELLS_XSCHEM:%=build/xschem/%.spice)
+NETLISTS := netlist/cam_row.spice netlist/crit_bitrow.spice netlist/row15.spice \
+	netlist/crit_array.spice netlist/cam_array.spice
+CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists cam test unit signoff clean
+
+all: netlists cam
+
+netlists: $(XSCHEM_NETLISTS) $(NETLISTS) benches/cam.sp benches/power.sp
+
+# xschem cells
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem
+	$(XSCHEM) -n -s -q -x -r --rcfile xschem/xschemrc -o build/xschem -N $*.spice $<
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem left a missing symbol in $@"; rm -f $@; exit 1; }
+
+# array levels and the whole-CAM bench
+$(NETLISTS) &: scripts/gen_netlist.tcl scripts/spice_text.tcl
+	$(TCLSH) scripts/gen_netlist.tcl
+
+benches/cam.sp: scripts/gen_cam_bench.tcl scripts/spice_text.tcl tests/cases/cam_sequence.txt
+	$(TCLSH) scripts/gen_cam_bench.tcl
+
+benches/power.sp: scripts/gen_power_stimulus.tcl
+	$(TCLSH) scripts/gen_power_stimulus.tcl
+
+# whole CAM at typical
+cam: netlists
+	$(SIGNOFF) sim signoff/ocotillo.toml cam --corner tt
+
+test: unit signoff
+
+unit: netlists
+	$(TCLSH) tests/write_power_checks.tcl
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@set -e; for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config; \
+	done
+
+clean:
+	rm -rf build

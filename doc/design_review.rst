@@ -1,0 +1,123 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any circuit existed by reviewers who saw only the requirements and the plan,
+and who worked concrete cases through it. A second reading of the plan added cases S1 to S4. Every case
+below held against the plan as it then stood, and the plan was changed. The last column names the bench or
+run in this project that covers the case now, or says what part will cover it once it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Opposite supply steps at 1.62 V, 85 C with a full match: ML follows VSS down while the high-skewed
+       trip follows VDD up, and the undamped package loop rings to 1.8 times the step, leaving 120 to 170 mV
+       against the 250 mV row.
+     - serious
+     - Damped on-die decap (block decap), trip at VDD - 0.6 V, margin taken from the die-side waveform for
+       both step polarities with step and return inside evaluate.
+     - bounce bench at every process and 20 mismatch samples; it prints the die-side peak step
+       (die_step_mv).
+   * - R2
+     - A keeper sized at five times leakage cannot follow a 150 mV edge in 1 ns on 80 fF, and the keeper's
+       worst corner is sf at 85 C, not sf cold.
+     - serious
+     - Keeper of at least 20 uA at sf and 85 C; sf_hot is a locked corner.
+     - miss bench prints keeper_ua; project row keeper_current at sf_hot; bounce and cam benches at sf_hot.
+   * - R3
+     - At fs_hot a fast PMOS keeper out-drives one ignore stack with degraded gates, so a struck copy A stays
+       a hit.
+     - serious
+     - Keeper at most half of one compare pull-down or one ignore stack (gates at 0.9 VDD); wider stacks.
+     - miss bench prints keeper_ratio; project row keeper_ratio at every corner; strike bench at fs_hot.
+   * - R4
+     - In a held disagreement a strong coupling leaves the "1" nodes at a divider level, the ignore stack
+       passes only a few uA at ss_cold, and the miss is captured as a hit.
+     - serious
+     - Hardening rule 1: every storage node within 10% of its rail in a held disagreement; ignore-only miss
+       decided at the capture edge.
+     - hold bench (level_pct, flips) at every corner; strike bench decides at the capture edge.
+   * - R5
+     - A large strike clamps the struck node beyond the rails and a strong coupling gate drags the partner
+       copy over: both copies agree on the wrong value. Strikes of 1.5 times the least Qcrit may flip
+       nothing on heavier nodes.
+     - serious
+     - Hardening rule 2 and long coupling gates; the strike bench counts double flips and strikes that
+       flipped nothing.
+     - hold bench with the struck node at its clamp; strike bench figures double_flips and unflipped.
+       The sweep from 1.5 to 20 times Qcrit is not built yet.
+   * - R6
+     - With weak coupling a minimum copy A reaches only about 1.45 times the reference's Qcrit.
+     - serious
+     - Both latches sized near 2.5 times the reference in node capacitance and drive.
+     - qcrit bench at every corner.
+   * - R7
+     - Back-to-back writes to neighbouring rows: a falling wordline meets the next word's data.
+     - serious
+     - Wordline and bitline data only while the clock is low; bitlines at VDD while it is high.
+     - cam bench writes rows 0 to 15 back to back with alternating bit-0 data and checks both copies of
+       every row.
+   * - R8
+     - One upset in a valid flip-flop re-validates a cleared line that still holds an old tag.
+     - serious
+     - Doubled, ANDed valid and match flip-flops; the controller writes every entry after reset.
+     - not yet: the controller and its bench.
+   * - R9
+     - Words that power up with disagreeing copies draw static current until written.
+     - serious
+     - Reset sweep writes every entry once; the Qcrit bench reports the current of a held disagreement.
+     - qcrit bench prints held_ua; the reset sweep waits for the controller.
+   * - R10
+     - A fresh ngspice for every bisection step makes the strike bench far longer than a CI run may take.
+     - serious
+     - Bisection in one ngspice session; strike, miss, bounce and power on row 15 alone, started from .ic.
+     - qcrit and strike benches run one ngspice session each; the README keeps the bench times.
+   * - R11
+     - Resolve timed from sl_in leaves out the pre_n to sl_in gap.
+     - minor
+     - Resolve from PRE_N at 50% at the macro pin.
+     - miss bench.
+   * - R12
+     - Match reads all ones after a write, which would give a hit in the next cycle.
+     - minor
+     - The operation is registered with the match vector; only a search can hit.
+     - not yet: the controller bench.
+   * - R13
+     - A kind-analog configuration cannot include the models-kind limits.
+     - minor
+     - The drawn unit array gets a configuration with limits of its own.
+     - not yet: the layout.
+   * - S1
+     - Nothing ties the controller's output delays to the array's, so a miss that resolves within 3.0 ns of
+       a late pre_n, behind a late sl_in, is captured as a hit; static timing sees no path through the array.
+     - serious
+     - The controller's flow gets the array's figures as constraints: pre_n delay plus capture setup within
+       0.7 ns, every sl_in within 0.2 ns of pre_n, match's input delay from the slowest miss, and a stated
+       least clock-low time.
+     - not yet: the controller and its flow (listed as pending).
+   * - S2
+     - A late strike flips both copies after the matchline has tripped: the search is a correct miss, but
+       every later search with that key is a false hit, and no row limits double flips.
+     - serious
+     - After each strike the strike bench precharges and searches again with the same key, and counts a
+       hit in either search, or any double flip, as a false hit.
+     - strike bench (false_hits includes the second search and double flips).
+   * - S3
+     - Synthesis merges the doubled flip-flops and reduces their AND to a wire, which removes the logic's
+       upset protection.
+     - serious
+     - Keep attributes on both flip-flops of each pair, and a flow check that the final netlist holds both.
+     - not yet: the controller and its flow (listed as pending).
+   * - S4
+     - A masked write to a word holding a disagreement lifts copy A's low node through its access
+       transistor while the coupling and keeper push the same way, and copy A flips to copy B's wrong value.
+     - serious
+     - Condition 1 extended: with the wordline high and both bitlines at VDD, neither copy of a disagreeing
+       bit may flip.
+     - hold bench (masked-write case for either copy upset) at every corner; project row hold_flips.
