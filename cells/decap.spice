@@ -1,7 +1,7 @@
 * Damped supply decoupling
 
-* Ten units of 2 pF, each behind 360 ohm, give 20 pF behind 36 ohm. We damp harder than the package's
-* sqrt(L/C) because the rows' own undamped capacitance also rings with the 3 nH loop of both rails.
+* Ten units of 2 pF, each behind 360 ohm, give 20 pF behind 36 ohm. We damp well above the package's
+* sqrt(L/C): near 9 ohm the 1 ns supply edges ring to 1.2 times their size on the die, at 36 ohm to 1.1.
 
 .subckt decap VDD VSS
 

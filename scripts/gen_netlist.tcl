@@ -3,13 +3,18 @@
 
 # Port capacitance of one dck_cell with its ignore_pd, fF, wire included.
 # Measured at tt by charge over swing; the cells that the critical row and
-# column leave out are kit MIM capacitors of this size.
+# column leave out are kit MIM capacitors of this size. SL is the larger of
+# its two states (compare gate on), ML has both ignore stacks.
 array set port_ff {
     wl  5.24
     bl  2.68
     sl  3.5
-    ml  6.11
+    ml  6.74
 }
+
+# PRE_N of one ml_sense (2.15 fF at tt) and its 6 um of wire per row
+set pre_gate_ff 2.15
+set pre_wire_ff 1.2
 
 set bits 16
 set rows 16
@@ -105,6 +110,12 @@ proc columns {loaded_rows skip_column} {
     return $text
 }
 
+# PRE_N: the senses of the rows left out, and the wire of every row
+proc pre_load {senses_left_out rows} {
+    global pre_gate_ff pre_wire_ff
+    return [expr {$senses_left_out * $pre_gate_ff + $rows * $pre_wire_ff}]
+}
+
 proc row_nets {} {
     global bits
     return "wl [bus sl $bits] [bus slb $bits] [bus bl $bits] [bus blb $bits]"
@@ -117,6 +128,7 @@ proc row15 {} {
     append text "\n.subckt row15 PRE_N WL_IN [bus SL_IN $bits] [bus SLB_IN $bits] [bus WD $bits] [bus CSEL $bits] MATCH VDDA VDDD VSS\n"
     append text "Xwl WL_IN wl VDDD VSS wl_driver\n"
     append text "Xrow [row_nets] MATCH PRE_N VDDA VSS cam_row\n"
+    append text "[load_cap load_pre_n PRE_N [pre_load [expr {$rows - 1}] $rows]]\n"
     append text [columns [expr {$rows - 1}] -1]
     append text "\n* supply\n"
     append text "Xdec VDDA VSS decap\n"
@@ -139,6 +151,7 @@ proc crit_array {} {
     }
     set last [expr {$rows - 1}]
     append text "Xrow$last wl$last [bus sl $bits] [bus slb $bits] [bus bl $bits] [bus blb $bits] MATCH$last PRE_N VDDA VSS cam_row\n"
+    append text "[load_cap load_pre_n PRE_N [pre_load 0 $rows]]\n"
     append text [columns [expr {$rows - 1}] 0]
     append text "\n* supply\n"
     append text "Xdec VDDA VSS decap\n"
@@ -155,6 +168,7 @@ proc cam_array {} {
         append text "Xwl$r WL_IN$r wl$r VDDD VSS wl_driver\n"
         append text "Xrow$r wl$r [bus sl $bits] [bus slb $bits] [bus bl $bits] [bus blb $bits] MATCH$r PRE_N VDDA VSS cam_row\n"
     }
+    append text "[load_cap wire_pre_n PRE_N [pre_load 0 $rows]]\n"
     append text [columns 0 -1]
     append text "\n* supply\n"
     append text "Xdec VDDA VSS decap\n"

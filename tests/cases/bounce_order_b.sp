@@ -1,0 +1,2 @@
+* Worst margin in the VDD-up polarity, higher VDD peak in the VDD-down one
+.param order=-1 ground=1

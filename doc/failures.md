@@ -13,8 +13,6 @@ Each entry is a failure met while building the design or its benches, with its c
 - **Matchline at 150 fF against the 80 fF budget.** Ignore stacks of 2 um and a 1 um compare pull-down put 9.5 fF on
   the matchline per bit. Stacks of 1.2 um and a 0.7 um pull-down give 6.74 fF and still pass about 140 uA at fs_hot
   with mismatch.
-- **L = 6 um coupling gates and keepers may not fit the 12 by 6 um tile.** The eight long devices take about 20 um2
-  of gate. L = 4 um fails the 10% rule at ss_cold (10.75%), so the tile is the open question for the layout.
 
 ## Write path
 
@@ -24,6 +22,19 @@ Each entry is a failure met while building the design or its benches, with its c
   unselected columns.
 - **Write settle grew to 2.0 ns at fs_hot** once the cell's pull-ups went to 1.3 um, because a 2 um driver stack left
   the bitline at 0.33 V against both copies. A 4 um stack brings it to 1.22 ns.
+
+## Matchline, search lines and supply
+
+- **A 24 um long decap device had no model.** ngspice found no bin for an nfet_01v8 with L = 24 um. The decap
+  units are 13 by 20 um.
+- **Decap damped at sqrt(L/C) of one rail rang to 1.2 times the step.** With 8.7 ohm in series the two rails'
+  3 nH loop still rang. Ten units of 2 pF behind 360 ohm each give 36 ohm in all.
+- **The die-side step stays near 1.17 times the 150 mV step** against a budget of 1.1. The supply step alone gives
+  1.10 times; the row's own search-line current at the start of evaluate adds about 10 mV, and 30 to 40 pF did not
+  remove it. The bounce margin is still above 480 mV, so this is kept as a recorded miss of the budget.
+- **The sense trips 0.64 to 1.0 V below VDD, not at the planned 0.6 V.** The PMOS threshold sets the high-skewed
+  inverter's trip, so it cannot follow VDD - 0.6 V at every corner. The deeper trip adds bounce margin and costs
+  about 0.3 ns of resolve at ss_cold.
 
 ## Benches
 
@@ -40,4 +51,13 @@ Each entry is a failure met while building the design or its benches, with its c
   which agrees with a 2 ps step at a third of its cost.
 - **The Qcrit bench took 148 s per corner at a 1 ps step**, while 5 ps moved Qcrit by 5%. A 2 ps step stays within
   0.2% of 1 ps.
+- **The miss bench timed resolve 0.26 ns early at ss_cold.** An extra 50 fF on PRE_N behind its fixture put PRE_N
+  after SL_IN. The load went, and the PRE_N to SL_IN gap is 0.19 ns at the pins. The 15 senses of the rows that
+  row15 leaves out are a kit capacitor on PRE_N instead.
+- **A missing matchline printed a bounce margin of 10,000 mV.** The minimum was seeded with 10 V. Figures are built
+  only from measures that succeeded, and flips is printed only when all 128 storage nodes were read.
+- **Comments with `$` beside devices broke netgen,** which reads `$` and `;` as part of the line. Reasons go on their
+  own line above each device.
+- **ngspice's reset starts a new plot and hides earlier vectors,** so values carried between runs in one deck are
+  kept in control variables.
 - **ngspice wrote bsim4v5.out into the project root.** The session driver runs its commands in the deck's folder.
