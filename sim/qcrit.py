@@ -205,20 +205,25 @@ def measure(kind, header, netlist, vdd, workdir):
     return results, cases, held
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args()
+def signoff_inputs(tool, workdir):
+    """The models header, cell netlist, supply and work folder that signoff hands a command bench."""
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as problem:
-        sys.exit("qcrit: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set (%s)" % problem)
+        sys.exit("%s: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set (%s)" % (tool, problem))
     for path in (header, netlist):
         if not os.path.isfile(path):
-            sys.exit("qcrit: %s not found" % path)
-    header, netlist, workdir = (os.path.abspath(path) for path in (header, netlist, args.workdir))
+            sys.exit("%s: %s not found" % (tool, path))
+    return os.path.abspath(header), os.path.abspath(netlist), vdd, os.path.abspath(workdir)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args()
+    header, netlist, vdd, workdir = signoff_inputs("qcrit", args.workdir)
 
     try:
         dck, dck_cases, held = measure("dck", header, netlist, vdd, workdir)

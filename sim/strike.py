@@ -227,26 +227,18 @@ def main():
     parser.add_argument("--searches", type=int, default=SEARCHES)
     parser.add_argument("--factor", type=float, default=STRIKE_FACTOR)
     args = parser.parse_args()
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as problem:
-        sys.exit("strike: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set (%s)" % problem)
-    for path in (header, netlist):
-        if not os.path.isfile(path):
-            sys.exit("strike: %s not found" % path)
-    root = os.environ.get("ROOT", os.getcwd())
+    header, netlist, vdd, workdir = qcrit.signoff_inputs("strike", args.workdir)
+    root = os.getcwd()
 
     try:
-        results, _, _ = qcrit.measure("dck", header, netlist, vdd, args.workdir)
+        results, _, _ = qcrit.measure("dck", header, netlist, vdd, workdir)
         _, dck_charge, _ = qcrit.worst(results)
         charge = args.factor * dck_charge
         searches = plan(args.searches)
         outcomes = []
         for word in sorted({search.word for search in searches}, reverse=True):
             subset = [search for search in searches if search.word == word]
-            outcomes += run_word(root, header, netlist, vdd, args.workdir, word, subset, charge)
+            outcomes += run_word(root, header, netlist, vdd, workdir, word, subset, charge)
     except (NgspiceError, qcrit.QcritError, StrikeError) as problem:
         sys.exit("strike: %s" % problem)
 

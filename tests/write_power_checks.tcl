@@ -7,12 +7,7 @@ file mkdir $work
 set vdd 1.8
 set failures 0
 
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $root tests bench_checks.tcl]
 
 # The stand-in bench_drv is a plain resistor, so WL_IN crosses 50% in the middle of its 100 ps source edge.
 set fixture {
@@ -31,57 +26,9 @@ proc row_ports {} {
     return [concat $ports {MATCH VDDA VDDD VSS}]
 }
 
-# Runs a bench with the kit, cells and row replaced by the stand-in, and returns its figures.
 proc run_bench {name bench standin} {
     global root work fixture vdd
-    set deck {}
-    foreach line [split [slurp [file join $root $bench]] "\n"] {
-        if {[string match ".include*" $line]} {
-            continue
-        }
-        lappend deck $line
-        if {[llength $deck] == 1} {
-            lappend deck ".param vdd=$vdd" $fixture $standin
-        }
-    }
-    set path [file join $work $name.sp]
-    set channel [open $path w]
-    puts $channel [join $deck "\n"]
-    close $channel
-    catch {exec ngspice -b $path 2>@1} log
-    set figures [dict create]
-    foreach line [split $log "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
-            dict set figures $figure $value
-        }
-    }
-    return $figures
-}
-
-proc expect {name figures figure low high} {
-    global failures
-    if {![dict exists $figures $figure]} {
-        puts "FAIL $name: $figure missing"
-        incr failures
-        return
-    }
-    set value [dict get $figures $figure]
-    if {![string is double -strict $value] || $value < $low || $value > $high} {
-        puts "FAIL $name: $figure = $value, expected $low to $high"
-        incr failures
-        return
-    }
-    puts "ok   $name: $figure = $value"
-}
-
-proc expect_none {name figures figure} {
-    global failures
-    if {[dict exists $figures $figure]} {
-        puts "FAIL $name: $figure = [dict get $figures $figure] printed, expected none"
-        incr failures
-        return
-    }
-    puts "ok   $name: no $figure"
+    return [run_standin $name [file join $root $bench] [join [list ".param vdd=$vdd" $fixture $standin] "\n"] $work]
 }
 
 # write bench stand-in
@@ -159,13 +106,13 @@ set cases {
 }
 foreach {name delays} $cases {
     set figures [run_bench $name benches/write.sp [write_row $delays]]
-    expect $name $figures settle_ns 1.69 1.72
-    expect $name $figures disturbed 0 0
+    expect_within $name $figures settle_ns 1.69 1.72
+    expect_within $name $figures disturbed 0 0
 }
 
 set figures [run_bench write_short benches/write.sp [write_row {}]]
-expect write_short $figures settle_ns 0.48 0.51
-expect write_short $figures droop_pct 0 0
+expect_within write_short $figures settle_ns 0.48 0.51
+expect_within write_short $figures droop_pct 0 0
 
 set figures [run_bench write_unflipped benches/write.sp [write_row {{5 q2_ 2 never}}]]
 expect_none write_unflipped $figures settle_ns
@@ -174,20 +121,20 @@ set figures [run_bench write_late benches/write.sp [write_row {{9 q2b 2 9.95}}]]
 expect_none write_late $figures settle_ns
 
 set figures [run_bench write_disturbed benches/write.sp [write_row {{7 q 1 flip}}]]
-expect write_disturbed $figures disturbed 1 1
-expect write_disturbed $figures settle_ns 0.48 0.51
+expect_within write_disturbed $figures disturbed 1 1
+expect_within write_disturbed $figures settle_ns 0.48 0.51
 
 set figures [run_bench write_two_disturbed benches/write.sp [write_row {{7 q 1 flip} {13 q2_ 2 flip}}]]
-expect write_two_disturbed $figures disturbed 2 2
+expect_within write_two_disturbed $figures disturbed 2 2
 
 set figures [run_bench write_stays_disturbed benches/write.sp [write_row {{2 q2b 1 flip} {2 q2b 2 never}}]]
-expect write_stays_disturbed $figures disturbed 1 1
+expect_within write_stays_disturbed $figures disturbed 1 1
 
 set figures [run_bench write_missing_node benches/write.sp [write_row {} q2b9]]
 expect_none write_missing_node $figures settle_ns
 
 set figures [run_bench write_droop benches/write.sp [write_row {} "" 1]]
-expect write_droop $figures droop_pct 9.9 10.1
+expect_within write_droop $figures droop_pct 9.9 10.1
 
 # power bench stand-in: constant supply currents and a MATCH that reads a miss or a hit
 
@@ -205,12 +152,12 @@ proc power_row {row_ua driver_ua match} {
 
 # Row current counts 16 times and driver current once: 16 x 1.8 V x 100 uA + 1.8 V x 50 uA.
 set figures [run_bench power_known benches/power.sp [power_row 100 50 0]]
-expect power_known $figures row_mw 2.87 2.89
-expect power_known $figures sl_mw 0.089 0.091
-expect power_known $figures avg_mw 2.96 2.98
+expect_within power_known $figures row_mw 2.87 2.89
+expect_within power_known $figures sl_mw 0.089 0.091
+expect_within power_known $figures avg_mw 2.96 2.98
 
 set figures [run_bench power_swapped benches/power.sp [power_row 50 100 0]]
-expect power_swapped $figures avg_mw 1.61 1.63
+expect_within power_swapped $figures avg_mw 1.61 1.63
 
 set figures [run_bench power_stuck_match benches/power.sp [power_row 100 50 {{vdd}}]]
 expect_none power_stuck_match $figures avg_mw
