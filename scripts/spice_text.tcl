@@ -4,6 +4,10 @@
 proc wrap {text} {
     set out {}
     foreach line [split $text \n] {
+        if {[string index $line 0] eq "*"} {
+            lappend out $line
+            continue
+        }
         set piece {}
         foreach word [split $line " "] {
             if {[string length $piece] + [string length $word] > 90 && $piece ne {}} {
