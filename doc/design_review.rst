@@ -120,4 +120,6 @@ run in this project that covers the case now, or says what part will cover it on
      - serious
      - Condition 1 extended: with the wordline high and both bitlines at VDD, neither copy of a disagreeing
        bit may flip.
-     - hold bench (masked-write case for either copy upset) at every corner; project row hold_flips.
+     - hold bench (masked-write case for either copy upset, bitlines held at VDD) at every corner and 20
+       mismatch samples; write bench, whose unselected columns hold an upset bit in either copy behind the real
+       write driver (project rows hold_flips and write_disturb).

@@ -45,7 +45,8 @@ copies are written at once through their own access transistors.
 ## Results
 
 All figures below come from one run, `signoff run signoff/ocotillo.toml` on 2026-12-21, on the schematic
-(xschem and SPICE netlists with estimated wire loads; no layout is drawn yet). The specification sets resolve,
+(xschem and SPICE netlists with estimated wire loads; no layout is drawn yet). The same command in .ci/run on a
+fresh clone gave the same figures. The specification sets resolve,
 write and the Qcrit ratio on extracted cells, so these rows are still open until the layout exists.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_hot | Mismatch, 20 samples |
