@@ -1,6 +1,8 @@
 # Design failures
 
-Each entry is a failure met while building the design or its benches, with its cause and the fix.
+Each entry is a failure met while building the design or its benches, with its cause and the fix. The figures
+in it come from single-bench `signoff sim` runs on the schematic, at the corner named, while the block was
+being sized; they describe the failing version, not the current design.
 
 ## Bit cell
 
