@@ -151,7 +151,7 @@ proc crit_array {} {
     }
     set last [expr {$rows - 1}]
     append text "Xrow$last wl$last [bus sl $bits] [bus slb $bits] [bus bl $bits] [bus blb $bits] MATCH$last PRE_N VDDA VSS cam_row\n"
-    append text "[load_cap load_pre_n PRE_N [pre_load 0 $rows]]\n"
+    append text "[load_cap wire_pre_n PRE_N [pre_load 0 $rows]]\n"
     append text [columns [expr {$rows - 1}] 0]
     append text "\n* supply\n"
     append text "Xdec VDDA VSS decap\n"

@@ -71,12 +71,13 @@ proc expect_within {case figures figure low high} {
     }
 }
 
+# A figure that can't be measured must not be printed at all.
 proc expect_none {case figures figure} {
     global failures
-    if {[dict exists $figures $figure] && [string is double -strict [dict get $figures $figure]]} {
-        puts "FAIL $case: $figure = [dict get $figures $figure], expected no number"
+    if {[dict exists $figures $figure]} {
+        puts "FAIL $case: $figure = [dict get $figures $figure] printed, expected none"
         incr failures
     } else {
-        puts "ok   $case: $figure has no number"
+        puts "ok   $case: no $figure"
     }
 }
