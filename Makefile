@@ -11,7 +11,7 @@ NETLISTS := netlist/cam_row.spice netlist/crit_bitrow.spice netlist/row15.spice 
 	netlist/crit_array.spice netlist/cam_array.spice
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cam test unit signoff clean
+.PHONY: all netlists layout cam test unit signoff clean
 
 all: netlists cam
 
@@ -23,6 +23,21 @@ build/xschem/%.spice: xschem/%.sch
 	$(XSCHEM) -n -s -q -x -r --rcfile xschem/xschemrc -o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "xschem left a missing symbol in $@"; rm -f $@; exit 1; }
+
+# drawn cells, into build/layout
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := ignore_pd dck_cell ml_sense nor11t_cell cam_unit
+
+layout: build/layout/cam_unit.mag
+
+build/layout/cam_unit.mag: layout/draw.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/draw.tcl) > draw.log 2>&1 \
+		|| { tail -20 draw.log; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+		test -s build/layout/$$cell.mag || { echo "draw.tcl wrote no $$cell.mag"; exit 1; }; \
+	done
 
 # array levels and the whole-CAM bench
 $(NETLISTS) &: scripts/gen_netlist.tcl scripts/spice_text.tcl
