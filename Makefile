@@ -8,14 +8,14 @@ XSCHEM ?= xschem
 CELLS_XSCHEM := dck_cell nor11t_cell
 XSCHEM_NETLISTS := $(CELLS_XSCHEM:%=build/xschem/%.spice)
 NETLISTS := netlist/cam_row.spice netlist/crit_bitrow.spice netlist/row15.spice \
-	netlist/crit_array.spice netlist/cam_array.spice
+	netlist/crit_array.spice netlist/cam_array.spice netlist/cam_unit.spice netlist/unit_array.spice
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout cam test unit signoff clean
 
 all: netlists cam
 
-netlists: $(XSCHEM_NETLISTS) $(NETLISTS) benches/cam.sp benches/power.sp
+netlists: $(XSCHEM_NETLISTS) $(NETLISTS) benches/cam.sp benches/unit.sp benches/power.sp
 
 # xschem cells
 build/xschem/%.spice: xschem/%.sch
@@ -43,8 +43,8 @@ build/layout/cam_unit.mag: layout/draw.tcl
 $(NETLISTS) &: scripts/gen_netlist.tcl scripts/spice_text.tcl
 	$(TCLSH) scripts/gen_netlist.tcl
 
-benches/cam.sp: scripts/gen_cam_bench.tcl scripts/spice_text.tcl tests/cases/cam_sequence.txt
-	$(TCLSH) scripts/gen_cam_bench.tcl
+benches/%.sp: scripts/gen_cam_bench.tcl scripts/spice_text.tcl tests/cases/%_sequence.txt
+	$(TCLSH) scripts/gen_cam_bench.tcl $*
 
 benches/power.sp: scripts/gen_power_stimulus.tcl
 	$(TCLSH) scripts/gen_power_stimulus.tcl

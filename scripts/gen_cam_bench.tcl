@@ -1,15 +1,34 @@
 #!/usr/bin/env tclsh
-# Writes benches/cam.sp from the operation list in tests/cases/cam_sequence.txt
+# Writes a write-then-search bench from an operation list: benches/cam.sp for the critical
+# array, or benches/unit.sp for the drawn 4x4 unit
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts spice_text.tcl]
-set sequence_file [file join $root tests cases cam_sequence.txt]
-set bench_file [file join $root benches cam.sp]
-if {$argc >= 1} { set sequence_file [lindex $argv 0] }
-if {$argc >= 2} { set bench_file [lindex $argv 1] }
 
-set bits 16
-set rows 16
+set target [expr {$argc >= 1 ? [lindex $argv 0] : "cam"}]
+switch -- $target {
+    cam {
+        set bits 16
+        set rows 16
+        set title "ocotillo-match whole CAM: write a pattern, then search it"
+        set includes {netlist/cam_row.spice netlist/crit_bitrow.spice netlist/crit_array.spice}
+        set array crit_array
+    }
+    unit {
+        set bits 4
+        set rows 4
+        set title "ocotillo-match drawn unit array: write four words through the drivers, then search them"
+        set includes {cells/wl_driver.spice cells/sl_driver.spice cells/write_driver.spice netlist/unit_array.spice}
+        set array unit_array
+    }
+    default { error "unknown bench '$target': cam or unit" }
+}
+set sequence_file [file join $root tests cases ${target}_sequence.txt]
+set bench_file [file join $root benches $target.sp]
+if {$argc >= 2} { set sequence_file [lindex $argv 1] }
+if {$argc >= 3} { set bench_file [lindex $argv 2] }
+set all_bits [expr {(1 << $bits) - 1}]
+
 set period 10.0
 set half 5.0
 set edge 0.1
@@ -17,8 +36,25 @@ set edge 0.1
 set sl_gap 0.2
 set setup 0.1
 
+# The critical array holds bit 0 alone in rows 0 to 14; the unit holds every cell.
+proc present {row bit} {
+    global target rows
+    return [expr {$target eq "unit" || $row == $rows - 1 || $bit == 0}]
+}
+
+# storage node q, qb, q2 or q2b of a cell, as the netlists name it
+proc stored_node {row bit node} {
+    global target
+    set prefix [dict get {q q qb qb q2 q2_ q2b q2b} $node]
+    if {$target eq "unit"} {
+        return "xcam.xunit.$prefix${row}_$bit"
+    }
+    return "xcam.xrow$row.$prefix$bit"
+}
+
 # operations
 proc read_sequence {path} {
+    global rows all_bits
     set channel [open $path r]
     set operations {}
     set number 0
@@ -31,14 +67,14 @@ proc read_sequence {path} {
             write {
                 if {[llength $words] != 4} { error "$path:$number: write takes ROW DATA CSEL" }
                 lassign $words op row data csel
-                if {![string is integer -strict $row] || $row < 0 || $row > 15} {
+                if {![string is integer -strict $row] || $row < 0 || $row >= $rows} {
                     error "$path:$number: bad row $row"
                 }
-                lappend operations [list write $row [expr {$data & 0xffff}] [expr {$csel & 0xffff}]]
+                lappend operations [list write $row [expr {$data & $all_bits}] [expr {$csel & $all_bits}]]
             }
             search {
                 if {[llength $words] != 2} { error "$path:$number: search takes KEY" }
-                lappend operations [list search [expr {[lindex $words 1] & 0xffff}]]
+                lappend operations [list search [expr {[lindex $words 1] & $all_bits}]]
             }
             default { error "$path:$number: unknown operation '[lindex $words 0]'" }
         }
@@ -63,8 +99,16 @@ proc pwl {changes} {
 
 set operations [read_sequence $sequence_file]
 
-# stored words, as the critical array holds them: rows 0 to 14 keep bit 0 only
+# stored words, as far as cells hold them
 for {set r 0} {$r < $rows} {incr r} { set stored($r) 0 }
+proc held_bits {row} {
+    global bits
+    set held 0
+    for {set b 0} {$b < $bits} {incr b} {
+        if {[present $row $b]} { set held [expr {$held | (1 << $b)}] }
+    }
+    return $held
+}
 
 set inputs [list pre_n]
 for {set r 0} {$r < $rows} {incr r} { lappend inputs wl_in$r }
@@ -87,7 +131,7 @@ foreach operation $operations {
                     lappend changes(csel$b) $low 1 $next 0
                 }
             }
-            set mask [expr {$row == $rows - 1 ? $csel : ($csel & 1)}]
+            set mask [expr {$csel & [held_bits $row]}]
             set stored($row) [expr {($stored($row) & ~$mask) | ($data & $mask)}]
         }
         search {
@@ -99,7 +143,7 @@ foreach operation $operations {
                 lappend changes($line) [expr {$low + $sl_gap}] 1 $next 0
             }
             for {set r 0} {$r < $rows} {incr r} {
-                set compared [expr {$r == $rows - 1 ? 0xffff : 1}]
+                set compared [held_bits $r]
                 set hit [expr {(($stored($r) ^ $key) & $compared) == 0}]
                 lappend checks [list [expr {$next - $setup}] $r $hit $key]
             }
@@ -111,12 +155,11 @@ set stop [expr {$cycle * $period + 2.0}]
 
 # bench text
 set out {}
-lappend out "ocotillo-match whole CAM: write a pattern, then search it"
-lappend out "* Generated by scripts/gen_cam_bench.tcl from tests/cases/cam_sequence.txt; do not edit by hand."
-lappend out ".include \$ROOT/netlist/cam_row.spice"
-lappend out ".include \$ROOT/netlist/crit_bitrow.spice"
-lappend out ".include \$ROOT/netlist/crit_array.spice"
-lappend out ".include \$ROOT/benches/fixtures.spice"
+lappend out $title
+lappend out "* Generated by scripts/gen_cam_bench.tcl $target from tests/cases/${target}_sequence.txt; do not edit by hand."
+foreach include [concat $includes benches/fixtures.spice] {
+    lappend out ".include \$ROOT/$include"
+}
 lappend out ""
 lappend out "* supplies"
 lappend out "VDDA vdda 0 {vdd}"
@@ -130,7 +173,7 @@ for {set b 0} {$b < $bits} {incr b} { lappend ports wd$b }
 for {set b 0} {$b < $bits} {incr b} { lappend ports csel$b }
 for {set r 0} {$r < $rows} {incr r} { lappend ports match$r }
 lappend out "* array"
-lappend out "Xcam [join $ports] vdda vddd 0 crit_array"
+lappend out "Xcam [join $ports] vdda vddd 0 $array"
 lappend out ""
 # The output stages are single inverters, so each source plays the complement.
 lappend out "* controller outputs"
@@ -152,10 +195,10 @@ lappend out ""
 # start every cell with both copies agreeing on 0
 set ic {}
 for {set r 0} {$r < $rows} {incr r} {
-    set count [expr {$r == $rows - 1 ? $bits : 1}]
-    for {set b 0} {$b < $count} {incr b} {
-        set cell "xcam.xrow$r"
-        lappend ic "v($cell.q$b)=0" "v($cell.qb$b)={vdd}" "v($cell.q2_$b)=0" "v($cell.q2b$b)={vdd}"
+    for {set b 0} {$b < $bits} {incr b} {
+        if {![present $r $b]} continue
+        lappend ic "v([stored_node $r $b q])=0" "v([stored_node $r $b qb])={vdd}" \
+            "v([stored_node $r $b q2])=0" "v([stored_node $r $b q2b])={vdd}"
     }
 }
 lappend out "* initial states"
@@ -171,9 +214,9 @@ lappend out "set num_threads=1"
 lappend out "save v(vdda)"
 for {set r 0} {$r < $rows} {incr r} {
     set saved [list v(match$r)]
-    set count [expr {$r == $rows - 1 ? $bits : 1}]
-    for {set b 0} {$b < $count} {incr b} {
-        lappend saved v(xcam.xrow$r.q$b) v(xcam.xrow$r.q2_$b)
+    for {set b 0} {$b < $bits} {incr b} {
+        if {![present $r $b]} continue
+        lappend saved v([stored_node $r $b q]) v([stored_node $r $b q2])
     }
     lappend out "save [join $saved]"
 }
@@ -198,11 +241,11 @@ lappend out ""
 lappend out "* both copies of every written bit at the end"
 set end [format %.3fn [expr {$stop - 0.5}]]
 for {set r 0} {$r < $rows} {incr r} {
-    set count [expr {$r == $rows - 1 ? $bits : 1}]
-    for {set b 0} {$b < $count} {incr b} {
+    for {set b 0} {$b < $bits} {incr b} {
+        if {![present $r $b]} continue
         set want [expr {($stored($r) >> $b) & 1}]
-        foreach node [list q$b q2_$b] {
-            lappend out "meas tran s$index find v(xcam.xrow$r.$node) at=$end"
+        foreach node [list [stored_node $r $b q] [stored_node $r $b q2]] {
+            lappend out "meas tran s$index find v($node) at=$end"
             lappend out "let copy_errors = copy_errors + 1"
             lappend out "let copy_errors = copy_errors - 1 + abs((s$index gt half) - $want)"
             incr index

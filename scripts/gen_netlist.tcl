@@ -176,7 +176,48 @@ proc cam_array {} {
     return $text
 }
 
+# cam_unit: the drawn 4x4 unit, ml_sense at each row end
+proc cam_unit {} {
+    set size 4
+    set text [header "cam_unit: the drawn 4x4 unit array of dck_cell and ignore_pd with an ml_sense on each row"]
+    append text "\n* leaf cells, so that LVS and the schematic simulation find them\n"
+    append text ".include ../build/xschem/dck_cell.spice\n.include ../cells/ignore_pd.spice\n.include ../cells/ml_sense.spice\n"
+    append text "\n.subckt cam_unit [bus WL $size] [bus BL $size] [bus BLB $size] [bus SL $size] [bus SLB $size] [bus MATCH $size] PRE_N VDD VSS\n"
+    for {set r 0} {$r < $size} {incr r} {
+        append text "\n* row $r\n"
+        for {set b 0} {$b < $size} {incr b} {
+            set nodes "q${r}_$b qb${r}_$b q2_${r}_$b q2b${r}_$b"
+            append text "Xb${r}_$b WL$r BL$b BLB$b SL$b SLB$b ml$r $nodes VDD VSS dck_cell\n"
+            append text "Xi${r}_$b ml$r $nodes VSS ignore_pd\n"
+        }
+        append text "Xs$r ml$r PRE_N MATCH$r VDD VSS ml_sense\n"
+    }
+    append text ".ends cam_unit\n"
+    return $text
+}
+
+# unit_array: cam_unit behind the project's drivers, for its bench
+proc unit_array {} {
+    set size 4
+    set text [header "unit_array: cam_unit with its wordline, write and search-line drivers"]
+    append text "\n.subckt unit_array PRE_N [bus WL_IN $size] [bus SL_IN $size] [bus SLB_IN $size] [bus WD $size] [bus CSEL $size] [bus MATCH $size] VDDA VDDD VSS\n"
+    append text "Xunit [bus wl $size] [bus bl $size] [bus blb $size] [bus sl $size] [bus slb $size] [bus MATCH $size] PRE_N VDDA VSS cam_unit\n"
+    append text "\n* drivers\n"
+    for {set r 0} {$r < $size} {incr r} {
+        append text "Xwl$r WL_IN$r wl$r VDDD VSS wl_driver\n"
+    }
+    for {set b 0} {$b < $size} {incr b} {
+        append text "Xsl$b SL_IN$b sl$b VDDD VSS sl_driver\n"
+        append text "Xslb$b SLB_IN$b slb$b VDDD VSS sl_driver\n"
+        append text "Xwd$b WD$b CSEL$b bl$b blb$b VDDD VSS write_driver\n"
+    }
+    append text ".ends unit_array\n"
+    return $text
+}
+
 write_file [file join $outdir cam_row.spice] [cam_row]
+write_file [file join $outdir cam_unit.spice] [cam_unit]
+write_file [file join $outdir unit_array.spice] [unit_array]
 write_file [file join $outdir crit_bitrow.spice] [crit_bitrow]
 write_file [file join $outdir row15.spice] [row15]
 write_file [file join $outdir crit_array.spice] [crit_array]
