@@ -58,6 +58,7 @@ test: unit signoff
 unit: netlists
 	$(TCLSH) tests/write_power_checks.tcl
 	$(TCLSH) tests/miss_bounce_checks.tcl
+	$(TCLSH) tests/unit_bench_checks.tcl
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists

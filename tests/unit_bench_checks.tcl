@@ -1,0 +1,133 @@
+#!/usr/bin/env tclsh
+# Known-answer checks of the write-then-search bench's decision count, run on the unit bench with a stand-in array
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set work [file join $root build tests unit]
+file mkdir $work
+set failures 0
+
+source [file join $root tests bench_checks.tcl]
+
+# Our own reading of the operation list: the hit pattern of every search and the words at the end
+proc expected {path} {
+    set words {0 0 0 0}
+    set searches {}
+    foreach line [split [slurp $path] "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            write {
+                lassign $fields op row data select
+                set old [lindex $words $row]
+                lset words $row [expr {($old & ~$select) | ($data & $select)}]
+            }
+            search {
+                set hits {}
+                foreach word $words {
+                    lappend hits [expr {$word == ([lindex $fields 1] & 0xf)}]
+                }
+                lappend searches [list [llength $searches] $hits]
+            }
+        }
+    }
+    return [list $searches $words]
+}
+
+# A stand-in array whose MATCH pins and stored nodes are sources (the nodes behind a resistor,
+# so that the bench's initial conditions can reach them). A search in cycle c is captured
+# at the rising edge that ends it; MATCH is high in precharge and falls 2 ns into a miss.
+# wrong_search {search row} turns one decision over; wrong_node {row bit} stores copy B's bit wrong.
+proc standin {wrong_search wrong_node {missing ""}} {
+    global root
+    lassign [expected [file join $root tests cases unit_sequence.txt]] searches words
+    set cycles {}
+    set cycle 0
+    foreach line [split [slurp [file join $root tests cases unit_sequence.txt]] "\n"] {
+        set op [lindex [regexp -all -inline {\S+} $line] 0]
+        if {$op eq "search"} { lappend cycles $cycle }
+        if {$op in {write search}} { incr cycle }
+    }
+    set ports {PRE_N}
+    foreach prefix {WL_IN SL_IN SLB_IN WD CSEL MATCH} {
+        for {set index 0} {$index < 4} {incr index} { lappend ports $prefix$index }
+    }
+    set lines [list ".subckt unit_array $ports VDDA VDDD VSS" "Xunit VSS standin_unit"]
+    for {set row 0} {$row < 4} {incr row} {
+        set points {0 1.8}
+        foreach search $searches cycle $cycles {
+            lassign $search index hits
+            set hit [lindex $hits $row]
+            if {$wrong_search eq [list $index $row]} { set hit [expr {!$hit}] }
+            if {!$hit} {
+                set fall [expr {$cycle * 10 + 7}]
+                lappend points ${fall}n 1.8 [expr {$fall + 0.1}]n 0 [expr {$fall + 3.2}]n 0 [expr {$fall + 3.3}]n 1.8
+            }
+        }
+        lappend lines "Vmatch$row MATCH$row VSS pwl([join $points])"
+    }
+    lappend lines ".ends unit_array" ".subckt standin_unit VSS"
+    for {set row 0} {$row < 4} {incr row} {
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set value [expr {([lindex $words $row] >> $bit) & 1}]
+            foreach node [list q${row}_$bit qb${row}_$bit q2_${row}_$bit q2b${row}_$bit] copy {a a b b} true {1 0 1 0} {
+                if {$node eq $missing} continue
+                set level [expr {$true ? $value : 1 - $value}]
+                if {$copy eq "b" && $wrong_node eq [list $row $bit]} { set level [expr {1 - $level}] }
+                lappend lines "V$node ${node}_source VSS [expr {$level ? 1.8 : 0}]" "R$node ${node}_source $node 1"
+            }
+        }
+    }
+    lappend lines ".ends standin_unit" {.subckt bench_inv INB OUT VDD VSS} {R1 INB OUT 1k} {.ends bench_inv}
+    lappend lines {.subckt bench_load IN VDD VSS} {.ends bench_load}
+    return [join $lines "\n"]
+}
+
+proc run_case {name wrong_search wrong_node {missing ""}} {
+    global root work
+    return [run_standin $name [file join $root benches unit.sp] \
+        [join [list ".param vdd=1.8" [standin $wrong_search $wrong_node $missing]] "\n"] $work]
+}
+
+# every decision right, one decision wrong each way, one copy wrong at the end
+set figures [run_case unit_right {} {}]
+expect_near unit_right $figures decisions 40 0
+expect_near unit_right $figures errors 0 0
+set figures [run_case unit_false_hit {4 0} {}]
+expect_near unit_false_hit $figures errors 1 0
+set figures [run_case unit_false_miss {0 0} {}]
+expect_near unit_false_miss $figures errors 1 0
+set figures [run_case unit_copy {} {2 1}]
+expect_near unit_copy $figures copy_errors 1 0
+expect_near unit_copy $figures errors 1 0
+
+# a stored node that is not there must not pass as a right copy
+set figures [run_case unit_missing_node {} {} q2_3_3]
+if {[dict exists $figures errors] && [dict get $figures errors] == 0} {
+    puts "FAIL unit_missing_node: errors = 0 with a stored node missing"
+    incr failures
+} else {
+    puts "ok   unit_missing_node: errors = [expr {[dict exists $figures errors] ? [dict get $figures errors] : {none}}]"
+}
+
+# a garbled operation list must stop the generator
+foreach {case text} {
+    unit_bad_row "write 4 0x1 0xf"
+    unit_bad_op "read 0"
+    unit_short_write "write 1 0x1"
+} {
+    set path [file join $work $case.txt]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    if {[catch {exec tclsh [file join $root scripts gen_cam_bench.tcl] unit $path [file join $work $case.sp]} message]} {
+        puts "ok   $case: refused ([lindex [split $message \n] 0])"
+    } else {
+        puts "FAIL $case: the generator accepted it"
+        incr failures
+    }
+}
+
+if {$failures} {
+    puts "$failures unit bench check(s) failed"
+    exit 1
+}
+puts "unit bench checks passed"
