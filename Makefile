@@ -1,6 +1,7 @@
 # ocotillo-match build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 XSCHEM ?= xschem
@@ -11,7 +12,7 @@ NETLISTS := netlist/cam_row.spice netlist/crit_bitrow.spice netlist/row15.spice 
 	netlist/crit_array.spice netlist/cam_array.spice netlist/cam_unit.spice netlist/unit_array.spice
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout cam test unit signoff clean
+.PHONY: all netlists layout layout-png cam test unit signoff clean
 
 all: netlists cam
 
@@ -38,6 +39,12 @@ build/layout/cam_unit.mag: layout/draw.tcl
 	@for cell in $(LAYOUT_CELLS); do \
 		test -s build/layout/$$cell.mag || { echo "draw.tcl wrote no $$cell.mag"; exit 1; }; \
 	done
+
+# the unit's picture for the docs, from the GDS that Magic writes
+layout-png: build/layout/cam_unit.mag
+	cd build/layout && printf 'load cam_unit\ngds write cam_unit.gds\nquit -noprompt\n' > gds.tcl \
+		&& $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) gds.tcl > gds.log 2>&1
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/cam_unit.gds cam_unit doc/cam_unit_layout.png
 
 # array levels and the whole-CAM bench
 $(NETLISTS) &: scripts/gen_netlist.tcl scripts/spice_text.tcl
