@@ -66,6 +66,7 @@ unit: netlists
 	$(TCLSH) tests/write_power_checks.tcl
 	$(TCLSH) tests/miss_bounce_checks.tcl
 	$(TCLSH) tests/unit_bench_checks.tcl
+	$(TCLSH) tests/ports_checks.tcl
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
