@@ -222,27 +222,3 @@ C {lab_pin.sym} 1080 420 0 0 {name=l_MPD_1080_420 lab=MM}
 C {lab_pin.sym} 1120 450 0 1 {name=l_MPD_1120_450 lab=VSS}
 C {lab_pin.sym} 1120 420 0 1 {name=l_MPD_1120_420 lab=VSS}
 T {min, reference} 1160 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 640 0 0 {name=CWL model=cap_mim_m3_1 W=0.95 L=0.95 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 610 0 0 {name=l_CWL_t lab=WL}
-C {lab_pin.sym} 300 670 0 0 {name=l_CWL_b lab=VSS}
-T {2.4 fF wire, 12 um} 320 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 640 0 0 {name=CML model=cap_mim_m3_1 W=0.95 L=0.95 MF=1 spiceprefix=X}
-C {lab_pin.sym} 550 610 0 0 {name=l_CML_t lab=ML}
-C {lab_pin.sym} 550 670 0 0 {name=l_CML_b lab=VSS}
-T {2.4 fF wire, 12 um} 570 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 640 0 0 {name=CBL model=cap_mim_m3_1 W=0.62 L=0.63 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 610 0 0 {name=l_CBL_t lab=BL}
-C {lab_pin.sym} 800 670 0 0 {name=l_CBL_b lab=VSS}
-T {1.2 fF wire, 6 um} 820 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 640 0 0 {name=CBLB model=cap_mim_m3_1 W=0.62 L=0.63 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1050 610 0 0 {name=l_CBLB_t lab=BLB}
-C {lab_pin.sym} 1050 670 0 0 {name=l_CBLB_b lab=VSS}
-T {1.2 fF wire, 6 um} 1070 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 640 0 0 {name=CSL model=cap_mim_m3_1 W=0.62 L=0.63 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 610 0 0 {name=l_CSL_t lab=SL}
-C {lab_pin.sym} 1300 670 0 0 {name=l_CSL_b lab=VSS}
-T {1.2 fF wire, 6 um} 1320 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 640 0 0 {name=CSLB model=cap_mim_m3_1 W=0.62 L=0.63 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1550 610 0 0 {name=l_CSLB_t lab=SLB}
-C {lab_pin.sym} 1550 670 0 0 {name=l_CSLB_b lab=VSS}
-T {1.2 fF wire, 6 um} 1570 650 0 0 0.2 0.2 {}
