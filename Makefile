@@ -11,7 +11,7 @@ NETLISTS := netlist/cam_row.spice netlist/crit_bitrow.spice netlist/row15.spice 
 	netlist/crit_array.spice netlist/cam_array.spice
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout cam test unit signoff clean
+.PHONY: all netlists layout sense_plans cam test unit signoff clean
 
 all: netlists cam
 
@@ -38,6 +38,10 @@ build/layout/cam_unit.mag: layout/draw.tcl
 	@for cell in $(LAYOUT_CELLS); do \
 		test -s build/layout/$$cell.mag || { echo "draw.tcl wrote no $$cell.mag"; exit 1; }; \
 	done
+
+# ml_sense and a stack of it at the corners of the row plan, with DRC and LVS
+sense_plans:
+	sh tests/sense_row_plans.sh
 
 # array levels and the whole-CAM bench
 $(NETLISTS) &: scripts/gen_netlist.tcl scripts/spice_text.tcl

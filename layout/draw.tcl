@@ -9,6 +9,11 @@ set ::row_pitch 9.0
 set ::rail_w 0.48
 set ::ml_y 4.5
 set ::ml_w 0.3
+set ::nwell_y 4.2
+
+# ml_sense as the unit array places it: its width and the MATCH pad, from the cell's origin
+set ::sense_w 4.2
+set ::match_pad [list 3.69 [expr {$::nwell_y + 0.75}] 4.13 [expr {$::nwell_y + 1.25}]]
 
 # Geometry helpers, all in um
 
@@ -40,20 +45,24 @@ proc net_label {name layer x1 y1 x2 y2} {
 }
 
 # Contacts and vias, centred on (x, y). Each paints the contact at its least size and
-# the metal pads around it that the enclosure and minimum-area rules ask for.
+# the metal pads (width and height) around it that the enclosure and minimum-area rules ask for.
+# An mcon is drawn at its cut size, so met1 must enclose it, and met3 must enclose a
+# via2 by 0.025 more than Magic draws it.
 array set ::via_layers {
-    mcon  {viali li m1 0.17 0.23}
-    via1  {m2contact m1 m2 0.26 0.32}
-    via2  {m3contact m2 m3 0.28 0.38}
-    via3  {m4contact m3 m4 0.32 0.40}
+    mcon  {viali 0.17 li {0.23 0.17} m1 {0.23 0.29}}
+    via1  {m2contact 0.26 m1 {0.32 0.26} m2 {0.26 0.32}}
+    via2  {m3contact 0.28 m2 {0.38 0.28} m3 {0.34 0.38}}
+    via3  {m4contact 0.32 m3 {0.40 0.32} m4 {0.38 0.40}}
 }
 
 proc cut {kind x y} {
-    lassign $::via_layers($kind) contact below above size pad
+    lassign $::via_layers($kind) contact size below below_pad above above_pad
+    foreach layer [list $below $above] pad [list $below_pad $above_pad] {
+        lassign $pad width height
+        rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+            [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+    }
     set half [expr {$size / 2.0}]
-    set padhalf [expr {$pad / 2.0}]
-    rect $below [expr {$x - $padhalf}] [expr {$y - $half}] [expr {$x + $padhalf}] [expr {$y + $half}]
-    rect $above [expr {$x - $half}] [expr {$y - $padhalf}] [expr {$x + $half}] [expr {$y + $padhalf}]
     rect $contact [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -198,6 +207,15 @@ proc device {type w l x y {orient 0}} {
     return $pads
 }
 
+# Places a device so that the bottom or top edge of its diffusion (and of its source and
+# drain pads) lies at y, and returns its pads as device does.
+proc device_edge {type w l x edge y {orient 0}} {
+    set cell [device_cell $type $w $l]
+    lassign [orient_box $orient 0 0 [dict get $::device_pads($cell) s]] - low - high
+    set centre [expr {$edge eq "bottom" ? $y - $low : $y - $high}]
+    return [device $type $w $l $x $centre $orient]
+}
+
 # centre of a pad
 proc pad_mid {pad} {
     lassign $pad x1 y1 x2 y2
@@ -209,6 +227,12 @@ proc trace {layer w x1 y1 x2 y2} {
     set half [expr {$w / 2.0}]
     rect $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
     rect $layer [expr {$x2 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x2 + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# a pad stretched up or down to y, such as a source to its rail
+proc strap {layer pad y} {
+    lassign $pad x1 y1 x2 y2
+    rect $layer $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
 }
 
 proc start_cell {name} {
@@ -231,8 +255,97 @@ proc draw_dck_cell {} {
     error "dck_cell is not drawn yet"
 }
 
+# gate contacts of an NMOS and the PMOS above it, joined on poly and met1
+proc join_gates {lower upper} {
+    lassign [dict get $lower g] x1 - x2 bottom
+    lassign [pad_mid [dict get $lower g]] x
+    set top [lindex [dict get $upper g] 1]
+    rect m1 $x1 $bottom $x2 $top
+    rect poly [expr {$x - 0.165}] $bottom [expr {$x + 0.165}] $top
+}
+
 proc draw_ml_sense {} {
-    error "ml_sense is not drawn yet"
+    set pitch $::row_pitch
+    set half [expr {$::rail_w / 2.0}]
+    set width $::sense_w
+    start_cell ml_sense
+
+    # devices, gate contacts facing the well edge
+    # The kit's PMOS carries its own well 0.5 past its diffusion on the gate side, so the PMOS
+    # start 0.5 above the row's well edge. The NMOS gate contacts stop one mcon spacing short
+    # of the PMOS ones and are joined to them on poly and met1.
+    set pbottom [expr {$::nwell_y + 0.5}]
+    set ntop [expr {$::nwell_y - 0.46}]
+    set pre [device_edge pfet_01v8 2 0.15 0.6 bottom $pbottom v]
+    set psense [device_edge pfet_01v8 2 0.15 1.6 bottom $pbottom v]
+    set nsense [device_edge nfet_01v8 0.42 0.15 1.6 top $ntop]
+    set keep [device_edge pfet_01v8 0.5 0.15 2.6 bottom $pbottom v]
+    set pout [device_edge pfet_01v8 1 0.15 3.6 bottom $pbottom v]
+    set nout [device_edge nfet_01v8 0.84 0.15 3.6 top $ntop]
+
+    join_gates $nsense $psense
+    join_gates $nout $pout
+
+    lassign [dict get $psense d] - - - top
+    lassign [dict get $nout d] - bottom
+    if {$top > $pitch - $half - 0.14 || $bottom < $half + 0.14} {
+        error "nwell_y $::nwell_y leaves no room for the sense in a row pitch of $pitch"
+    }
+
+    # rails, well and taps
+    pin VSS m1 0 -$half $width $half
+    pin VDD m1 0 [expr {$pitch - $half}] $width [expr {$pitch + $half}]
+    rect nwell 0 $::nwell_y $width $pitch
+    foreach pad [list [dict get $pre s] [dict get $psense s] [dict get $keep d] [dict get $pout s]] {
+        strap m1 $pad $pitch
+    }
+    foreach pad [list [dict get $nsense s] [dict get $nout s]] {
+        strap m1 $pad 0
+    }
+    tap n 2.82 [expr {$pitch - 0.45}]
+    tap p 2.6 0.45
+    rect m1 2.485 0 2.715 0.45
+
+    # ML on met1
+    lassign [dict get $pre d] - y1 x2
+    lassign [dict get $psense g] gx1 gy1 - gy2
+    rect m1 [expr {$x2 - 0.05}] $gy1 [expr {$x2 + 0.09}] [expr {$y1 + 0.2}]
+    rect m1 [expr {$x2 - 0.05}] $gy1 $gx1 $gy2
+
+    # SENSE
+    lassign [dict get $nsense d] - y1 x2
+    lassign [dict get $psense d] - py1
+    lassign [dict get $pout g] gx1 gy1 - gy2
+    rect m1 [expr {$x2 - 0.05}] $y1 [expr {$x2 + 0.09}] [expr {$py1 + 0.2}]
+    rect m1 [expr {$x2 - 0.05}] $gy1 $gx1 $gy2
+    net_label SENSE m1 [expr {$x2 - 0.05}] $gy1 [expr {$x2 + 0.09}] $gy2
+
+    # MATCH and its pad
+    lassign [dict get $nout d] - y1 x2
+    lassign [dict get $pout d] - py1
+    rect m1 [expr {$x2 - 0.05}] $y1 [expr {$x2 + 0.09}] [expr {$py1 + 0.2}]
+    lassign [pad_mid [dict get $pout d]] x y
+    cut via1 $x $y
+    pin MATCH m2 {*}$::match_pad
+
+    # PRE_N column, kept left of ML
+    lassign [pad_mid [dict get $pre g]] x y
+    set column [expr {$x - 0.25}]
+    cut via1 $column $y
+    pin PRE_N m2 [expr {$column - 0.13}] 0 [expr {$column + 0.13}] $pitch
+
+    # ML from the tile, on to the keeper
+    lassign [pad_mid [dict get $pre d]] hub
+    lassign [pad_mid [dict get $keep s]] keep_x joint
+    cut via2 $hub $::ml_y
+    trace m2 0.38 $hub $::ml_y $hub $joint
+    trace m2 0.26 $hub $joint $keep_x $joint
+    cut via1 $hub $joint
+    cut via1 $keep_x $joint
+    set ml_half [expr {$::ml_w / 2.0}]
+    pin ML m3 0 [expr {$::ml_y - $ml_half}] [expr {$hub + 0.17}] [expr {$::ml_y + $ml_half}]
+
+    finish_cell ml_sense
 }
 
 proc draw_nor11t_cell {} {
