@@ -15,6 +15,9 @@ set ::nwell_y 4.2
 set ::sense_w 4.2
 set ::match_pad [list 3.69 [expr {$::nwell_y + 0.75}] 4.13 [expr {$::nwell_y + 1.25}]]
 
+# nor11t_cell stands alone with a height of its own
+set ::nor11t_height 4.6
+
 # Geometry helpers, all in um
 
 proc um {value} {
@@ -55,10 +58,14 @@ array set ::via_layers {
     via3  {m4contact 0.32 m3 {0.40 0.32} m4 {0.38 0.40}}
 }
 
-proc cut {kind x y} {
+# turned swaps the pads' width and height
+proc cut {kind x y {turned 0}} {
     lassign $::via_layers($kind) contact size below below_pad above above_pad
     foreach layer [list $below $above] pad [list $below_pad $above_pad] {
         lassign $pad width height
+        if {$turned} {
+            lassign $pad height width
+        }
         rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
             [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
     }
@@ -348,8 +355,98 @@ proc draw_ml_sense {} {
     finish_cell ml_sense
 }
 
+# A rectangle in one half of a mirrored cell: a1 and a2 are distances from the axis, and
+# side is -1 for the left half or 1 for the right.
+proc side_rect {side layer a1 y1 a2 y2} {
+    set x1 [expr {$side * $a1}]
+    set x2 [expr {$side * $a2}]
+    rect $layer [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
+}
+
+# One half of the 11T-NOR cell: the inverter that drives node, its access device, and the
+# transmission gate from searchline to MM whose PMOS is gated by node. The node reaches
+# the other half's gates on met2 at height track.
+proc nor11t_half {side node bitline searchline track} {
+    set top $::nor11t_height
+    set outer [expr {$side < 0 ? "s" : "d"}]
+    set inner [expr {$side < 0 ? "d" : "s"}]
+
+    # devices
+    set pull_up [device_edge pfet_01v8 0.42 0.15 [expr {$side * 1.0}] bottom 3.7 v]
+    set pull_down [device_edge nfet_01v8 0.42 0.15 [expr {$side * 1.0}] top 2.2]
+    set pass [device_edge nfet_01v8 0.42 0.15 [expr {$side * 2.2}] top 0.8]
+    set gate_p [device_edge pfet_01v8 0.42 0.15 [expr {$side * 2.2}] bottom 3.7 v]
+    set gate_n [device_edge nfet_01v8 0.42 0.15 [expr {$side * 2.2}] top 2.2]
+    join_gates $pull_down $pull_up
+    strap m1 [dict get $pull_up $inner] $top
+    strap m1 [dict get $pull_down $inner] 0
+
+    # storage node, down to the access device and across to the other half
+    side_rect $side m1 1.285 0.45 1.425 3.9
+    side_rect $side m1 1.285 0.45 2.0 0.73
+    side_rect $side m1 1.285 3.265 2.2 3.495
+    net_label $node m1 [expr {$side * 1.425}] 1.0 [expr {$side * 1.285}] 1.5
+    cut via1 [expr {$side * 1.45}] $track
+    trace m2 0.26 [expr {$side * 1.45}] $track [expr {-$side * 1.0}] $track
+    cut via1 [expr {-$side * 1.0}] $track 1
+
+    # The other node reaches the transmission gate's NMOS on poly, under the storage node,
+    # so that gate's met1 pad stands alone and is grown to met1's least area.
+    side_rect $side poly 1.0 2.31 2.2 2.64
+    lassign [dict get $gate_n g] x1 y1 x2
+    rect m1 $x1 $y1 $x2 [expr {$y1 + 0.3}]
+
+    # bitline
+    side_rect $side m1 2.42 0.45 3.15 0.73
+    cut via1 [expr {$side * 3.15}] 0.59 1
+    pin $bitline m2 [expr {$side * 3.28}] 0 [expr {$side * 3.02}] $top
+
+    # searchline over the transmission gate's inner pads
+    foreach device [list $gate_p $gate_n] {
+        lassign [pad_mid [dict get $device $inner]] - y
+        cut via1 [expr {$side * 1.98}] $y
+    }
+    pin $searchline m2 [expr {$side * 2.11}] 0 [expr {$side * 1.85}] $top
+
+    # MM
+    side_rect $side m1 2.49 1.9 2.81 4.0
+    cut_stack m3 [expr {$side * 2.65}] 2.475
+
+    # wordline
+    side_rect $side m1 2.2 0.96 2.81 1.19
+    cut_stack m3 [expr {$side * 2.65}] 1.075
+}
+
 proc draw_nor11t_cell {} {
-    error "nor11t_cell is not drawn yet"
+    set top $::nor11t_height
+    set edge 3.35
+    set half [expr {$::rail_w / 2.0}]
+    start_cell nor11t_cell
+
+    # rails, well and taps
+    pin VSS m1 -$edge -$half $edge $half
+    pin VDD m1 -$edge [expr {$top - $half}] $edge [expr {$top + $half}]
+    rect nwell -$edge 3.2 $edge $top
+    tap p -0.22 0.5
+    tap n 0 4.15
+    rect m1 -0.115 4.15 0.115 $top
+
+    # match pull-down on the axis
+    set match [device_edge nfet_01v8 0.42 0.15 0 top 2.2]
+    strap m1 [dict get $match s] 0
+    cut_stack m3 [lindex [pad_mid [dict get $match d]] 0] 1.79
+    cut_stack m3 {*}[pad_mid [dict get $match g]]
+    rect m3 -2.65 2.325 2.65 2.625
+
+    # rows
+    pin ML m3 -$edge 1.64 $edge 1.94
+    pin WL m3 -$edge 0.925 $edge 1.225
+
+    # The two nodes cross on met2 at different heights, the only place where the halves differ.
+    nor11t_half -1 Q BL SL 3.395
+    nor11t_half 1 QB BLB SLB 2.935
+
+    finish_cell nor11t_cell
 }
 
 proc draw_cam_unit {} {
