@@ -242,8 +242,11 @@ proc strap {layer pad y} {
     rect $layer $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
 }
 
+# A drawing left in the folder by an earlier run would be read back and drawn over, so
+# it is deleted first.
 proc start_cell {name} {
     set ::edit_cell $name
+    file delete -force $name.mag
     load $name
 }
 

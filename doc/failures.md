@@ -63,3 +63,22 @@ being sized; they describe the failing version, not the current design.
 - **ngspice's reset starts a new plot and hides earlier vectors,** so values carried between runs in one deck are
   kept in control variables.
 - **ngspice wrote bsim4v5.out into the project root.** The session driver runs its commands in the deck's folder.
+
+## Layout
+
+- **The kit's PMOS wells left notches along the row's well edge.** The PMOS generator draws its own n-well 0.5 um
+  past the diffusion on the gate-contact side, so PMOS with their gate contacts facing the well edge pushed 0.3 um
+  tongues of well below it, too close to the NMOS diffusions and to each other. ml_sense and nor11t_cell start
+  their PMOS diffusions 0.5 um above the well edge, so the generated wells end on it.
+- **An inverter's two gate contacts failed the contact spacing.** Gate contacts of the NMOS and PMOS placed to
+  overlap did not coincide, and the partly overlapping cuts broke the licon and mcon rules. The NMOS now stop
+  0.46 um under the well edge, which leaves the two contacts one mcon spacing apart, and the gates are joined on
+  poly and met1 between them.
+- **The contact helper drew mcon and via2 with too little metal.** An mcon is drawn at its cut size, so met1 must
+  enclose it by 0.03 and 0.06 um, and met3 must enclose a via2 by 0.065 um of the cut. The helper's pads are now
+  0.23 by 0.29 um of met1 and 0.34 by 0.38 um of met3.
+- **ml_sense failed met2 spacing for some matchline heights.** With ML's via2 between 0.15 and 0.4 um from the
+  keeper jumper, the wider via2 pad and the jumper left a met2 notch. The drop from ML is now as wide as that pad,
+  and the row-plan check (`make sense_plans`) draws ML at heights around the jumper.
+- **A redrawn cell kept the shapes of its last drawing.** Drawing into a folder that still held the cell's .mag
+  read it back and painted over it. Each cell's old .mag is now deleted before it is drawn.
