@@ -358,12 +358,16 @@ proc draw_ml_sense {} {
     finish_cell ml_sense
 }
 
-# A rectangle in one half of a mirrored cell: a1 and a2 are distances from the axis, and
-# side is -1 for the left half or 1 for the right.
-proc side_rect {side layer a1 y1 a2 y2} {
+# A box in one half of a mirrored cell: a1 and a2 are distances from the axis, and side is
+# -1 for the left half or 1 for the right.
+proc side_box {side a1 y1 a2 y2} {
     set x1 [expr {$side * $a1}]
     set x2 [expr {$side * $a2}]
-    rect $layer [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
+    return [list [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2]
+}
+
+proc side_rect {side layer a1 y1 a2 y2} {
+    rect $layer {*}[side_box $side $a1 $y1 $a2 $y2]
 }
 
 # One half of the 11T-NOR cell: the inverter that drives node, its access device, and the
@@ -371,13 +375,12 @@ proc side_rect {side layer a1 y1 a2 y2} {
 # the other half's gates on met2 at height track.
 proc nor11t_half {side node bitline searchline track} {
     set top $::nor11t_height
-    set outer [expr {$side < 0 ? "s" : "d"}]
     set inner [expr {$side < 0 ? "d" : "s"}]
 
     # devices
     set pull_up [device_edge pfet_01v8 0.42 0.15 [expr {$side * 1.0}] bottom 3.7 v]
     set pull_down [device_edge nfet_01v8 0.42 0.15 [expr {$side * 1.0}] top 2.2]
-    set pass [device_edge nfet_01v8 0.42 0.15 [expr {$side * 2.2}] top 0.8]
+    device_edge nfet_01v8 0.42 0.15 [expr {$side * 2.2}] top 0.8
     set gate_p [device_edge pfet_01v8 0.42 0.15 [expr {$side * 2.2}] bottom 3.7 v]
     set gate_n [device_edge nfet_01v8 0.42 0.15 [expr {$side * 2.2}] top 2.2]
     join_gates $pull_down $pull_up
@@ -388,7 +391,7 @@ proc nor11t_half {side node bitline searchline track} {
     side_rect $side m1 1.285 0.45 1.425 3.9
     side_rect $side m1 1.285 0.45 2.0 0.73
     side_rect $side m1 1.285 3.265 2.2 3.495
-    net_label $node m1 [expr {$side * 1.425}] 1.0 [expr {$side * 1.285}] 1.5
+    net_label $node m1 {*}[side_box $side 1.285 1.0 1.425 1.5]
     cut via1 [expr {$side * 1.45}] $track
     trace m2 0.26 [expr {$side * 1.45}] $track [expr {-$side * 1.0}] $track
     cut via1 [expr {-$side * 1.0}] $track 1
@@ -402,14 +405,14 @@ proc nor11t_half {side node bitline searchline track} {
     # bitline
     side_rect $side m1 2.42 0.45 3.15 0.73
     cut via1 [expr {$side * 3.15}] 0.59 1
-    pin $bitline m2 [expr {$side * 3.28}] 0 [expr {$side * 3.02}] $top
+    pin $bitline m2 {*}[side_box $side 3.02 0 3.28 $top]
 
     # searchline over the transmission gate's inner pads
     foreach device [list $gate_p $gate_n] {
         lassign [pad_mid [dict get $device $inner]] - y
         cut via1 [expr {$side * 1.98}] $y
     }
-    pin $searchline m2 [expr {$side * 2.11}] 0 [expr {$side * 1.85}] $top
+    pin $searchline m2 {*}[side_box $side 1.85 0 2.11 $top]
 
     # MM
     side_rect $side m1 2.49 1.9 2.81 4.0

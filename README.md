@@ -95,6 +95,8 @@ The die-side step is 1.17 times the 150 mV step against a budget of 1.1, which l
 `make` netlists the xschem cells, writes the array netlists and the generated benches, and runs the whole CAM at
 the typical corner. `make test` runs the unit tests of the measurements and then `signoff run` on every
 configuration in signoff/. CI (.ci/run) installs what it needs and runs `make test` from a clean build.
+`make sense_plans` draws ml_sense at the corners of the row plan it must fit (row pitch 7.5 to 10.5 um, ML at 35
+to 65% of it), alone and as three mirrored rows, and checks each drawing with DRC and LVS.
 
 The tools it needs are ngspice, xschem, Tcl, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off
 command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. While any row in signoff/pending is

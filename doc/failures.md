@@ -80,5 +80,8 @@ being sized; they describe the failing version, not the current design.
 - **ml_sense failed met2 spacing for some matchline heights.** With ML's via2 between 0.15 and 0.4 um from the
   keeper jumper, the wider via2 pad and the jumper left a met2 notch. The drop from ML is now as wide as that pad,
   and the row-plan check (`make sense_plans`) draws ML at heights around the jumper.
+- **A gate pad of nor11t_cell failed met1's least area.** The transmission gates' NMOS take their gates on poly
+  from the inverters beside them, so their own met1 gate pads connect to nothing else and measured 0.067 um2
+  against 0.083 um2. Each is grown to 0.29 by 0.3 um.
 - **A redrawn cell kept the shapes of its last drawing.** Drawing into a folder that still held the cell's .mag
   read it back and painted over it. Each cell's old .mag is now deleted before it is drawn.
