@@ -496,27 +496,3 @@ C {lab_pin.sym} 280 1060 0 0 {name=l_MK2N_280_1060 lab=Q2}
 C {lab_pin.sym} 320 1090 0 1 {name=l_MK2N_320_1090 lab=VSS}
 C {lab_pin.sym} 320 1060 0 1 {name=l_MK2N_320_1060 lab=VSS}
 T {L 6, weak keeper for rule 1} 360 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1280 0 0 {name=CWL model=cap_mim_m3_1 W=0.95 L=0.95 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 1250 0 0 {name=l_CWL_t lab=WL}
-C {lab_pin.sym} 300 1310 0 0 {name=l_CWL_b lab=VSS}
-T {2.4 fF wire, 12 um} 320 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 1280 0 0 {name=CML model=cap_mim_m3_1 W=0.95 L=0.95 MF=1 spiceprefix=X}
-C {lab_pin.sym} 550 1250 0 0 {name=l_CML_t lab=ML}
-C {lab_pin.sym} 550 1310 0 0 {name=l_CML_b lab=VSS}
-T {2.4 fF wire, 12 um} 570 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1280 0 0 {name=CBL model=cap_mim_m3_1 W=0.62 L=0.63 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1250 0 0 {name=l_CBL_t lab=BL}
-C {lab_pin.sym} 800 1310 0 0 {name=l_CBL_b lab=VSS}
-T {1.2 fF wire, 6 um} 820 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 1280 0 0 {name=CBLB model=cap_mim_m3_1 W=0.62 L=0.63 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1050 1250 0 0 {name=l_CBLB_t lab=BLB}
-C {lab_pin.sym} 1050 1310 0 0 {name=l_CBLB_b lab=VSS}
-T {1.2 fF wire, 6 um} 1070 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1280 0 0 {name=CSL model=cap_mim_m3_1 W=0.62 L=0.63 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 1250 0 0 {name=l_CSL_t lab=SL}
-C {lab_pin.sym} 1300 1310 0 0 {name=l_CSL_b lab=VSS}
-T {1.2 fF wire, 6 um} 1320 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 1280 0 0 {name=CSLB model=cap_mim_m3_1 W=0.62 L=0.63 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1550 1250 0 0 {name=l_CSLB_t lab=SLB}
-C {lab_pin.sym} 1550 1310 0 0 {name=l_CSLB_b lab=VSS}
-T {1.2 fF wire, 6 um} 1570 1290 0 0 0.2 0.2 {}
