@@ -4,11 +4,27 @@ set ::grid 0.005
 
 # Row plan shared by the bit tile, the sense and the unit array.
 # Rails are met1 on the tile's bottom (VSS) and top (VDD) edges, centred on the edge, so
-# neighbouring rows mirror about them. WL and ML run across on met3; columns run up on met2.
+# neighbouring rows mirror about them. The n-well spans from nwell_y to the top edge.
+# WL and ML run across on met3; columns run up on met2.
 set ::row_pitch 9.0
 set ::rail_w 0.48
-set ::ml_y 4.5
+set ::nwell_y 4.34
+set ::ml_y 3.2
 set ::ml_w 0.3
+set ::wl_y 0.5
+set ::wl_w 0.3
+
+# met3 tracks inside the tile: the bitline straps between the two copies, and the four
+# storage nodes, which cross copy A to reach ignore_pd
+set ::track_w 0.3
+array set ::track_y {
+    BL 1.29
+    BLB 1.89
+    QB 4.7
+    Q 5.4
+    Q2 6.1
+    Q2B 6.8
+}
 
 # Geometry helpers, all in um
 
@@ -40,21 +56,25 @@ proc net_label {name layer x1 y1 x2 y2} {
 }
 
 # Contacts and vias, centred on (x, y). Each paints the contact at its least size and
-# the metal pads around it that the enclosure and minimum-area rules ask for.
+# the pads around it that the enclosure and minimum-area rules ask for: for every kind,
+# the layer below, its pad width and height, the layer above and its pad width and height.
+# Direction v turns both pads by 90 degrees, for a pad that has to be narrow in x.
 array set ::via_layers {
-    mcon  {viali li m1 0.17 0.23}
-    via1  {m2contact m1 m2 0.26 0.32}
-    via2  {m3contact m2 m3 0.28 0.38}
-    via3  {m4contact m3 m4 0.32 0.40}
+    licon {polycont 0.17 poly 0.33 0.33 li 0.33 0.17}
+    mcon  {viali 0.17 li 0.23 0.17 m1 0.23 0.29}
+    via1  {m2contact 0.26 m1 0.32 0.26 m2 0.26 0.32}
+    via2  {m3contact 0.28 m2 0.38 0.28 m3 0.34 0.38}
+    via3  {m4contact 0.32 m3 0.40 0.32 m4 0.32 0.40}
 }
 
-proc cut {kind x y} {
-    lassign $::via_layers($kind) contact below above size pad
-    set half [expr {$size / 2.0}]
-    set padhalf [expr {$pad / 2.0}]
-    rect $below [expr {$x - $padhalf}] [expr {$y - $half}] [expr {$x + $padhalf}] [expr {$y + $half}]
-    rect $above [expr {$x - $half}] [expr {$y - $padhalf}] [expr {$x + $half}] [expr {$y + $padhalf}]
-    rect $contact [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+proc cut {kind x y {direction h}} {
+    lassign $::via_layers($kind) contact size below below_w below_h above above_w above_h
+    if {$direction eq "v"} {
+        lassign [list $below_h $below_w $above_h $above_w] below_w below_h above_w above_h
+    }
+    foreach {layer w h} [list $below $below_w $below_h $above $above_w $above_h $contact $size $size] {
+        rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+    }
 }
 
 # vias from met1 up to the given metal
@@ -64,6 +84,13 @@ proc cut_stack {top x y} {
         cut $kind $x $y
         if {$metal eq $top} break
     }
+}
+
+# A gate contact up to met1 at (x, y), for a device drawn with gate contact none; the
+# caller draws the poly from the gate to the pad.
+proc gate_contact {x y} {
+    cut licon $x $y
+    cut mcon $x $y
 }
 
 # Substrate and well taps, centred on (x, y), joined up to met1. An n-tap must sit in nwell.
@@ -77,26 +104,28 @@ proc tap {kind x y} {
 }
 
 # Devices. The kit's generator draws each one, with its terminals on met1; we read the
-# terminal pads back from the saved cell, because no command returns them.
+# terminal pads back from the saved cell, because no command returns them. A device drawn
+# with gate contact none has bare poly ends, for a gate that the caller wires in poly.
 
-proc device_cell {type w l} {
-    set key "$type $w $l"
+proc device_cell {type w l contact} {
+    set key "$type $w $l $contact"
     if {[info exists ::device_cache($key)]} {
         return $::device_cache($key)
     }
+    set top [expr {$contact eq "top"}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf 1 m 1 \
-        guard 0 topc 1 botc 0]
+        guard 0 topc $top botc 0]
     load $cell
     select top cell
     save $cell
     load $::edit_cell
     set ::device_cache($key) $cell
-    set ::device_pads($cell) [read_pads $cell.mag]
+    set ::device_pads($cell) [read_pads $cell.mag $top]
     return $cell
 }
 
 # met1 pads of a saved device cell: gate (above the channel), left and right diffusion
-proc read_pads {path} {
+proc read_pads {path gate} {
     set channel [open $path]
     set layer ""
     set boxes {}
@@ -120,10 +149,14 @@ proc read_pads {path} {
             dict set pads g $group
         }
     }
-    foreach name {g s d} {
+    set names [expr {$gate ? {g s d} : {s d}}]
+    foreach name $names {
         if {![dict exists $pads $name]} {
             error "device cell $path: no $name pad among [llength $groups] met1 groups"
         }
+    }
+    if {[dict size $pads] != [llength $names]} {
+        error "device cell $path: [dict size $pads] met1 groups, expected [llength $names]"
     }
     return $pads
 }
@@ -183,10 +216,10 @@ proc orient_box {orient x y box} {
 }
 
 # Places a kit transistor with its centre at (x, y) in the edit cell and returns its
-# met1 pads there as a dict: g (gate), and s and d (the left and right diffusion of the
-# device before it is turned).
-proc device {type w l x y {orient 0}} {
-    set cell [device_cell $type $w $l]
+# met1 pads there as a dict: g (gate, when it has a contact), and s and d (the left and
+# right diffusion of the device before it is turned).
+proc device {type w l x y {orient 0} {contact top}} {
+    set cell [device_cell $type $w $l $contact]
     set x [on_grid $x]
     set y [on_grid $y]
     box [um $x] [um $y] [um $x] [um $y]
@@ -221,10 +254,85 @@ proc finish_cell {name} {
     save $name
 }
 
+# rails, n-well, ML and WL across a cell of the row, from x = 0 to x = width
+proc row_frame {width} {
+    set half [expr {$::rail_w / 2.0}]
+    rect m1 0 [expr {-$half}] $width $half
+    rect m1 0 [expr {$::row_pitch - $half}] $width [expr {$::row_pitch + $half}]
+    rect nwell 0 $::nwell_y $width $::row_pitch
+    foreach {y w} [list $::ml_y $::ml_w $::wl_y $::wl_w] {
+        rect m3 0 [expr {$y - $w / 2.0}] $width [expr {$y + $w / 2.0}]
+    }
+}
+
+# a horizontal met3 track of the tile from x1 to x2
+proc track {name x1 x2} {
+    set half [expr {$::track_w / 2.0}]
+    rect m3 $x1 [expr {$::track_y($name) - $half}] $x2 [expr {$::track_y($name) + $half}]
+}
+
+# a vertical wire of the given layer and width at x, from y1 to y2
+proc riser {layer w x y1 y2} {
+    set half [expr {$w / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
 # Cells
 
+# ignore_pd: two series stacks from ML to VSS. Each stack is a pair of devices on one
+# diffusion, so its middle node needs no contact to anything. The stacks are mirror
+# images with their VSS ends inside, and the four gates rise on met2 to the met3 tracks
+# that arrive from dck_cell at the right edge.
+set ::ignore_w 2.94
+
 proc draw_ignore_pd {} {
-    error "ignore_pd is not drawn yet"
+    start_cell ignore_pd
+    set width $::ignore_w
+    set cx [expr {$width / 2.0}]
+    row_frame $width
+
+    # devices; the pair's diffusion spans 2.3 to 3.5, across ML. Both gates of a pair are
+    # contacted 0.37 beyond the diffusion, because the kit's own contact at 0.275 sits
+    # 0.2 from the partner's poly end, under the 0.21 spacing.
+    foreach {side top_gate bottom_gate} {-1 Q Q2B 1 QB Q2} {
+        set p [expr {$cx + $side * 0.75}]
+        set upper [expr {$p + $side * 0.22}]
+        set lower [expr {$p - $side * 0.22}]
+        device nfet_01v8 1.2 0.15 $upper 2.9 0 none
+        device nfet_01v8 1.2 0.15 $lower 2.9 0 none
+
+        # ML end
+        set x [expr {$p + $side * 0.44}]
+        cut via1 $x $::ml_y
+        cut via2 $x $::ml_y
+
+        # gates up to their tracks
+        foreach {x y neck name direction} [list $upper 3.87 3.6 $top_gate h $lower 1.93 2.2 $bottom_gate v] {
+            rect poly [expr {$x - 0.075}] [expr {min($y, $neck)}] [expr {$x + 0.075}] [expr {max($y, $neck)}]
+            gate_contact $x $y
+            cut via1 $x $y $direction
+            riser m2 0.14 $x $y $::track_y($name)
+            cut via2 $x $::track_y($name)
+            track $name [expr {min($x - 0.19, $width - 0.8)}] $width
+        }
+    }
+
+    # both VSS ends down to the rail, with the substrate tap
+    rect m1 [expr {$cx - 0.245}] 0 [expr {$cx + 0.245}] 3.5
+    tap p $cx 0.345
+
+    # well tap
+    tap n $cx 8.6
+    rect m1 [expr {$cx - 0.115}] 8.6 [expr {$cx + 0.115}] $::row_pitch
+
+    # ports
+    set half [expr {$::rail_w / 2.0}]
+    pin VSS m1 0 [expr {-$half}] $width $half
+    pin ML m3 0 [expr {$::ml_y - $::ml_w / 2.0}] $width [expr {$::ml_y + $::ml_w / 2.0}]
+    foreach name {Q QB Q2 Q2B} {
+        pin $name m3 [expr {$width - 0.3}] [expr {$::track_y($name) - 0.15}] $width [expr {$::track_y($name) + 0.15}]
+    }
+    finish_cell ignore_pd
 }
 
 proc draw_dck_cell {} {
