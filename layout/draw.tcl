@@ -19,7 +19,7 @@ set ::wl_w 0.3
 set ::track_w 0.3
 array set ::track_y {
     BL 1.29
-    BLB 1.89
+    BLB 1.95
     QB 4.7
     Q 5.4
     Q2 6.1
@@ -231,6 +231,19 @@ proc device {type w l x y {orient 0} {contact top}} {
     return $pads
 }
 
+# Places a device by the centre of its diffusion. A kit device with a gate contact has
+# its origin off that centre, by 0.155 (nfet) or 0.18 (pfet) towards the contact.
+proc fet {type w l x y {orient 0} {contact top}} {
+    set shift 0
+    if {$contact eq "top"} {
+        set shift [expr {$type eq "nfet_01v8" ? 0.155 : 0.18}]
+    }
+    if {$orient eq "v"} {
+        set shift [expr {-$shift}]
+    }
+    return [device $type $w $l $x [expr {$y + $shift}] $orient $contact]
+}
+
 # centre of a pad
 proc pad_mid {pad} {
     lassign $pad x1 y1 x2 y2
@@ -335,8 +348,244 @@ proc draw_ignore_pd {} {
     finish_cell ignore_pd
 }
 
+# dck_cell: copy A (the 11T-NOR cell) at the left, next to ignore_pd, copy B (the 6T
+# latch) at the right, and the eight L = 6 devices between them. Each copy is two mirror
+# halves about its own axis; its inverters have no gate contacts of their own, so the
+# drain strips run straight from NMOS to PMOS, and each gate is contacted on the outer
+# side of the well boundary. The storage nodes cross the tile on met3 tracks, which also
+# close each latch's cross-coupling.
+#
+# x positions: copy A's axis, the L = 6 devices' centre, copy B's axis, and the width.
+set ::copy_a_x 2.12
+set ::long_x 7.7
+set ::copy_b_x 12.65
+set ::dck_w 14.13
+set ::tile_w [expr {$::ignore_w + $::dck_w}]
+set ::row_end right
+
+# Columns and the wordline, relative to the tile origin (ignore_pd's left edge). The
+# search lines run over copy A, the bitlines over copy B.
+array set ::column_x [list \
+    SL  [expr {$::ignore_w + $::copy_a_x - 0.4}] \
+    SLB [expr {$::ignore_w + $::copy_a_x + 0.4}] \
+    BL  [expr {$::ignore_w + $::copy_b_x - 0.28}] \
+    BLB [expr {$::ignore_w + $::copy_b_x + 0.28}]]
+
+# One latch half of a copy, mirrored by side (-1 left, 1 right) about the axis at x0:
+# the inverter at 0.94 + spread from the axis, sources outside, drain strip inside, and
+# the access device below the NMOS, shifted in by 0.44 to share the drain's x. The gate
+# (net gate) is contacted outside the boundary and rises on met2 to its track.
+proc latch_half {x0 side spread gate} {
+    set xo [expr {$x0 + $side * (0.94 + $spread)}]
+    set inner [expr {$xo - $side * 0.22}]
+    set outer [expr {$xo + $side * 0.22}]
+    set access [expr {$xo - $side * 0.44}]
+    fet nfet_01v8 1.6 0.15 $xo 3.04 0 none
+    fet pfet_01v8 1.3 0.15 $xo 5.3 0 none
+    fet nfet_01v8 1.0 0.15 $access 1.29 v
+
+    # drain strip; sources to the rails
+    riser m1 0.23 $inner 0.79 5.95
+    riser m1 0.23 $outer 0 3.84
+    riser m1 0.23 $outer 4.65 $::row_pitch
+
+    # gate: poly across the boundary, contact outside, up to the track
+    rect poly [expr {$xo - 0.075}] 3.9 [expr {$xo + 0.075}] 4.6
+    rect poly [expr {min($xo, $outer) - 0.075}] 4.1 [expr {max($xo, $outer) + 0.075}] 4.25
+    gate_contact $outer 4.165
+    cut via1 $outer 4.165
+    riser m2 0.14 $outer 4.165 $::track_y($gate)
+    cut via2 $outer $::track_y($gate)
+
+    # wordline from the access gate, beside the drain strip
+    set wl [expr {$access + $side * 0.21}]
+    rect m1 [expr {min($access, $wl) - 0.16}] 0.4 [expr {max($access, $wl) + 0.16}] 0.63
+    cut via1 $wl 0.515
+    cut via2 $wl $::wl_y
+    return [list $xo $inner [expr {$access - $side * 0.22}]]
+}
+
 proc draw_dck_cell {} {
-    error "dck_cell is not drawn yet"
+    start_cell dck_cell
+    row_frame $::dck_w
+    set ax $::copy_a_x
+    set mx $::long_x
+    set bx $::copy_b_x
+
+    # Copy A. Left half holds Q, right half QB; each half's gate is the other half's node.
+    foreach {side gate node bitline} {-1 QB Q BL 1 Q QB BLB} {
+        lassign [latch_half $ax $side 0.68 $gate] xo inner bit_x
+
+        # bitline up to its strap
+        set bit_y $::track_y($bitline)
+        if {$bit_y > 1.79} {
+            riser m1 0.23 $bit_x 1.29 [expr {$bit_y + 0.13}]
+        }
+        cut via1 $bit_x $bit_y
+        cut via2 $bit_x $bit_y
+
+        # transmission gate: NMOS below the boundary, PMOS above, match node outside
+        set tx [expr {$ax + $side * 0.62}]
+        set mm [expr {$tx + $side * 0.22}]
+        set search [expr {$tx - $side * 0.22}]
+        fet nfet_01v8 0.42 0.15 $tx 3.79 0 none
+        set pmos [fet pfet_01v8 0.42 0.15 $tx 4.86]
+        riser m1 0.23 $mm 3.58 5.07
+
+        # NMOS gate joins the inverter's gate in poly under the drain strip
+        rect poly [expr {min($xo, $tx) - 0.075}] 4.1 [expr {max($xo, $tx) + 0.075}] 4.25
+
+        # PMOS gate from this half's own drain strip
+        lassign [dict get $pmos g] gx1 gy1 gx2 gy2
+        rect m1 [expr {min($inner - 0.115, $gx1)}] $gy1 [expr {max($inner + 0.115, $gx2)}] $gy2
+
+        # search line column: vias on both devices, kept 0.14 from MPD's gate pad
+        set column [expr {$search + $side * 0.015}]
+        cut via1 $column 3.79 v
+        cut via1 $column 4.86 v
+        riser m2 0.14 $search 0 $::row_pitch
+
+        # own node up to its track
+        set drop_y $::track_y($node)
+        cut via1 $inner $drop_y
+        cut via2 $inner $drop_y
+    }
+
+    # match pull-down on the axis; match node bar across both gates
+    # (its gate contact is 0.2 clear of the transmission gates' diffusion above it)
+    fet nfet_01v8 0.7 0.15 $ax 2.76
+    rect m1 [expr {$ax - 0.955}] 4.14 [expr {$ax + 0.955}] 4.37
+    rect m1 [expr {$ax - 0.115}] 3.27 [expr {$ax + 0.115}] 4.37
+    riser m1 0.23 [expr {$ax - 0.22}] 0 3.11
+    rect m1 [expr {$ax + 0.105}] 2.85 [expr {$ax + 1.06}] 3.11
+    rect m1 [expr {$ax + 0.74}] 2.85 [expr {$ax + 1.06}] 3.33
+    cut via1 [expr {$ax + 0.9}] $::ml_y
+    cut via2 [expr {$ax + 0.9}] $::ml_y
+    tap p [expr {$ax - 0.22}] 0.345
+    tap n $ax 8.6
+    rect m1 [expr {$ax - 0.115}] 8.6 [expr {$ax + 0.115}] $::row_pitch
+
+    # The L = 6 devices, bottom to top, by the centre of their diffusion. Left ends hold
+    # copy A's nodes (Q, Q, QB, QB | Q, Q, QB, QB), right ends copy B's nodes or a rail.
+    # Pairs with the same gate net share one gate contact strip.
+    set long {
+        n1 nfet_01v8 0.59  0 Q  VSS Q2B
+        n2 nfet_01v8 1.79  0 Q  Q2  VDD
+        n3 nfet_01v8 2.76  v QB Q2B VDD
+        n4 nfet_01v8 3.65  0 QB VSS Q2
+        p4 pfet_01v8 4.86  0 Q  VDD Q2B
+        p3 pfet_01v8 6.105 0 Q  Q2  VSS
+        p2 pfet_01v8 7.165 v QB Q2B VSS
+        p1 pfet_01v8 8.41  v QB VDD Q2
+    }
+    foreach {name type y orient left right gate} $long {
+        set pads($name) [fet $type 0.42 6 $mx $y $orient]
+    }
+
+    # left ends: one strip per pair of neighbours, 0.17 clear of the gate strips
+    foreach {low high} {n1 n2 n3 n4 p4 p3 p2 p1} {
+        set y1 [lindex [dict get $pads($low) s] 1]
+        set y2 [lindex [dict get $pads($high) s] 3]
+        rect m1 [expr {$mx - 3.38}] $y1 [expr {$mx - 3.15}] $y2
+    }
+
+    # copy A's nodes meet their tracks on two met2 risers over the devices
+    foreach {net x low high} [list Q [expr {$mx - 2.6}] n2 p3 QB [expr {$mx - 2.15}] n3 p2] {
+        foreach name [list $low $high] {
+            lassign [dict get $pads($name) s] x1 y1 x2 y2
+            rect m1 $x1 $y1 [expr {$x + 0.16}] $y2
+            cut via1 $x [expr {($y1 + $y2) / 2.0}]
+        }
+        set y1 [expr {([lindex [dict get $pads($low) s] 1] + [lindex [dict get $pads($low) s] 3]) / 2.0}]
+        set y2 [expr {([lindex [dict get $pads($high) s] 1] + [lindex [dict get $pads($high) s] 3]) / 2.0}]
+        riser m2 0.14 $x $y1 $y2
+        cut via2 $x $::track_y($net)
+    }
+
+    # copy B's nodes: right ends and keeper gates on two met2 risers
+    set riser_x(Q2) [expr {$mx + 2.0}]
+    set riser_x(Q2B) [expr {$mx + 1.5}]
+    foreach net {Q2 Q2B} {
+        set x $riser_x($net)
+        set ys {}
+        foreach {name type y orient left right gate} $long {
+            if {$right eq $net} {
+                lassign [dict get $pads($name) d] x1 y1 x2 y2
+                rect m1 [expr {$x - 0.16}] $y1 $x2 $y2
+                lappend ys [expr {($y1 + $y2) / 2.0}]
+            }
+            if {$gate eq $net} {
+                lassign [dict get $pads($name) g] x1 y1 x2 y2
+                lappend ys [expr {($y1 + $y2) / 2.0}]
+            }
+        }
+        foreach y $ys {
+            cut via1 $x $y
+            if {abs($y - $::track_y($net)) < 0.5} {
+                rect m2 [expr {$x - 0.19}] [expr {min($y, $::track_y($net))}] [expr {$x + 0.19}] [expr {max($y, $::track_y($net))}]
+            }
+        }
+        riser m2 0.14 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+        cut via2 $x $::track_y($net)
+    }
+
+    # rails: outer keepers straight in, inner keepers on met2, coupling gates on met2
+    set end [expr {$mx + 3.3}]
+    foreach {name rail} {n1 0 p1 9.0} {
+        lassign [dict get $pads($name) d] x1 y1 x2 y2
+        rect m1 [expr {$mx + 3.15}] [expr {min($y1, $rail)}] [expr {$mx + 3.38}] [expr {max($y2, $rail)}]
+    }
+    foreach {name rail} {n4 0 p4 9.0} {
+        lassign [dict get $pads($name) d] x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        cut via1 $end $y v
+        cut via1 $end $rail v
+        riser m2 0.14 $end $y $rail
+    }
+    foreach {name rail x} [list n2 9.0 [expr {$mx + 0.5}] p3 0 [expr {$mx - 0.5}]] {
+        lassign [dict get $pads($name) g] x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        cut via1 $x $y
+        cut via1 $x $rail
+        riser m2 0.14 $x $y $rail
+    }
+
+    # Copy B: left half Q2, right half Q2B; bitline columns on the access devices
+    foreach {side gate node column} {-1 Q2B Q2 BL 1 Q2 Q2B BLB} {
+        lassign [latch_half $bx $side 0 $gate] xo inner bit_x
+        riser m1 0.23 $inner 5.95 [expr {$::track_y(Q2B) + 0.16}]
+        cut via1 $inner $::track_y($node)
+        cut via2 $inner $::track_y($node)
+        cut via1 $bit_x 1.29
+        riser m2 0.14 $bit_x 0 $::row_pitch
+        cut via2 $bit_x $::track_y($column)
+    }
+    tap p [expr {$bx - 1.16}] 0.345
+    tap n $bx 8.6
+    rect m1 [expr {$bx - 0.115}] 8.6 [expr {$bx + 0.115}] $::row_pitch
+
+    # met3 tracks: bitline straps, copy A's nodes to the middle, copy B's to the left edge
+    track BL [expr {$ax - 0.96 - 0.17}] [expr {$bx - 0.28 + 0.17}]
+    track BLB [expr {$ax + 0.96 - 0.17}] [expr {$bx + 0.28 + 0.17}]
+    track Q 0 [expr {$mx - 2.6 + 0.17}]
+    track QB 0 [expr {$mx - 2.15 + 0.17}]
+    track Q2 0 [expr {$bx + 1.16 + 0.17}]
+    track Q2B 0 [expr {$bx + 0.72 + 0.17}]
+
+    # ports
+    set half [expr {$::rail_w / 2.0}]
+    pin VSS m1 0 [expr {-$half}] $::dck_w $half
+    pin VDD m1 0 [expr {$::row_pitch - $half}] $::dck_w [expr {$::row_pitch + $half}]
+    pin ML m3 0 [expr {$::ml_y - $::ml_w / 2.0}] $::dck_w [expr {$::ml_y + $::ml_w / 2.0}]
+    pin WL m3 0 [expr {$::wl_y - $::wl_w / 2.0}] $::dck_w [expr {$::wl_y + $::wl_w / 2.0}]
+    foreach name {SL SLB BL BLB} {
+        set x [expr {$::column_x($name) - $::ignore_w}]
+        pin $name m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $::row_pitch
+    }
+    foreach name {Q QB Q2 Q2B} {
+        pin $name m3 0 [expr {$::track_y($name) - 0.15}] 0.3 [expr {$::track_y($name) + 0.15}]
+    }
+    finish_cell dck_cell
 }
 
 proc draw_ml_sense {} {
