@@ -62,9 +62,9 @@ proc net_label {name layer x1 y1 x2 y2} {
 array set ::via_layers {
     licon {polycont 0.17 poly 0.33 0.33 li 0.33 0.17}
     mcon  {viali 0.17 li 0.23 0.17 m1 0.23 0.29}
-    via1  {m2contact 0.26 m1 0.32 0.26 m2 0.26 0.32}
-    via2  {m3contact 0.28 m2 0.38 0.28 m3 0.34 0.38}
-    via3  {m4contact 0.32 m3 0.40 0.32 m4 0.32 0.40}
+    via1  {via1 0.26 m1 0.32 0.26 m2 0.26 0.32}
+    via2  {via2 0.28 m2 0.38 0.28 m3 0.34 0.38}
+    via3  {via3 0.32 m3 0.40 0.32 m4 0.34 0.40}
 }
 
 proc cut {kind x y {direction h}} {
@@ -77,12 +77,16 @@ proc cut {kind x y {direction h}} {
     }
 }
 
-# vias from met1 up to the given metal
+# vias from met1 up to the given metal; a met3 that only carries a via2 up to a via3
+# is too small for met3's least area, so it is widened
 proc cut_stack {top x y} {
     set order {m2 via1 m3 via2 m4 via3}
     foreach {metal kind} $order {
         cut $kind $x $y
         if {$metal eq $top} break
+    }
+    if {$top eq "m4"} {
+        rect m3 [expr {$x - 0.32}] [expr {$y - 0.19}] [expr {$x + 0.32}] [expr {$y + 0.19}]
     }
 }
 
@@ -267,14 +271,23 @@ proc finish_cell {name} {
     save $name
 }
 
-# rails, n-well, ML and WL across a cell of the row, from x = 0 to x = width
-proc row_frame {width} {
+# Rails, n-well, ML and WL across a cell of the row, from x = 0 to x = width. ML runs
+# on met4 inside the tile and drops to met3 at the edges named in ml_edges (left,
+# right), where the row plan has it meet the next tile or ml_sense. On met3 it couples
+# to every column and strip below it: 0.195 fF/um in dck_cell, against 0.11 on met4.
+proc row_frame {width ml_edges} {
     set half [expr {$::rail_w / 2.0}]
     rect m1 0 [expr {-$half}] $width $half
     rect m1 0 [expr {$::row_pitch - $half}] $width [expr {$::row_pitch + $half}]
     rect nwell 0 $::nwell_y $width $::row_pitch
-    foreach {y w} [list $::ml_y $::ml_w $::wl_y $::wl_w] {
-        rect m3 0 [expr {$y - $w / 2.0}] $width [expr {$y + $w / 2.0}]
+    rect m3 0 [expr {$::wl_y - $::wl_w / 2.0}] $width [expr {$::wl_y + $::wl_w / 2.0}]
+    set y1 [expr {$::ml_y - $::ml_w / 2.0}]
+    set y2 [expr {$::ml_y + $::ml_w / 2.0}]
+    rect m4 0 $y1 $width $y2
+    foreach edge $ml_edges {
+        set x1 [expr {$edge eq "left" ? 0 : $width - 0.8}]
+        rect m3 $x1 $y1 [expr {$x1 + 0.8}] $y2
+        cut via3 [expr {$x1 + 0.4}] $::ml_y
     }
 }
 
@@ -302,7 +315,7 @@ proc draw_ignore_pd {} {
     start_cell ignore_pd
     set width $::ignore_w
     set cx [expr {$width / 2.0}]
-    row_frame $width
+    row_frame $width left
 
     # devices; the pair's diffusion spans 2.3 to 3.5, across ML. Both gates of a pair are
     # contacted 0.37 beyond the diffusion, because the kit's own contact at 0.275 sits
@@ -315,9 +328,7 @@ proc draw_ignore_pd {} {
         device nfet_01v8 1.2 0.15 $lower 2.9 0 none
 
         # ML end
-        set x [expr {$p + $side * 0.44}]
-        cut via1 $x $::ml_y
-        cut via2 $x $::ml_y
+        cut_stack m4 [expr {$p + $side * 0.44}] $::ml_y
 
         # gates up to their tracks
         foreach {x y neck name direction} [list $upper 3.87 3.6 $top_gate h $lower 1.93 2.2 $bottom_gate v] {
@@ -341,7 +352,7 @@ proc draw_ignore_pd {} {
     # ports
     set half [expr {$::rail_w / 2.0}]
     pin VSS m1 0 [expr {-$half}] $width $half
-    pin ML m3 0 [expr {$::ml_y - $::ml_w / 2.0}] $width [expr {$::ml_y + $::ml_w / 2.0}]
+    pin ML m3 0 [expr {$::ml_y - $::ml_w / 2.0}] 0.8 [expr {$::ml_y + $::ml_w / 2.0}]
     foreach name {Q QB Q2 Q2B} {
         pin $name m3 [expr {$width - 0.3}] [expr {$::track_y($name) - 0.15}] $width [expr {$::track_y($name) + 0.15}]
     }
@@ -407,7 +418,7 @@ proc latch_half {x0 side spread gate} {
 
 proc draw_dck_cell {} {
     start_cell dck_cell
-    row_frame $::dck_w
+    row_frame $::dck_w right
     set ax $::copy_a_x
     set mx $::long_x
     set bx $::copy_b_x
@@ -459,8 +470,7 @@ proc draw_dck_cell {} {
     riser m1 0.23 [expr {$ax - 0.22}] 0 3.11
     rect m1 [expr {$ax + 0.105}] 2.85 [expr {$ax + 1.06}] 3.11
     rect m1 [expr {$ax + 0.74}] 2.85 [expr {$ax + 1.06}] 3.33
-    cut via1 [expr {$ax + 0.9}] $::ml_y
-    cut via2 [expr {$ax + 0.9}] $::ml_y
+    cut_stack m4 [expr {$ax + 0.9}] $::ml_y
     tap p [expr {$ax - 0.22}] 0.345
     tap n $ax 8.6
     rect m1 [expr {$ax - 0.115}] 8.6 [expr {$ax + 0.115}] $::row_pitch
@@ -576,7 +586,7 @@ proc draw_dck_cell {} {
     set half [expr {$::rail_w / 2.0}]
     pin VSS m1 0 [expr {-$half}] $::dck_w $half
     pin VDD m1 0 [expr {$::row_pitch - $half}] $::dck_w [expr {$::row_pitch + $half}]
-    pin ML m3 0 [expr {$::ml_y - $::ml_w / 2.0}] $::dck_w [expr {$::ml_y + $::ml_w / 2.0}]
+    pin ML m3 [expr {$::dck_w - 0.8}] [expr {$::ml_y - $::ml_w / 2.0}] $::dck_w [expr {$::ml_y + $::ml_w / 2.0}]
     pin WL m3 0 [expr {$::wl_y - $::wl_w / 2.0}] $::dck_w [expr {$::wl_y + $::wl_w / 2.0}]
     foreach name {SL SLB BL BLB} {
         set x [expr {$::column_x($name) - $::ignore_w}]
