@@ -367,18 +367,18 @@ proc draw_ignore_pd {} {
 # close each latch's cross-coupling.
 #
 # x positions: copy A's axis, the L = 6 devices' centre, copy B's axis, and the width.
-set ::copy_a_x 2.12
-set ::long_x 7.7
-set ::copy_b_x 12.65
-set ::dck_w 14.13
+set ::copy_a_x 2.4
+set ::long_x [expr {$::copy_a_x + 5.83}]
+set ::copy_b_x [expr {$::long_x + 4.95}]
+set ::dck_w [expr {$::copy_b_x + 1.48}]
 set ::tile_w [expr {$::ignore_w + $::dck_w}]
 set ::row_end right
 
 # Columns and the wordline, relative to the tile origin (ignore_pd's left edge). The
 # search lines run over copy A, the bitlines over copy B.
 array set ::column_x [list \
-    SL  [expr {$::ignore_w + $::copy_a_x - 0.4}] \
-    SLB [expr {$::ignore_w + $::copy_a_x + 0.4}] \
+    SL  [expr {$::ignore_w + $::copy_a_x - 0.84}] \
+    SLB [expr {$::ignore_w + $::copy_a_x + 0.84}] \
     BL  [expr {$::ignore_w + $::copy_b_x - 0.28}] \
     BLB [expr {$::ignore_w + $::copy_b_x + 0.28}]]
 
@@ -425,7 +425,7 @@ proc draw_dck_cell {} {
 
     # Copy A. Left half holds Q, right half QB; each half's gate is the other half's node.
     foreach {side gate node bitline} {-1 QB Q BL 1 Q QB BLB} {
-        lassign [latch_half $ax $side 0.68 $gate] xo inner bit_x
+        lassign [latch_half $ax $side 0.96 $gate] xo inner bit_x
 
         # bitline up to its strap
         set bit_y $::track_y($bitline)
@@ -435,13 +435,14 @@ proc draw_dck_cell {} {
         cut via1 $bit_x $bit_y
         cut via2 $bit_x $bit_y
 
-        # transmission gate: NMOS below the boundary, PMOS above, match node outside
+        # transmission gate: NMOS below the boundary, PMOS above, match node inside,
+        # down to MPD's gate
         set tx [expr {$ax + $side * 0.62}]
-        set mm [expr {$tx + $side * 0.22}]
-        set search [expr {$tx - $side * 0.22}]
+        set mm [expr {$tx - $side * 0.22}]
+        set search [expr {$tx + $side * 0.22}]
         fet nfet_01v8 0.42 0.15 $tx 3.79 0 none
         set pmos [fet pfet_01v8 0.42 0.15 $tx 4.86]
-        riser m1 0.23 $mm 3.58 5.07
+        riser m1 0.23 $mm 3.27 5.07
 
         # NMOS gate joins the inverter's gate in poly under the drain strip
         rect poly [expr {min($xo, $tx) - 0.075}] 4.1 [expr {max($xo, $tx) + 0.075}] 4.25
@@ -450,10 +451,9 @@ proc draw_dck_cell {} {
         lassign [dict get $pmos g] gx1 gy1 gx2 gy2
         rect m1 [expr {min($inner - 0.115, $gx1)}] $gy1 [expr {max($inner + 0.115, $gx2)}] $gy2
 
-        # search line column: vias on both devices, kept 0.14 from MPD's gate pad
-        set column [expr {$search + $side * 0.015}]
-        cut via1 $column 3.79 v
-        cut via1 $column 4.86 v
+        # search line column on both devices' outer ends
+        cut via1 $search 3.79 v
+        cut via1 $search 4.86 v
         riser m2 0.14 $search 0 $::row_pitch
 
         # own node up to its track
@@ -462,15 +462,18 @@ proc draw_dck_cell {} {
         cut via2 $inner $drop_y
     }
 
-    # match pull-down on the axis; match node bar across both gates
-    # (its gate contact is 0.2 clear of the transmission gates' diffusion above it)
+    # Match pull-down on the axis, its gate pad bridging both match node strips; its
+    # gate contact is 0.2 clear of the transmission gates' diffusion above. ML leaves
+    # the drain at 2.98, below the gate pad, and climbs on met2 to the ML line.
     fet nfet_01v8 0.7 0.15 $ax 2.76
-    rect m1 [expr {$ax - 0.955}] 4.14 [expr {$ax + 0.955}] 4.37
-    rect m1 [expr {$ax - 0.115}] 3.27 [expr {$ax + 0.115}] 4.37
+    rect m1 [expr {$ax - 0.515}] 3.27 [expr {$ax + 0.515}] 3.5
     riser m1 0.23 [expr {$ax - 0.22}] 0 3.11
-    rect m1 [expr {$ax + 0.105}] 2.85 [expr {$ax + 1.06}] 3.11
-    rect m1 [expr {$ax + 0.74}] 2.85 [expr {$ax + 1.06}] 3.33
-    cut_stack m4 [expr {$ax + 0.9}] $::ml_y
+    set x [expr {$ax + 0.22}]
+    cut via1 $x 2.98
+    riser m2 0.26 $x 2.98 $::ml_y
+    cut via2 $x $::ml_y
+    cut via3 $x $::ml_y
+    rect m3 [expr {$x - 0.32}] [expr {$::ml_y - 0.19}] [expr {$x + 0.32}] [expr {$::ml_y + 0.19}]
     tap p [expr {$ax - 0.22}] 0.345
     tap n $ax 8.6
     rect m1 [expr {$ax - 0.115}] 8.6 [expr {$ax + 0.115}] $::row_pitch
