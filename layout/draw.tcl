@@ -305,11 +305,12 @@ proc riser {layer w x y1 y2} {
 
 # Cells
 
-# ignore_pd: two series stacks from ML to VSS. Each stack is a pair of devices on one
-# diffusion, so its middle node needs no contact to anything. The stacks are mirror
-# images with their VSS ends inside, and the four gates rise on met2 to the met3 tracks
-# that arrive from dck_cell at the right edge.
-set ::ignore_w 2.94
+# ignore_pd: two series stacks from ML to VSS on one diffusion of four devices, VSS at
+# both ends and ML in the middle, so the stacks share one ML drain. The gates alternate
+# between contacts above and below the diffusion, 0.4 or 0.55 out, so that no contact
+# comes within 0.21 of a neighbour's poly end; each gate rises on met2 to the met3
+# track that arrives from dck_cell at the right edge.
+set ::ignore_w 2.32
 
 proc draw_ignore_pd {} {
     start_cell ignore_pd
@@ -317,33 +318,40 @@ proc draw_ignore_pd {} {
     set cx [expr {$width / 2.0}]
     row_frame $width left
 
-    # devices; the pair's diffusion spans 2.3 to 3.5, across ML. Both gates of a pair are
-    # contacted 0.37 beyond the diffusion, because the kit's own contact at 0.275 sits
-    # 0.2 from the partner's poly end, under the 0.21 spacing.
-    foreach {side top_gate bottom_gate} {-1 Q Q2B 1 QB Q2} {
-        set p [expr {$cx + $side * 0.75}]
-        set upper [expr {$p + $side * 0.22}]
-        set lower [expr {$p - $side * 0.22}]
-        device nfet_01v8 1.2 0.15 $upper 2.9 0 none
-        device nfet_01v8 1.2 0.15 $lower 2.9 0 none
-
-        # ML end
-        cut_stack m4 [expr {$p + $side * 0.44}] $::ml_y
-
-        # gates up to their tracks
-        foreach {x y neck name direction} [list $upper 3.87 3.6 $top_gate h $lower 1.93 2.2 $bottom_gate v] {
-            rect poly [expr {$x - 0.075}] [expr {min($y, $neck)}] [expr {$x + 0.075}] [expr {max($y, $neck)}]
-            gate_contact $x $y
-            cut via1 $x $y $direction
-            riser m2 0.14 $x $y $::track_y($name)
-            cut via2 $x $::track_y($name)
-            track $name [expr {min($x - 0.19, $width - 0.8)}] $width
-        }
+    # device, gate, contact side, contact x and riser x, all from the centre
+    set fingers {
+        -0.66 Q2B top    -0.66 -0.9
+        -0.22 Q   bottom -0.22 -0.45
+         0.22 QB  top     0.22  0.05
+         0.66 Q2  bottom  0.48  0.48
+    }
+    foreach {dx gate side contact_dx riser_dx} $fingers {
+        set x [expr {$cx + $dx}]
+        device nfet_01v8 1.2 0.15 $x 2.9 0 none
+        set y [expr {$side eq "top" ? 3.9 : 1.75}]
+        set neck [expr {$side eq "top" ? 3.6 : 2.2}]
+        set contact [expr {$cx + $contact_dx}]
+        set riser [expr {$cx + $riser_dx}]
+        rect poly [expr {$x - 0.075}] [expr {min($y, $neck)}] [expr {$x + 0.075}] [expr {max($y, $neck)}]
+        gate_contact $contact $y
+        rect m1 [expr {min($contact, $riser) - 0.115}] [expr {$y - 0.145}] [expr {max($contact, $riser) + 0.115}] [expr {$y + 0.145}]
+        cut via1 $riser $y [expr {$side eq "top" ? "h" : "v"}]
+        riser m2 0.14 $riser $y $::track_y($gate)
+        cut via2 $riser $::track_y($gate)
+        track $gate [expr {min($riser - 0.19, $width - 0.8)}] $width
     }
 
-    # both VSS ends down to the rail, with the substrate tap
-    rect m1 [expr {$cx - 0.245}] 0 [expr {$cx + 0.245}] 3.5
-    tap p $cx 0.345
+    # shared ML drain, up to the met3 stub that starts at the left edge
+    rect m1 [expr {$cx - 0.13}] 2.3 [expr {$cx + 0.13}] 3.5
+    cut via1 $cx $::ml_y v
+    cut via2 $cx $::ml_y
+    rect m3 0 [expr {$::ml_y - $::ml_w / 2.0}] [expr {$cx + 0.17}] [expr {$::ml_y + $::ml_w / 2.0}]
+
+    # VSS ends down to the rail, with the substrate tap
+    foreach dx {-0.88 0.88} {
+        riser m1 0.23 [expr {$cx + $dx}] 0 3.5
+    }
+    tap p [expr {$cx - 0.88}] 0.345
 
     # well tap
     tap n $cx 8.6
