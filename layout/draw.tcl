@@ -110,26 +110,32 @@ proc tap {kind x y} {
 # Devices. The kit's generator draws each one, with its terminals on met1; we read the
 # terminal pads back from the saved cell, because no command returns them. A device drawn
 # with gate contact none has bare poly ends, for a gate that the caller wires in poly.
+# Pads names the diffusion ends that get met1 (both, s, d or none): an end without
+# keeps its contact and li only, for a node shared with a neighbour or contacted by
+# the caller.
 
-proc device_cell {type w l contact} {
-    set key "$type $w $l $contact"
+proc device_cell {type w l contact pads} {
+    set key "$type $w $l $contact $pads"
     if {[info exists ::device_cache($key)]} {
         return $::device_cache($key)
     }
     set top [expr {$contact eq "top"}]
+    # the kit's drain is the left end
+    set drain [expr {$pads in {both s} ? 100 : 0}]
+    set source [expr {$pads in {both d} ? 100 : 0}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf 1 m 1 \
-        guard 0 topc $top botc 0]
+        guard 0 topc $top botc 0 viadrn $drain viasrc $source]
     load $cell
     select top cell
     save $cell
     load $::edit_cell
     set ::device_cache($key) $cell
-    set ::device_pads($cell) [read_pads $cell.mag $top]
+    set ::device_pads($cell) [read_pads $cell.mag $top $pads]
     return $cell
 }
 
 # met1 pads of a saved device cell: gate (above the channel), left and right diffusion
-proc read_pads {path gate} {
+proc read_pads {path gate metal} {
     set channel [open $path]
     set layer ""
     set boxes {}
@@ -153,7 +159,10 @@ proc read_pads {path gate} {
             dict set pads g $group
         }
     }
-    set names [expr {$gate ? {g s d} : {s d}}]
+    set names [dict get {both {s d} s s d d none {}} $metal]
+    if {$gate} {
+        lappend names g
+    }
     foreach name $names {
         if {![dict exists $pads $name]} {
             error "device cell $path: no $name pad among [llength $groups] met1 groups"
@@ -222,8 +231,8 @@ proc orient_box {orient x y box} {
 # Places a kit transistor with its centre at (x, y) in the edit cell and returns its
 # met1 pads there as a dict: g (gate, when it has a contact), and s and d (the left and
 # right diffusion of the device before it is turned).
-proc device {type w l x y {orient 0} {contact top}} {
-    set cell [device_cell $type $w $l $contact]
+proc device {type w l x y {orient 0} {contact top} {pads both}} {
+    set cell [device_cell $type $w $l $contact $pads]
     set x [on_grid $x]
     set y [on_grid $y]
     box [um $x] [um $y] [um $x] [um $y]
@@ -237,7 +246,7 @@ proc device {type w l x y {orient 0} {contact top}} {
 
 # Places a device by the centre of its diffusion. A kit device with a gate contact has
 # its origin off that centre, by 0.155 (nfet) or 0.18 (pfet) towards the contact.
-proc fet {type w l x y {orient 0} {contact top}} {
+proc fet {type w l x y {orient 0} {contact top} {pads both}} {
     set shift 0
     if {$contact eq "top"} {
         set shift [expr {$type eq "nfet_01v8" ? 0.155 : 0.18}]
@@ -245,7 +254,7 @@ proc fet {type w l x y {orient 0} {contact top}} {
     if {$orient eq "v"} {
         set shift [expr {-$shift}]
     }
-    return [device $type $w $l $x [expr {$y + $shift}] $orient $contact]
+    return [device $type $w $l $x [expr {$y + $shift}] $orient $contact $pads]
 }
 
 # centre of a pad
@@ -318,16 +327,18 @@ proc draw_ignore_pd {} {
     set cx [expr {$width / 2.0}]
     row_frame $width left
 
-    # device, gate, contact side, contact x and riser x, all from the centre
+    # device, its met1 ends, gate, contact side, contact x and riser x, from the centre.
+    # Only the VSS ends carry met1 along the diffusion; the middle nodes have none and
+    # ML has a pad at its via only, which keeps ML off its neighbours.
     set fingers {
-        -0.66 Q2B top    -0.66 -0.9
-        -0.22 Q   bottom -0.22 -0.45
-         0.22 QB  top     0.22  0.05
-         0.66 Q2  bottom  0.48  0.48
+        -0.66 s    Q2B top    -0.66 -0.9
+        -0.22 none Q   bottom -0.22 -0.45
+         0.22 none QB  top     0.22  0.05
+         0.66 d    Q2  bottom  0.48  0.48
     }
-    foreach {dx gate side contact_dx riser_dx} $fingers {
+    foreach {dx metal gate side contact_dx riser_dx} $fingers {
         set x [expr {$cx + $dx}]
-        device nfet_01v8 1.2 0.15 $x 2.9 0 none
+        device nfet_01v8 1.2 0.15 $x 2.9 0 none $metal
         set y [expr {$side eq "top" ? 3.9 : 1.75}]
         set neck [expr {$side eq "top" ? 3.6 : 2.2}]
         set contact [expr {$cx + $contact_dx}]
@@ -342,7 +353,7 @@ proc draw_ignore_pd {} {
     }
 
     # shared ML drain, up to the met3 stub that starts at the left edge
-    rect m1 [expr {$cx - 0.13}] 2.3 [expr {$cx + 0.13}] 3.5
+    cut mcon $cx $::ml_y
     cut via1 $cx $::ml_y v
     cut via2 $cx $::ml_y
     rect m3 0 [expr {$::ml_y - $::ml_w / 2.0}] [expr {$cx + 0.17}] [expr {$::ml_y + $::ml_w / 2.0}]
@@ -472,11 +483,12 @@ proc draw_dck_cell {} {
 
     # Match pull-down on the axis, its gate pad bridging both match node strips; its
     # gate contact is 0.2 clear of the transmission gates' diffusion above. ML leaves
-    # the drain at 2.98, below the gate pad, and climbs on met2 to the ML line.
-    fet nfet_01v8 0.7 0.15 $ax 2.76
+    # the drain by one contact at 2.98, below the gate pad, and climbs on met2.
+    fet nfet_01v8 0.7 0.15 $ax 2.76 0 top s
     rect m1 [expr {$ax - 0.515}] 3.27 [expr {$ax + 0.515}] 3.5
     riser m1 0.23 [expr {$ax - 0.22}] 0 3.11
     set x [expr {$ax + 0.22}]
+    cut mcon $x 2.98
     cut via1 $x 2.98
     riser m2 0.26 $x 2.98 $::ml_y
     cut via2 $x $::ml_y
