@@ -18,8 +18,8 @@ set ::wl_w 0.3
 # storage nodes, which cross copy A to reach ignore_pd
 set ::track_w 0.3
 array set ::track_y {
-    BL 1.29
-    BLB 1.95
+    BL 1.65
+    BLB 2.3
     QB 4.7
     Q 5.4
     Q2 6.1
@@ -589,7 +589,7 @@ proc draw_dck_cell {} {
         riser m1 0.23 $inner 5.95 [expr {$::track_y(Q2B) + 0.16}]
         cut via1 $inner $::track_y($node)
         cut via2 $inner $::track_y($node)
-        cut via1 $bit_x 1.29
+        cut via1 $bit_x [expr {min($::track_y($column), 1.65)}]
         riser m2 0.14 $bit_x 0 $::row_pitch
         cut via2 $bit_x $::track_y($column)
     }
