@@ -453,6 +453,7 @@ proc draw_dck_cell {} {
         }
         cut via1 $bit_x $bit_y
         cut via2 $bit_x $bit_y
+        set strap_x($bitline) $bit_x
 
         # transmission gate: NMOS below the boundary, PMOS above, match node inside,
         # down to MPD's gate
@@ -598,8 +599,8 @@ proc draw_dck_cell {} {
     rect m1 [expr {$bx - 0.115}] 8.6 [expr {$bx + 0.115}] $::row_pitch
 
     # met3 tracks: bitline straps, copy A's nodes to the middle, copy B's to the left edge
-    track BL [expr {$ax - 0.96 - 0.17}] [expr {$bx - 0.28 + 0.17}]
-    track BLB [expr {$ax + 0.96 - 0.17}] [expr {$bx + 0.28 + 0.17}]
+    track BL [expr {$strap_x(BL) - 0.17}] [expr {$bx - 0.28 + 0.17}]
+    track BLB [expr {$strap_x(BLB) - 0.17}] [expr {$bx + 0.28 + 0.17}]
     track Q 0 [expr {$mx - 2.6 + 0.17}]
     track QB 0 [expr {$mx - 2.15 + 0.17}]
     track Q2 0 [expr {$bx + 1.16 + 0.17}]
