@@ -5,7 +5,8 @@ set ::grid 0.005
 # Row plan shared by the bit tile, the sense and the unit array.
 # Rails are met1 on the tile's bottom (VSS) and top (VDD) edges, centred on the edge, so
 # neighbouring rows mirror about them. The n-well spans from nwell_y to the top edge.
-# WL and ML run across on met3; columns run up on met2.
+# WL runs across on met3, and ML meets its neighbours on met3 at every tile edge (it
+# runs on met4 inside the tile); columns run up on met2.
 set ::row_pitch 9.0
 set ::rail_w 0.48
 set ::nwell_y 4.34

@@ -63,3 +63,27 @@ being sized; they describe the failing version, not the current design.
 - **ngspice's reset starts a new plot and hides earlier vectors,** so values carried between runs in one deck are
   kept in control variables.
 - **ngspice wrote bsim4v5.out into the project root.** The session driver runs its commands in the deck's folder.
+
+## Layout
+
+Figures in this section come from capacitance-only extractions of the drawn cell (`signoff extract` on a
+scratch configuration, 2026-12-22), taken while the cell was being drawn; they describe the failing version.
+
+- **Two of the layout helpers' vias broke their enclosure rules.** The mcon's met1 pad had no enclosure across
+  the contact and via2's met3 pad none along it, so the first drawn cell failed met1.4, met1.5 and met3.4. The
+  pads now follow the rules: met1 0.23 by 0.29 on an mcon, met3 0.34 by 0.38 on a via2, met4 0.34 wide on a via3.
+- **via3 painted nothing.** The helper named it m4contact, which this Magic technology does not know, and paint
+  does not complain, so DRC passed while ML's met4 line was a net of its own. The extraction showed it (ML fell
+  to 0.17 fF). The helper now paints the layers via1, via2 and via3 by name.
+- **The kit's gate contact does not fit a pair of devices on one diffusion.** Its poly pad starts 0.11 beyond the
+  diffusion, 0.2 from the partner's poly end, against 0.21 for poly.2. ignore_pd's devices are drawn without the
+  kit's contacts and contacted 0.4 or 0.55 beyond the diffusion.
+- **ML on met3 carried 0.195 fF/um across the tile,** against 0.087 fF/um for the same line over bare substrate,
+  because every column and strip of the tile runs under it; with the device pads a tile carried 4.06 fF of ML
+  wiring against the 2.4 fF of the schematic's estimate. ML now runs on met4 inside the tile and meets its
+  neighbours on met3 at the tile edges, ignore_pd's two stacks share one ML drain, and ML, the stacks' middle nodes
+  and MPD's drain carry met1 only at their vias. A tile now carries 3.03 fF, with half the ML drain area.
+- **Search lines between the match node's strips.** The first copy A ran SL and SLB 0.66 um apart, each between
+  a match node strip and the match node's stem: 1.86 fF of wiring on each search line and 1.62 fF on the match
+  node. With the match node inside the transmission gates and the search lines outside, 1.68 um apart, they
+  carry 1.57 and 1.00 fF.
