@@ -330,12 +330,13 @@ proc draw_ignore_pd {} {
 
     # device, its met1 ends, gate, contact side, contact x and riser x, from the centre.
     # Only the VSS ends carry met1 along the diffusion; the middle nodes have none and
-    # ML has a pad at its via only, which keeps ML off its neighbours.
+    # ML has a pad at its via only, which keeps ML off its neighbours. QB and Q2B take
+    # the long risers from below, which evens out Q against QB over the whole tile.
     set fingers {
-        -0.66 s    Q2B top    -0.66 -0.9
-        -0.22 none Q   bottom -0.22 -0.45
-         0.22 none QB  top     0.22  0.05
-         0.66 d    Q2  bottom  0.48  0.48
+        -0.66 s    Q2B bottom -0.48 -0.48
+        -0.22 none Q   top    -0.22 -0.05
+         0.22 none QB  bottom  0.22  0.45
+         0.66 d    Q2  top     0.66  0.9
     }
     foreach {dx metal gate side contact_dx riser_dx} $fingers {
         set x [expr {$cx + $dx}]
@@ -588,7 +589,7 @@ proc draw_dck_cell {} {
     # Copy B: left half Q2, right half Q2B; bitline columns on the access devices
     foreach {side gate node column} {-1 Q2B Q2 BL 1 Q2 Q2B BLB} {
         lassign [latch_half $bx $side 0 $gate] xo inner bit_x
-        riser m1 0.23 $inner 5.95 [expr {$::track_y(Q2B) + 0.16}]
+        riser m1 0.23 $inner 5.95 [expr {max($::track_y(Q2), $::track_y(Q2B)) + 0.16}]
         cut via1 $inner $::track_y($node)
         cut via2 $inner $::track_y($node)
         cut via1 $bit_x [expr {min($::track_y($column), 1.65)}]
