@@ -82,7 +82,7 @@ scratch configuration, 2026-12-22), taken while the cell was being drawn; they d
   because every column and strip of the tile runs under it; with the device pads a tile carried 4.06 fF of ML
   wiring against the 2.4 fF of the schematic's estimate. ML now runs on met4 inside the tile and meets its
   neighbours on met3 at the tile edges, ignore_pd's two stacks share one ML drain, and ML, the stacks' middle nodes
-  and MPD's drain carry met1 only at their vias. A tile now carries 3.03 fF, with half the ML drain area.
+  and MPD's drain carry met1 only at their vias. A tile now carries 3.02 fF, with half the ML drain area.
 - **Search lines between the match node's strips.** The first copy A ran SL and SLB 0.66 um apart, each between
   a match node strip and the match node's stem: 1.86 fF of wiring on each search line and 1.62 fF on the match
   node. With the match node inside the transmission gates and the search lines outside, 1.68 um apart, they
