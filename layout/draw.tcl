@@ -111,19 +111,19 @@ proc tap {kind x y} {
 # Devices. The kit's generator draws each one, with its terminals on met1; we read the
 # terminal pads back from the saved cell, because no command returns them. A device drawn
 # with gate contact none has bare poly ends, for a gate that the caller wires in poly.
-# Pads names the diffusion ends that get met1 (both, s, d or none): an end without
+# Metal names the diffusion ends that get met1 (both, s, d or none): an end without
 # keeps its contact and li only, for a node shared with a neighbour or contacted by
 # the caller.
 
-proc device_cell {type w l contact pads} {
-    set key "$type $w $l $contact $pads"
+proc device_cell {type w l contact metal} {
+    set key "$type $w $l $contact $metal"
     if {[info exists ::device_cache($key)]} {
         return $::device_cache($key)
     }
     set top [expr {$contact eq "top"}]
     # the kit's drain is the left end
-    set drain [expr {$pads in {both s} ? 100 : 0}]
-    set source [expr {$pads in {both d} ? 100 : 0}]
+    set drain [expr {$metal in {both s} ? 100 : 0}]
+    set source [expr {$metal in {both d} ? 100 : 0}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf 1 m 1 \
         guard 0 topc $top botc 0 viadrn $drain viasrc $source]
     load $cell
@@ -131,7 +131,7 @@ proc device_cell {type w l contact pads} {
     save $cell
     load $::edit_cell
     set ::device_cache($key) $cell
-    set ::device_pads($cell) [read_pads $cell.mag $top $pads]
+    set ::device_pads($cell) [read_pads $cell.mag $top $metal]
     return $cell
 }
 
@@ -232,8 +232,8 @@ proc orient_box {orient x y box} {
 # Places a kit transistor with its centre at (x, y) in the edit cell and returns its
 # met1 pads there as a dict: g (gate, when it has a contact), and s and d (the left and
 # right diffusion of the device before it is turned).
-proc device {type w l x y {orient 0} {contact top} {pads both}} {
-    set cell [device_cell $type $w $l $contact $pads]
+proc device {type w l x y {orient 0} {contact top} {metal both}} {
+    set cell [device_cell $type $w $l $contact $metal]
     set x [on_grid $x]
     set y [on_grid $y]
     box [um $x] [um $y] [um $x] [um $y]
@@ -247,7 +247,7 @@ proc device {type w l x y {orient 0} {contact top} {pads both}} {
 
 # Places a device by the centre of its diffusion. A kit device with a gate contact has
 # its origin off that centre, by 0.155 (nfet) or 0.18 (pfet) towards the contact.
-proc fet {type w l x y {orient 0} {contact top} {pads both}} {
+proc fet {type w l x y {orient 0} {contact top} {metal both}} {
     set shift 0
     if {$contact eq "top"} {
         set shift [expr {$type eq "nfet_01v8" ? 0.155 : 0.18}]
@@ -255,7 +255,7 @@ proc fet {type w l x y {orient 0} {contact top} {pads both}} {
     if {$orient eq "v"} {
         set shift [expr {-$shift}]
     }
-    return [device $type $w $l $x [expr {$y + $shift}] $orient $contact $pads]
+    return [device $type $w $l $x [expr {$y + $shift}] $orient $contact $metal]
 }
 
 # centre of a pad
