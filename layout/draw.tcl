@@ -4,12 +4,28 @@ set ::grid 0.005
 
 # Row plan shared by the bit tile, the sense and the unit array.
 # Rails are met1 on the tile's bottom (VSS) and top (VDD) edges, centred on the edge, so
-# neighbouring rows mirror about them. WL and ML run across on met3; columns run up on met2.
+# neighbouring rows mirror about them. The n-well spans from nwell_y to the top edge.
+# WL runs across on met3, and ML meets its neighbours on met3 at every tile edge (it
+# runs on met4 inside the tile); columns run up on met2.
 set ::row_pitch 9.0
 set ::rail_w 0.48
-set ::ml_y 4.5
+set ::nwell_y 4.34
+set ::ml_y 3.2
 set ::ml_w 0.3
-set ::nwell_y 4.2
+set ::wl_y 0.5
+set ::wl_w 0.3
+
+# met3 tracks inside the tile: the bitline straps between the two copies, and the four
+# storage nodes, which cross copy A to reach ignore_pd
+set ::track_w 0.3
+array set ::track_y {
+    BL 1.65
+    BLB 2.3
+    QB 4.7
+    Q 5.4
+    Q2 6.1
+    Q2B 6.8
+}
 
 # ml_sense as the unit array places it: its width and the MATCH pad, from the cell's origin
 set ::sense_w 4.2
@@ -48,38 +64,45 @@ proc net_label {name layer x1 y1 x2 y2} {
 }
 
 # Contacts and vias, centred on (x, y). Each paints the contact at its least size and
-# the metal pads (width and height) around it that the enclosure and minimum-area rules ask for.
-# An mcon is drawn at its cut size, so met1 must enclose it, and met3 must enclose a
-# via2 by 0.025 more than Magic draws it.
+# the pads around it that the enclosure and minimum-area rules ask for: for every kind,
+# the layer below, its pad width and height, the layer above and its pad width and height.
+# Direction v turns both pads by 90 degrees, for a pad that has to be narrow in x.
 array set ::via_layers {
-    mcon  {viali 0.17 li {0.23 0.17} m1 {0.23 0.29}}
-    via1  {m2contact 0.26 m1 {0.32 0.26} m2 {0.26 0.32}}
-    via2  {m3contact 0.28 m2 {0.38 0.28} m3 {0.34 0.38}}
-    via3  {m4contact 0.32 m3 {0.40 0.32} m4 {0.38 0.40}}
+    licon {polycont 0.17 poly 0.33 0.33 li 0.33 0.17}
+    mcon  {viali 0.17 li 0.23 0.17 m1 0.23 0.29}
+    via1  {via1 0.26 m1 0.32 0.26 m2 0.26 0.32}
+    via2  {via2 0.28 m2 0.38 0.28 m3 0.34 0.38}
+    via3  {via3 0.32 m3 0.40 0.32 m4 0.34 0.40}
 }
 
-# turned swaps the pads' width and height
-proc cut {kind x y {turned 0}} {
-    lassign $::via_layers($kind) contact size below below_pad above above_pad
-    foreach layer [list $below $above] pad [list $below_pad $above_pad] {
-        lassign $pad width height
-        if {$turned} {
-            lassign $pad height width
-        }
-        rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-            [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+proc cut {kind x y {direction h}} {
+    lassign $::via_layers($kind) contact size below below_w below_h above above_w above_h
+    if {$direction eq "v"} {
+        lassign [list $below_h $below_w $above_h $above_w] below_w below_h above_w above_h
     }
-    set half [expr {$size / 2.0}]
-    rect $contact [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    foreach {layer w h} [list $below $below_w $below_h $above $above_w $above_h $contact $size $size] {
+        rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+    }
 }
 
-# vias from met1 up to the given metal
+# vias from met1 up to the given metal; a met3 that only carries a via2 up to a via3
+# is too small for met3's least area, so it is widened
 proc cut_stack {top x y} {
     set order {m2 via1 m3 via2 m4 via3}
     foreach {metal kind} $order {
         cut $kind $x $y
         if {$metal eq $top} break
     }
+    if {$top eq "m4"} {
+        rect m3 [expr {$x - 0.32}] [expr {$y - 0.19}] [expr {$x + 0.32}] [expr {$y + 0.19}]
+    }
+}
+
+# A gate contact up to met1 at (x, y), for a device drawn with gate contact none; the
+# caller draws the poly from the gate to the pad.
+proc gate_contact {x y} {
+    cut licon $x $y
+    cut mcon $x $y
 }
 
 # Substrate and well taps, centred on (x, y), joined up to met1. An n-tap must sit in nwell.
@@ -93,26 +116,34 @@ proc tap {kind x y} {
 }
 
 # Devices. The kit's generator draws each one, with its terminals on met1; we read the
-# terminal pads back from the saved cell, because no command returns them.
+# terminal pads back from the saved cell, because no command returns them. A device drawn
+# with gate contact none has bare poly ends, for a gate that the caller wires in poly.
+# Metal names the diffusion ends that get met1 (both, s, d or none): an end without
+# keeps its contact and li only, for a node shared with a neighbour or contacted by
+# the caller.
 
-proc device_cell {type w l} {
-    set key "$type $w $l"
+proc device_cell {type w l contact metal} {
+    set key "$type $w $l $contact $metal"
     if {[info exists ::device_cache($key)]} {
         return $::device_cache($key)
     }
+    set top [expr {$contact eq "top"}]
+    # the kit's drain is the left end
+    set drain [expr {$metal in {both s} ? 100 : 0}]
+    set source [expr {$metal in {both d} ? 100 : 0}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf 1 m 1 \
-        guard 0 topc 1 botc 0]
+        guard 0 topc $top botc 0 viadrn $drain viasrc $source]
     load $cell
     select top cell
     save $cell
     load $::edit_cell
     set ::device_cache($key) $cell
-    set ::device_pads($cell) [read_pads $cell.mag]
+    set ::device_pads($cell) [read_pads $cell.mag $top $metal]
     return $cell
 }
 
 # met1 pads of a saved device cell: gate (above the channel), left and right diffusion
-proc read_pads {path} {
+proc read_pads {path gate metal} {
     set channel [open $path]
     set layer ""
     set boxes {}
@@ -136,10 +167,17 @@ proc read_pads {path} {
             dict set pads g $group
         }
     }
-    foreach name {g s d} {
+    set names [dict get {both {s d} s s d d none {}} $metal]
+    if {$gate} {
+        lappend names g
+    }
+    foreach name $names {
         if {![dict exists $pads $name]} {
             error "device cell $path: no $name pad among [llength $groups] met1 groups"
         }
+    }
+    if {[dict size $pads] != [llength $names]} {
+        error "device cell $path: [dict size $pads] met1 groups, expected [llength $names]"
     }
     return $pads
 }
@@ -199,10 +237,10 @@ proc orient_box {orient x y box} {
 }
 
 # Places a kit transistor with its centre at (x, y) in the edit cell and returns its
-# met1 pads there as a dict: g (gate), and s and d (the left and right diffusion of the
-# device before it is turned).
-proc device {type w l x y {orient 0}} {
-    set cell [device_cell $type $w $l]
+# met1 pads there as a dict: g (gate, when it has a contact), and s and d (the left and
+# right diffusion of the device before it is turned).
+proc device {type w l x y {orient 0} {contact top} {metal both}} {
+    set cell [device_cell $type $w $l $contact $metal]
     set x [on_grid $x]
     set y [on_grid $y]
     box [um $x] [um $y] [um $x] [um $y]
@@ -221,6 +259,19 @@ proc device_edge {type w l x edge y {orient 0}} {
     lassign [orient_box $orient 0 0 [dict get $::device_pads($cell) s]] - low - high
     set centre [expr {$edge eq "bottom" ? $y - $low : $y - $high}]
     return [device $type $w $l $x $centre $orient]
+}
+
+# Places a device by the centre of its diffusion. A kit device with a gate contact has
+# its origin off that centre, by 0.155 (nfet) or 0.18 (pfet) towards the contact.
+proc fet {type w l x y {orient 0} {contact top} {metal both}} {
+    set shift 0
+    if {$contact eq "top"} {
+        set shift [expr {$type eq "nfet_01v8" ? 0.155 : 0.18}]
+    }
+    if {$orient eq "v"} {
+        set shift [expr {-$shift}]
+    }
+    return [device $type $w $l $x [expr {$y + $shift}] $orient $contact $metal]
 }
 
 # centre of a pad
@@ -255,14 +306,347 @@ proc finish_cell {name} {
     save $name
 }
 
+# Rails, n-well, ML and WL across a cell of the row, from x = 0 to x = width. ML runs
+# on met4 inside the tile and drops to met3 at the edges named in ml_edges (left,
+# right), where the row plan has it meet the next tile or ml_sense. On met3 it couples
+# to every column and strip below it: 0.195 fF/um in dck_cell, against 0.11 on met4.
+proc row_frame {width ml_edges} {
+    set half [expr {$::rail_w / 2.0}]
+    rect m1 0 [expr {-$half}] $width $half
+    rect m1 0 [expr {$::row_pitch - $half}] $width [expr {$::row_pitch + $half}]
+    rect nwell 0 $::nwell_y $width $::row_pitch
+    rect m3 0 [expr {$::wl_y - $::wl_w / 2.0}] $width [expr {$::wl_y + $::wl_w / 2.0}]
+    set y1 [expr {$::ml_y - $::ml_w / 2.0}]
+    set y2 [expr {$::ml_y + $::ml_w / 2.0}]
+    rect m4 0 $y1 $width $y2
+    foreach edge $ml_edges {
+        set x1 [expr {$edge eq "left" ? 0 : $width - 0.8}]
+        rect m3 $x1 $y1 [expr {$x1 + 0.8}] $y2
+        cut via3 [expr {$x1 + 0.4}] $::ml_y
+    }
+}
+
+# a horizontal met3 track of the tile from x1 to x2
+proc track {name x1 x2} {
+    set half [expr {$::track_w / 2.0}]
+    rect m3 $x1 [expr {$::track_y($name) - $half}] $x2 [expr {$::track_y($name) + $half}]
+}
+
+# a vertical wire of the given layer and width at x, from y1 to y2
+proc riser {layer w x y1 y2} {
+    set half [expr {$w / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
 # Cells
 
+# ignore_pd: two series stacks from ML to VSS on one diffusion of four devices, VSS at
+# both ends and ML in the middle, so the stacks share one ML drain. The gates alternate
+# between contacts above and below the diffusion, 0.4 or 0.55 out, so that no contact
+# comes within 0.21 of a neighbour's poly end; each gate rises on met2 to the met3
+# track that arrives from dck_cell at the right edge.
+set ::ignore_w 2.32
+
 proc draw_ignore_pd {} {
-    error "ignore_pd is not drawn yet"
+    start_cell ignore_pd
+    set width $::ignore_w
+    set cx [expr {$width / 2.0}]
+    row_frame $width left
+
+    # device, its met1 ends, gate, contact side, contact x and riser x, from the centre.
+    # Only the VSS ends carry met1 along the diffusion; the middle nodes have none and
+    # ML has a pad at its via only, which keeps ML off its neighbours. QB and Q2B take
+    # the long risers from below, which evens out Q against QB over the whole tile.
+    set fingers {
+        -0.66 s    Q2B bottom -0.48 -0.48
+        -0.22 none Q   top    -0.22 -0.05
+         0.22 none QB  bottom  0.22  0.45
+         0.66 d    Q2  top     0.66  0.9
+    }
+    foreach {dx metal gate side contact_dx riser_dx} $fingers {
+        set x [expr {$cx + $dx}]
+        device nfet_01v8 1.2 0.15 $x 2.9 0 none $metal
+        set y [expr {$side eq "top" ? 3.9 : 1.75}]
+        set neck [expr {$side eq "top" ? 3.6 : 2.2}]
+        set contact [expr {$cx + $contact_dx}]
+        set riser [expr {$cx + $riser_dx}]
+        rect poly [expr {$x - 0.075}] [expr {min($y, $neck)}] [expr {$x + 0.075}] [expr {max($y, $neck)}]
+        gate_contact $contact $y
+        rect m1 [expr {min($contact, $riser) - 0.115}] [expr {$y - 0.145}] [expr {max($contact, $riser) + 0.115}] [expr {$y + 0.145}]
+        cut via1 $riser $y [expr {$side eq "top" ? "h" : "v"}]
+        riser m2 0.14 $riser $y $::track_y($gate)
+        cut via2 $riser $::track_y($gate)
+        track $gate [expr {min($riser - 0.19, $width - 0.8)}] $width
+    }
+
+    # shared ML drain, up to the met3 stub that starts at the left edge
+    cut mcon $cx $::ml_y
+    cut via1 $cx $::ml_y v
+    cut via2 $cx $::ml_y
+    rect m3 0 [expr {$::ml_y - $::ml_w / 2.0}] [expr {$cx + 0.17}] [expr {$::ml_y + $::ml_w / 2.0}]
+
+    # VSS ends down to the rail, with the substrate tap
+    foreach dx {-0.88 0.88} {
+        riser m1 0.23 [expr {$cx + $dx}] 0 3.5
+    }
+    tap p [expr {$cx - 0.88}] 0.345
+
+    # well tap
+    tap n $cx 8.6
+    rect m1 [expr {$cx - 0.115}] 8.6 [expr {$cx + 0.115}] $::row_pitch
+
+    # ports
+    set half [expr {$::rail_w / 2.0}]
+    pin VSS m1 0 [expr {-$half}] $width $half
+    pin ML m3 0 [expr {$::ml_y - $::ml_w / 2.0}] 0.8 [expr {$::ml_y + $::ml_w / 2.0}]
+    foreach name {Q QB Q2 Q2B} {
+        pin $name m3 [expr {$width - 0.3}] [expr {$::track_y($name) - 0.15}] $width [expr {$::track_y($name) + 0.15}]
+    }
+    finish_cell ignore_pd
+}
+
+# dck_cell: copy A (the 11T-NOR cell) at the left, next to ignore_pd, copy B (the 6T
+# latch) at the right, and the eight L = 6 devices between them. Each copy is two mirror
+# halves about its own axis; its inverters have no gate contacts of their own, so the
+# drain strips run straight from NMOS to PMOS, and each gate is contacted on the outer
+# side of the well boundary. The storage nodes cross the tile on met3 tracks, which also
+# close each latch's cross-coupling.
+#
+# x positions: copy A's axis, the L = 6 devices' centre, copy B's axis, and the width.
+set ::copy_a_x 2.4
+set ::long_x [expr {$::copy_a_x + 5.83}]
+set ::copy_b_x [expr {$::long_x + 4.95}]
+set ::dck_w [expr {$::copy_b_x + 1.48}]
+set ::tile_w [expr {$::ignore_w + $::dck_w}]
+set ::row_end right
+
+# Columns and the wordline, relative to the tile origin (ignore_pd's left edge). The
+# search lines run over copy A, the bitlines over copy B.
+array set ::column_x [list \
+    SL  [expr {$::ignore_w + $::copy_a_x - 0.84}] \
+    SLB [expr {$::ignore_w + $::copy_a_x + 0.84}] \
+    BL  [expr {$::ignore_w + $::copy_b_x - 0.28}] \
+    BLB [expr {$::ignore_w + $::copy_b_x + 0.28}]]
+
+# One latch half of a copy, mirrored by side (-1 left, 1 right) about the axis at x0:
+# the inverter at 0.94 + spread from the axis, sources outside, drain strip inside, and
+# the access device below the NMOS, shifted in by 0.44 to share the drain's x. The gate
+# (net gate) is contacted outside the boundary and rises on met2 to its track.
+proc latch_half {x0 side spread gate} {
+    set xo [expr {$x0 + $side * (0.94 + $spread)}]
+    set inner [expr {$xo - $side * 0.22}]
+    set outer [expr {$xo + $side * 0.22}]
+    set access [expr {$xo - $side * 0.44}]
+    fet nfet_01v8 1.6 0.15 $xo 3.04 0 none
+    fet pfet_01v8 1.3 0.15 $xo 5.3 0 none
+    fet nfet_01v8 1.0 0.15 $access 1.29 v
+
+    # drain strip; sources to the rails
+    riser m1 0.23 $inner 0.79 5.95
+    riser m1 0.23 $outer 0 3.84
+    riser m1 0.23 $outer 4.65 $::row_pitch
+
+    # gate: poly across the boundary, contact outside, up to the track
+    rect poly [expr {$xo - 0.075}] 3.9 [expr {$xo + 0.075}] 4.6
+    rect poly [expr {min($xo, $outer) - 0.075}] 4.1 [expr {max($xo, $outer) + 0.075}] 4.25
+    gate_contact $outer 4.165
+    cut via1 $outer 4.165
+    riser m2 0.14 $outer 4.165 $::track_y($gate)
+    cut via2 $outer $::track_y($gate)
+
+    # wordline from the access gate, beside the drain strip
+    set wl [expr {$access + $side * 0.21}]
+    rect m1 [expr {min($access, $wl) - 0.16}] 0.4 [expr {max($access, $wl) + 0.16}] 0.63
+    cut via1 $wl 0.515
+    cut via2 $wl $::wl_y
+    return [list $xo $inner [expr {$access - $side * 0.22}]]
 }
 
 proc draw_dck_cell {} {
-    error "dck_cell is not drawn yet"
+    start_cell dck_cell
+    row_frame $::dck_w right
+    set ax $::copy_a_x
+    set mx $::long_x
+    set bx $::copy_b_x
+
+    # Copy A. Left half holds Q, right half QB; each half's gate is the other half's node.
+    foreach {side gate node bitline} {-1 QB Q BL 1 Q QB BLB} {
+        lassign [latch_half $ax $side 0.96 $gate] xo inner bit_x
+
+        # bitline up to its strap
+        set bit_y $::track_y($bitline)
+        if {$bit_y > 1.79} {
+            riser m1 0.23 $bit_x 1.29 [expr {$bit_y + 0.13}]
+        }
+        cut via1 $bit_x $bit_y
+        cut via2 $bit_x $bit_y
+        set strap_x($bitline) $bit_x
+
+        # transmission gate: NMOS below the boundary, PMOS above, match node inside,
+        # down to MPD's gate
+        set tx [expr {$ax + $side * 0.62}]
+        set mm [expr {$tx - $side * 0.22}]
+        set search [expr {$tx + $side * 0.22}]
+        fet nfet_01v8 0.42 0.15 $tx 3.79 0 none
+        set pmos [fet pfet_01v8 0.42 0.15 $tx 4.86]
+        riser m1 0.23 $mm 3.27 5.07
+
+        # NMOS gate joins the inverter's gate in poly under the drain strip
+        rect poly [expr {min($xo, $tx) - 0.075}] 4.1 [expr {max($xo, $tx) + 0.075}] 4.25
+
+        # PMOS gate from this half's own drain strip
+        lassign [dict get $pmos g] gx1 gy1 gx2 gy2
+        rect m1 [expr {min($inner - 0.115, $gx1)}] $gy1 [expr {max($inner + 0.115, $gx2)}] $gy2
+
+        # search line column on both devices' outer ends
+        cut via1 $search 3.79 v
+        cut via1 $search 4.86 v
+        riser m2 0.14 $search 0 $::row_pitch
+
+        # own node up to its track
+        set drop_y $::track_y($node)
+        cut via1 $inner $drop_y
+        cut via2 $inner $drop_y
+    }
+
+    # Match pull-down on the axis, its gate pad bridging both match node strips; its
+    # gate contact is 0.2 clear of the transmission gates' diffusion above. ML leaves
+    # the drain by one contact at 2.98, below the gate pad, and climbs on met2.
+    fet nfet_01v8 0.7 0.15 $ax 2.76 0 top s
+    rect m1 [expr {$ax - 0.515}] 3.27 [expr {$ax + 0.515}] 3.5
+    riser m1 0.23 [expr {$ax - 0.22}] 0 3.11
+    set x [expr {$ax + 0.22}]
+    cut mcon $x 2.98
+    cut via1 $x 2.98
+    riser m2 0.26 $x 2.98 $::ml_y
+    cut via2 $x $::ml_y
+    cut via3 $x $::ml_y
+    rect m3 [expr {$x - 0.32}] [expr {$::ml_y - 0.19}] [expr {$x + 0.32}] [expr {$::ml_y + 0.19}]
+    tap p [expr {$ax - 0.22}] 0.345
+    tap n $ax 8.6
+    rect m1 [expr {$ax - 0.115}] 8.6 [expr {$ax + 0.115}] $::row_pitch
+
+    # The L = 6 devices, bottom to top, by the centre of their diffusion. Left ends hold
+    # copy A's nodes (Q, Q, QB, QB | Q, Q, QB, QB), right ends copy B's nodes or a rail.
+    # Pairs with the same gate net share one gate contact strip.
+    set long {
+        n1 nfet_01v8 0.59  0 Q  VSS Q2B
+        n2 nfet_01v8 1.79  0 Q  Q2  VDD
+        n3 nfet_01v8 2.76  v QB Q2B VDD
+        n4 nfet_01v8 3.65  0 QB VSS Q2
+        p4 pfet_01v8 4.86  0 Q  VDD Q2B
+        p3 pfet_01v8 6.105 0 Q  Q2  VSS
+        p2 pfet_01v8 7.165 v QB Q2B VSS
+        p1 pfet_01v8 8.41  v QB VDD Q2
+    }
+    foreach {name type y orient left right gate} $long {
+        set pads($name) [fet $type 0.42 6 $mx $y $orient]
+    }
+
+    # left ends: one strip per pair of neighbours, 0.17 clear of the gate strips
+    foreach {low high} {n1 n2 n3 n4 p4 p3 p2 p1} {
+        set y1 [lindex [dict get $pads($low) s] 1]
+        set y2 [lindex [dict get $pads($high) s] 3]
+        rect m1 [expr {$mx - 3.38}] $y1 [expr {$mx - 3.15}] $y2
+    }
+
+    # copy A's nodes meet their tracks on two met2 risers over the devices
+    foreach {net x low high} [list Q [expr {$mx - 2.6}] n2 p3 QB [expr {$mx - 2.15}] n3 p2] {
+        foreach name [list $low $high] {
+            lassign [dict get $pads($name) s] x1 y1 x2 y2
+            rect m1 $x1 $y1 [expr {$x + 0.16}] $y2
+            cut via1 $x [expr {($y1 + $y2) / 2.0}]
+        }
+        set y1 [expr {([lindex [dict get $pads($low) s] 1] + [lindex [dict get $pads($low) s] 3]) / 2.0}]
+        set y2 [expr {([lindex [dict get $pads($high) s] 1] + [lindex [dict get $pads($high) s] 3]) / 2.0}]
+        riser m2 0.14 $x $y1 $y2
+        cut via2 $x $::track_y($net)
+    }
+
+    # copy B's nodes: right ends and keeper gates on two met2 risers
+    set riser_x(Q2) [expr {$mx + 2.0}]
+    set riser_x(Q2B) [expr {$mx + 1.5}]
+    foreach net {Q2 Q2B} {
+        set x $riser_x($net)
+        set ys {}
+        foreach {name type y orient left right gate} $long {
+            if {$right eq $net} {
+                lassign [dict get $pads($name) d] x1 y1 x2 y2
+                rect m1 [expr {$x - 0.16}] $y1 $x2 $y2
+                lappend ys [expr {($y1 + $y2) / 2.0}]
+            }
+            if {$gate eq $net} {
+                lassign [dict get $pads($name) g] x1 y1 x2 y2
+                lappend ys [expr {($y1 + $y2) / 2.0}]
+            }
+        }
+        foreach y $ys {
+            cut via1 $x $y
+            if {abs($y - $::track_y($net)) < 0.5} {
+                rect m2 [expr {$x - 0.19}] [expr {min($y, $::track_y($net))}] [expr {$x + 0.19}] [expr {max($y, $::track_y($net))}]
+            }
+        }
+        riser m2 0.14 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+        cut via2 $x $::track_y($net)
+    }
+
+    # rails: outer keepers straight in, inner keepers on met2, coupling gates on met2
+    set end [expr {$mx + 3.3}]
+    foreach {name rail} {n1 0 p1 9.0} {
+        lassign [dict get $pads($name) d] x1 y1 x2 y2
+        rect m1 [expr {$mx + 3.15}] [expr {min($y1, $rail)}] [expr {$mx + 3.38}] [expr {max($y2, $rail)}]
+    }
+    foreach {name rail} {n4 0 p4 9.0} {
+        lassign [dict get $pads($name) d] x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        cut via1 $end $y v
+        cut via1 $end $rail v
+        riser m2 0.14 $end $y $rail
+    }
+    foreach {name rail x} [list n2 9.0 [expr {$mx + 0.5}] p3 0 [expr {$mx - 0.5}]] {
+        lassign [dict get $pads($name) g] x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        cut via1 $x $y
+        cut via1 $x $rail
+        riser m2 0.14 $x $y $rail
+    }
+
+    # Copy B: left half Q2, right half Q2B; bitline columns on the access devices
+    foreach {side gate node column} {-1 Q2B Q2 BL 1 Q2 Q2B BLB} {
+        lassign [latch_half $bx $side 0 $gate] xo inner bit_x
+        riser m1 0.23 $inner 5.95 [expr {max($::track_y(Q2), $::track_y(Q2B)) + 0.16}]
+        cut via1 $inner $::track_y($node)
+        cut via2 $inner $::track_y($node)
+        cut via1 $bit_x [expr {min($::track_y($column), 1.65)}]
+        riser m2 0.14 $bit_x 0 $::row_pitch
+        cut via2 $bit_x $::track_y($column)
+    }
+    tap p [expr {$bx - 1.16}] 0.345
+    tap n $bx 8.6
+    rect m1 [expr {$bx - 0.115}] 8.6 [expr {$bx + 0.115}] $::row_pitch
+
+    # met3 tracks: bitline straps, copy A's nodes to the middle, copy B's to the left edge
+    track BL [expr {$strap_x(BL) - 0.17}] [expr {$bx - 0.28 + 0.17}]
+    track BLB [expr {$strap_x(BLB) - 0.17}] [expr {$bx + 0.28 + 0.17}]
+    track Q 0 [expr {$mx - 2.6 + 0.17}]
+    track QB 0 [expr {$mx - 2.15 + 0.17}]
+    track Q2 0 [expr {$bx + 1.16 + 0.17}]
+    track Q2B 0 [expr {$bx + 0.72 + 0.17}]
+
+    # ports
+    set half [expr {$::rail_w / 2.0}]
+    pin VSS m1 0 [expr {-$half}] $::dck_w $half
+    pin VDD m1 0 [expr {$::row_pitch - $half}] $::dck_w [expr {$::row_pitch + $half}]
+    pin ML m3 [expr {$::dck_w - 0.8}] [expr {$::ml_y - $::ml_w / 2.0}] $::dck_w [expr {$::ml_y + $::ml_w / 2.0}]
+    pin WL m3 0 [expr {$::wl_y - $::wl_w / 2.0}] $::dck_w [expr {$::wl_y + $::wl_w / 2.0}]
+    foreach name {SL SLB BL BLB} {
+        set x [expr {$::column_x($name) - $::ignore_w}]
+        pin $name m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $::row_pitch
+    }
+    foreach name {Q QB Q2 Q2B} {
+        pin $name m3 0 [expr {$::track_y($name) - 0.15}] 0.3 [expr {$::track_y($name) + 0.15}]
+    }
+    finish_cell dck_cell
 }
 
 # gate contacts of an NMOS and the PMOS above it, joined on poly and met1
@@ -394,7 +778,7 @@ proc nor11t_half {side node bitline searchline track} {
     net_label $node m1 {*}[side_box $side 1.285 1.0 1.425 1.5]
     cut via1 [expr {$side * 1.45}] $track
     trace m2 0.26 [expr {$side * 1.45}] $track [expr {-$side * 1.0}] $track
-    cut via1 [expr {-$side * 1.0}] $track 1
+    cut via1 [expr {-$side * 1.0}] $track v
 
     # The other node reaches the transmission gate's NMOS on poly, under the storage node,
     # so that gate's met1 pad stands alone and is grown to met1's least area.
@@ -404,7 +788,7 @@ proc nor11t_half {side node bitline searchline track} {
 
     # bitline
     side_rect $side m1 2.42 0.45 3.15 0.73
-    cut via1 [expr {$side * 3.15}] 0.59 1
+    cut via1 [expr {$side * 3.15}] 0.59 v
     pin $bitline m2 {*}[side_box $side 3.02 0 3.28 $top]
 
     # searchline over the transmission gate's inner pads
