@@ -255,7 +255,7 @@ proc device {type w l x y {orient 0} {contact top} {metal both}} {
 # Places a device so that the bottom or top edge of its diffusion (and of its source and
 # drain pads) lies at y, and returns its pads as device does.
 proc device_edge {type w l x edge y {orient 0}} {
-    set cell [device_cell $type $w $l]
+    set cell [device_cell $type $w $l top both]
     lassign [orient_box $orient 0 0 [dict get $::device_pads($cell) s]] - low - high
     set centre [expr {$edge eq "bottom" ? $y - $low : $y - $high}]
     return [device $type $w $l $x $centre $orient]
@@ -725,6 +725,7 @@ proc draw_ml_sense {} {
     # PRE_N column, kept left of ML
     lassign [pad_mid [dict get $pre g]] x y
     set column [expr {$x - 0.25}]
+    set ::pre_n_x $column
     cut via1 $column $y
     pin PRE_N m2 [expr {$column - 0.13}] 0 [expr {$column + 0.13}] $pitch
 
@@ -839,8 +840,73 @@ proc draw_nor11t_cell {} {
     finish_cell nor11t_cell
 }
 
+# a leaf cell's instance with its own origin at (x, y) of the edit cell
+proc place {cell x y orient} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0 parent [um $x] [um $y] $orient
+}
+
+# Four rows of four tiles with the sense at each row's end. Odd rows are the even ones
+# flipped about their shared VDD rail, so every row boundary shares a rail and a well.
 proc draw_cam_unit {} {
-    error "cam_unit is not drawn yet"
+    set size 4
+    set half [expr {$::rail_w / 2.0}]
+    set sense_x [expr {$size * $::tile_w}]
+    start_cell cam_unit
+
+    for {set row 0} {$row < $size} {incr row} {
+        set base [expr {$row * $::row_pitch}]
+        if {$row % 2} {
+            set y [expr {$base + $::row_pitch}]
+            set orient v
+        } else {
+            set y $base
+            set orient 0
+        }
+        for {set bit 0} {$bit < $size} {incr bit} {
+            set x [expr {$bit * $::tile_w}]
+            place ignore_pd $x $y $orient
+            place dck_cell [expr {$x + $::ignore_w}] $y $orient
+        }
+        place ml_sense $sense_x $y $orient
+
+        # row ports, over the leaf cells' own shapes
+        set wl [expr {$row % 2 ? $y - $::wl_y : $y + $::wl_y}]
+        pin WL$row m3 0 [expr {$wl - $::wl_w / 2.0}] 0.3 [expr {$wl + $::wl_w / 2.0}]
+        lassign $::match_pad x1 y1 x2 y2
+        if {$row % 2} {
+            lassign [list [expr {$y - $y2}] [expr {$y - $y1}]] y1 y2
+        } else {
+            lassign [list [expr {$y + $y1}] [expr {$y + $y2}]] y1 y2
+        }
+        pin MATCH$row m2 [expr {$sense_x + $x1}] $y1 [expr {$sense_x + $x2}] $y2
+    }
+
+    # Supply straps beyond the senses join the rails of every row pair on met2, which
+    # crosses the other rails without a contact.
+    set top [expr {$size * $::row_pitch}]
+    set right [expr {$sense_x + $::sense_w}]
+    foreach {net x first} [list VDD [expr {$right + 0.5}] $::row_pitch VSS [expr {$right + 1.2}] 0] {
+        for {set rail $first} {$rail <= $top} {set rail [expr {$rail + 2 * $::row_pitch}]} {
+            rect m1 $right [expr {$rail - $half}] [expr {$x + 0.2}] [expr {$rail + $half}]
+            cut via1 $x $rail v
+        }
+        rect m2 [expr {$x - 0.13}] [expr {$first - 0.16}] [expr {$x + 0.13}] [expr {$rail - 2 * $::row_pitch + 0.16}]
+    }
+
+    # column ports at the bottom edge
+    for {set bit 0} {$bit < $size} {incr bit} {
+        foreach name {BL BLB SL SLB} {
+            set x [expr {$bit * $::tile_w + $::column_x($name)}]
+            pin $name$bit m2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] 0.5
+        }
+    }
+    set x [expr {$sense_x + $::pre_n_x}]
+    pin PRE_N m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.5
+    pin VSS m1 0 [expr {-$half}] 1.0 $half
+    pin VDD m1 0 [expr {$::row_pitch - $half}] 1.0 [expr {$::row_pitch + $half}]
+
+    finish_cell cam_unit
 }
 
 # A failed step must fail make, so every error leaves Magic with a non-zero status.
