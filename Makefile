@@ -47,13 +47,13 @@ layout-png: build/layout/cam_unit.mag
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/cam_unit.gds cam_unit doc/cam_unit_layout.png
 
 # array levels and the whole-CAM bench
-$(NETLISTS) &: scripts/gen_netlist.tcl scripts/spice_text.tcl
+$(NETLISTS) &: scripts/gen_netlist.tcl scripts/spice_text.tcl scripts/tile_ports.tcl
 	$(TCLSH) scripts/gen_netlist.tcl
 
 benches/%.sp: scripts/gen_cam_bench.tcl scripts/spice_text.tcl tests/cases/%_sequence.txt
 	$(TCLSH) scripts/gen_cam_bench.tcl $*
 
-benches/power.sp: scripts/gen_power_stimulus.tcl
+benches/power.sp: scripts/gen_power_stimulus.tcl scripts/tile_ports.tcl
 	$(TCLSH) scripts/gen_power_stimulus.tcl
 
 # whole CAM at typical

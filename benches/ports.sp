@@ -52,10 +52,12 @@ let swing = v(vdd)[0]
 let wl_ff = -1e15 * qwl / swing
 let bl_ff = -1e15 * (qbl1 + qbl0 - abs(qbl1 - qbl0)) / 2 / swing
 let sl_ff = -1e15 * (qsl1 + qsl0 - abs(qsl1 - qsl0)) / 2 / swing
+let sl_mean_ff = -1e15 * (qsl1 + qsl0) / 2 / swing
 let ml_ff = -1e15 * qml / swing
 echo "wl_ff = $&wl_ff"
 echo "bl_ff = $&bl_ff"
 echo "sl_ff = $&sl_ff"
+echo "sl_mean_ff = $&sl_mean_ff"
 echo "ml_ff = $&ml_ff"
 .endc
 .end

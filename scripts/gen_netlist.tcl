@@ -1,16 +1,6 @@
 #!/usr/bin/env tclsh
 # Writes the netlists above the leaf cells into netlist/
 
-# Port capacitance of one dck_cell with its ignore_pd, fF, wire included.
-# Measured at tt by charge over swing; the cells that the critical row and
-# column leave out are kit MIM capacitors of this size. SL is the larger of
-# its two states (compare gate on), ML has both ignore stacks.
-array set port_ff {
-    wl  5.24
-    bl  2.68
-    sl  3.5
-    ml  6.74
-}
 
 # PRE_N of one ml_sense (2.15 fF at tt) and its 6 um of wire per row
 set pre_gate_ff 2.15
@@ -20,6 +10,7 @@ set bits 16
 set rows 16
 set outdir [file join [file dirname [info script]] .. netlist]
 source [file join [file dirname [info script]] spice_text.tcl]
+source [file join [file dirname [info script]] tile_ports.tcl]
 
 # MIM side for a capacitance, with the kit's 0.15 um edge growth and 2 fF/um2
 proc mim_side {cap_ff} {
@@ -29,6 +20,12 @@ proc mim_side {cap_ff} {
 
 proc load_cap {name net cap_ff} {
     set side [mim_side $cap_ff]
+    return "X$name $net VSS sky130_fd_pr__cap_mim_m3_1 W=$side L=$side"
+}
+
+# the same, sized in the netlist from a parameter in fF per cell
+proc load_cap_param {name net cells param} {
+    set side "{sqrt($cells*$param/2.0)-0.15}"
     return "X$name $net VSS sky130_fd_pr__cap_mim_m3_1 W=$side L=$side"
 }
 
@@ -82,8 +79,9 @@ proc crit_bitrow {} {
     return $text
 }
 
-# column drivers and the loads of the rows that are not simulated
-proc columns {loaded_rows skip_column} {
+# column drivers and the loads of the rows that are not simulated; the search-line loads
+# follow the parameter sl_cell_ff where the netlist has one
+proc columns {loaded_rows skip_column {sl_param ""}} {
     global bits port_ff
     set text "\n* search-line drivers\n"
     for {set b 0} {$b < $bits} {incr b} {
@@ -101,7 +99,11 @@ proc columns {loaded_rows skip_column} {
     for {set b 0} {$b < $bits} {incr b} {
         if {$b == $skip_column} continue
         foreach net [list sl$b slb$b] {
-            append text "[load_cap load_$net $net [expr {$loaded_rows * $port_ff(sl)}]]\n"
+            if {$sl_param ne ""} {
+                append text "[load_cap_param load_$net $net $loaded_rows $sl_param]\n"
+            } else {
+                append text "[load_cap load_$net $net [expr {$loaded_rows * $port_ff(sl)}]]\n"
+            }
         }
         foreach net [list bl$b blb$b] {
             append text "[load_cap load_$net $net [expr {$loaded_rows * $port_ff(bl)}]]\n"
@@ -125,11 +127,14 @@ proc row_nets {} {
 proc row15 {} {
     global bits rows
     set text [header "row15: the critical row with its drivers, fully loaded columns and decap"]
-    append text "\n.subckt row15 PRE_N WL_IN [bus SL_IN $bits] [bus SLB_IN $bits] [bus WD $bits] [bus CSEL $bits] MATCH VDDA VDDD VSS\n"
+    global port_ff
+    append text "* sl_cell_ff is the search-line load of each cell left out: the larger stored state for\n"
+    append text "* timing, the mean of the two for the power of random words\n"
+    append text "\n.subckt row15 PRE_N WL_IN [bus SL_IN $bits] [bus SLB_IN $bits] [bus WD $bits] [bus CSEL $bits] MATCH VDDA VDDD VSS sl_cell_ff=$port_ff(sl)\n"
     append text "Xwl WL_IN wl VDDD VSS wl_driver\n"
     append text "Xrow [row_nets] MATCH PRE_N VDDA VSS cam_row\n"
     append text "[load_cap load_pre_n PRE_N [pre_load [expr {$rows - 1}] $rows]]\n"
-    append text [columns [expr {$rows - 1}] -1]
+    append text [columns [expr {$rows - 1}] -1 sl_cell_ff]
     append text "\n* supply\n"
     append text "Xdec VDDA VSS decap\n"
     append text ".ends row15\n"

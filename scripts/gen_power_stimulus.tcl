@@ -5,6 +5,7 @@ set seed 1
 set warmup 1
 set searches 32
 set output [expr {[llength $argv] ? [lindex $argv 0] : "benches/power.sp"}]
+source [file join [file dirname [info script]] tile_ports.tcl]
 
 # Tcl's rand() is a fixed linear congruential generator, so one seed gives the same word and keys everywhere.
 expr {srand($seed)}
@@ -88,7 +89,9 @@ set pins [list X15 pre_n idle]
 for {set bit 0} {$bit < 16} {incr bit} { lappend pins sl_in$bit }
 for {set bit 0} {$bit < 16} {incr bit} { lappend pins slb_in$bit }
 for {set bit 0} {$bit < 32} {incr bit} { lappend pins idle }
-lappend pins match vdda vddd 0 row15
+lappend pins match vdda vddd 0 row15 sl_cell_ff=$port_ff(sl_mean)
+emit "* The rows left out hold random words, so each of their cells loads a search line with"
+emit "* the mean of its two stored states."
 emit [wrap $pins]
 emit ""
 emit "* controller input on MATCH"

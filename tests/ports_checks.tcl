@@ -32,13 +32,14 @@ foreach order {a b} {
     expect_near ports_$order $figures wl_ff 5 0.05
     expect_near ports_$order $figures bl_ff 3 0.05
     expect_near ports_$order $figures sl_ff 5 0.05
+    expect_near ports_$order $figures sl_mean_ff 4 0.05
     expect_near ports_$order $figures ml_ff 7 0.05
 }
 
 # a tile with a port missing must print nothing
 set broken [regsub {\.subckt dck_cell WL BL BLB} [standin a] {.subckt dck_cell WL BL}]
 set figures [run_standin ports_missing [file join $root benches ports.sp] $broken $work]
-foreach figure {wl_ff bl_ff sl_ff ml_ff} {
+foreach figure {wl_ff bl_ff sl_ff sl_mean_ff ml_ff} {
     expect_none ports_missing $figures $figure
 }
 
