@@ -69,7 +69,7 @@ unit: netlists
 	$(TCLSH) tests/ports_checks.tcl
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config; \
