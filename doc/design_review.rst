@@ -2,7 +2,9 @@ Design review of the plan
 =========================
 
 The plan was reviewed before any circuit existed by reviewers who saw only the requirements and the plan,
-and who worked concrete cases through it. A second reading of the plan added cases S1 to S4. Every case
+and who worked concrete cases through it. A second reading of the plan added cases S1 to S4. After the first
+circuit, the plan's sections on the drawn core, the model and the controller were reviewed again (R14 to
+R18), and the first circuit's own figures added D1 to D3. Every case
 below held against the plan as it then stood, and the plan was changed. The last column names the bench or
 run in this project that covers the case now, or says what part will cover it once it is built.
 
@@ -92,7 +94,7 @@ run in this project that covers the case now, or says what part will cover it on
      - A kind-analog configuration cannot include the models-kind limits.
      - minor
      - The drawn unit array gets a configuration with limits of its own.
-     - not yet: the layout.
+     - signoff/cam_unit.toml, of kind analog, includes signoff/cam_unit.limits.toml.
    * - S1
      - Nothing ties the controller's output delays to the array's, so a miss that resolves within 3.0 ns of
        a late pre_n, behind a late sl_in, is captured as a hit; static timing sees no path through the array.
@@ -123,3 +125,40 @@ run in this project that covers the case now, or says what part will cover it on
      - hold bench (masked-write case for either copy upset, bitlines held at VDD) at every corner and 20
        mismatch samples; write bench, whose unselected columns hold an upset bit in either copy behind the real
        write driver (project rows hold_flips and write_disturb).
+   * - R14
+     - Search lines and pre_n returned on a delay timed from the falling edge: at ff_hot pre_n falls about
+       2.3 ns into evaluate, the matchlines precharge again, and every search hits the lowest valid entry.
+     - serious
+     - The search lines return from the capture edge and pre_n falls only after them; the flow checks the
+       least delay from the rising edge through pre_n to match against the capture flip-flop's hold at the
+       fast corner.
+     - not yet: the controller, its flow and the cam bench through d_cosim (listed as
+       controller_array_timing).
+   * - R15
+     - One upset in the single flip-flop that holds pre_n, the search-line enable, a key bit or a mask bit
+       gives a false hit.
+     - serious
+     - pre_n, the search-line enable, the key and the mask each in two flip-flops, combined so that a
+       disagreeing pair can only force a miss.
+     - not yet: the controller and its bench (listed as controller_doubled_registers).
+   * - R16
+     - The reference cell is never checked by DRC or LVS, so a slip in its sizes or wiring moves the Qcrit
+       ratio silently.
+     - serious
+     - nor11t_cell is the second cell of the analog configuration.
+     - drc, lvs and pex items of nor11t_cell in signoff/cam_unit.toml; the qcrit bench simulates its
+       extraction.
+   * - R17
+     - A drawn tile larger than the 12 by 6 um estimate adds matchline and search-line capacitance and
+       takes random-search power over 1.2 mW.
+     - serious
+     - Matchline on met4 inside the tile and search lines on their own met2 columns; power measured on
+       the extracted cells against a budget of 1.1 mW.
+     - power bench on the extracted cells (1.104 mW at tt, the budget missed by 0.3%, see the design
+       failures).
+   * - R18
+     - Layout, extraction and more benches push CI past 30 minutes and the strike bench past 10 minutes
+       a run.
+     - minor
+     - CI timed after each change; the strike benches split by copy.
+     - the README's bench times and the CI time of each green run.

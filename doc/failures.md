@@ -66,30 +66,10 @@ being sized; they describe the failing version, not the current design.
 
 ## Layout
 
-<<<<<<< HEAD
-- **The kit's PMOS wells left notches along the row's well edge.** The PMOS generator draws its own n-well 0.5 um
-  past the diffusion on the gate-contact side, so PMOS with their gate contacts facing the well edge pushed 0.3 um
-  tongues of well below it, too close to the NMOS diffusions and to each other. ml_sense and nor11t_cell start
-  their PMOS diffusions 0.5 um above the well edge, so the generated wells end on it.
-- **An inverter's two gate contacts failed the contact spacing.** Gate contacts of the NMOS and PMOS placed to
-  overlap did not coincide, and the partly overlapping cuts broke the licon and mcon rules. The NMOS now stop
-  0.46 um under the well edge, which leaves the two contacts one mcon spacing apart, and the gates are joined on
-  poly and met1 between them.
-- **The contact helper drew mcon and via2 with too little metal.** An mcon is drawn at its cut size, so met1 must
-  enclose it by 0.03 and 0.06 um, and met3 must enclose a via2 by 0.065 um of the cut. The helper's pads are now
-  0.23 by 0.29 um of met1 and 0.34 by 0.38 um of met3.
-- **ml_sense failed met2 spacing for some matchline heights.** With ML's via2 between 0.15 and 0.4 um from the
-  keeper jumper, the wider via2 pad and the jumper left a met2 notch. The drop from ML is now as wide as that pad.
-- **A gate pad of nor11t_cell failed met1's least area.** The transmission gates' NMOS take their gates on poly
-  from the inverters beside them, so their own met1 gate pads connect to nothing else and measured 0.067 um2
-  against 0.083 um2. Each is grown to 0.29 by 0.3 um.
-- **A redrawn cell kept the shapes of its last drawing.** Drawing into a folder that still held the cell's .mag
-  read it back and painted over it. Each cell's old .mag is now deleted before it is drawn.
-=======
 Figures in this section come from capacitance-only extractions of the drawn cell (`signoff extract` on a
 scratch configuration, 2026-12-22), taken while the cell was being drawn; they describe the failing version.
 
-- **Two of the layout helpers' vias broke their enclosure rules.** The mcon's met1 pad had no enclosure across
+- **Two of the script's via helpers broke their enclosure rules.** The mcon's met1 pad had no enclosure across
   the contact and via2's met3 pad none along it, so the first drawn cell failed met1.4, met1.5 and met3.4. The
   pads now follow the rules: met1 0.23 by 0.29 on an mcon, met3 0.34 by 0.38 on a via2, met4 0.34 wide on a via3.
 - **via3 painted nothing.** The helper named it m4contact, which this Magic technology does not know, and paint
@@ -107,4 +87,42 @@ scratch configuration, 2026-12-22), taken while the cell was being drawn; they d
   a match node strip and the match node's stem: 1.86 fF of wiring on each search line and 1.62 fF on the match
   node. With the match node inside the transmission gates and the search lines outside, 1.68 um apart, they
   carry 1.57 and 1.00 fF.
->>>>>>> tile
+- **The kit's PMOS wells left notches along the row's well edge.** The PMOS generator draws its own n-well 0.5 um
+  past the diffusion on the gate-contact side, so PMOS with their gate contacts facing the well edge pushed 0.3 um
+  tongues of well below it, too close to the NMOS diffusions and to each other. ml_sense and nor11t_cell start
+  their PMOS diffusions 0.5 um above the well edge, so the generated wells end on it.
+- **An inverter's two gate contacts failed the contact spacing.** Gate contacts of the NMOS and PMOS placed to
+  overlap did not coincide, and the partly overlapping cuts broke the licon and mcon rules. The NMOS now stop
+  0.46 um under the well edge, which leaves the two contacts one mcon spacing apart, and the gates are joined on
+  poly and met1 between them.
+- **ml_sense failed met2 spacing for some matchline heights.** With ML's via2 between 0.15 and 0.4 um from the
+  keeper jumper, the wider via2 pad and the jumper left a met2 notch. The drop from ML is now as wide as that pad.
+- **A gate pad of nor11t_cell failed met1's least area.** The transmission gates' NMOS take their gates on poly
+  from the inverters beside them, so their own met1 gate pads connect to nothing else and measured 0.067 um2
+  against 0.083 um2. Each is grown to 0.29 by 0.3 um.
+- **A redrawn cell kept the shapes of its last drawing.** Drawing into a folder that still held the cell's .mag
+  read it back and painted over it. Each cell's old .mag is now deleted before it is drawn.
+- **The unit array's two row pairs had separate VDD nets.** Mirrored rows share a VDD rail in pairs, so rows 0
+  and 1 and rows 2 and 3 each had a rail of their own, and LVS found an unmatched well net. cam_unit now joins the
+  VDD rails, and the VSS rails, on met2 straps beyond the senses.
+
+## Extraction
+
+Figures in this section come from single-bench `signoff sim signoff/ocotillo.toml BENCH --corner tt` runs on the
+extracted cells, 2026-12-22.
+
+- **Random-search power rose to 1.241 mW over the specification's 1.2 mW.** The extracted tile loads a search
+  line with 5.30 fF in its heavier stored state (the compare gates join SL to the match node when Q is low), 2.14
+  fF in the other, and the power bench gave every cell of the 15 rows it leaves out the heavier value. Those rows
+  hold random words, so the power bench now loads them with the mean, 3.72 fF, while the timing benches keep the
+  heavier one: 1.104 mW. That misses the project's budget of 1.1 mW by 0.3%. Levers tried on the power bench: a
+  first-inverter NMOS of L = 0.3 and 0.5 um in the sense, against its crowbar current (no change, 1.078 and 1.082 mW
+  with a schematic sense against 1.078 mW); search-line drivers of 1.6 and 0.8 um and of 1.4 and 0.7 um (1.085 and
+  1.105 mW, because the slower search lines lengthen the keeper's fight and the sense's crowbar on every
+  matchline). The matchline itself, 6.52 fF a bit, is now the largest part (0.75 mW of row energy), and its
+  wiring went to met4 while the tile was drawn.
+- **The planted coupling fault stopped being caught.** It set the coupling gates' length in the schematic only,
+  and dck_cell is now simulated from its extraction, so the hold bench saw nothing. The drawn tile's wiring is
+  fixed to the L = 6 um devices, so the circuit fault moved to the write driver, which stays schematic: hold PMOS
+  of 1 um on an unselected column let two upset bits merge (write.disturbed = 2 at tt, ff_hot and sf_hot).
+
