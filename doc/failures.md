@@ -116,10 +116,10 @@ extracted cells, 2026-12-22.
   fF in the other, and the power bench gave every cell of the 15 rows it leaves out the heavier value. Those rows
   hold random words, so the power bench now loads them with the mean, 3.72 fF, while the timing benches keep the
   heavier one: 1.104 mW. That misses the project's budget of 1.1 mW by 0.3%. Levers tried on the power bench: a
-  first-inverter NMOS of L = 0.3 and 0.5 um in the sense, against its crowbar current (no change, 1.078 and 1.082 mW
-  with a schematic sense against 1.078 mW); search-line drivers of 1.6 and 0.8 um and of 1.4 and 0.7 um (1.085 and
-  1.105 mW, because the slower search lines lengthen the keeper's fight and the sense's crowbar on every
-  matchline). The matchline itself, 6.52 fF a bit, is now the largest part (0.75 mW of row energy), and its
+  first-inverter NMOS of L = 0.3 and 0.5 um in the sense, against its crowbar current (1.082 and 1.080 mW with a
+  schematic sense, against 1.078 mW at L = 0.15 um); search-line drivers of 1.6 and 0.8 um and of 1.4 and 0.7 um
+  (1.085 and 1.105 mW with the same schematic sense, because the slower search lines lengthen the keeper's fight
+  and the sense's crowbar on every matchline). The matchline itself, 6.52 fF a bit, is now the largest part (0.75 mW of row energy), and its
   wiring went to met4 while the tile was drawn.
 - **The planted coupling fault stopped being caught.** It set the coupling gates' length in the schematic only,
   and dck_cell is now simulated from its extraction, so the hold bench saw nothing. The drawn tile's wiring is
