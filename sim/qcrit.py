@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Critical charge of the DCK cell and of the 11T-NOR reference at one corner.
 
+The reference is bisected at minimum size for the ratio row, and again at copy A's sizes for ratio_same_size.
+
 Every storage node and stored value of a cell is its own instance in one deck, each with its own strike
 source, so one transient moves every bisection a step. Qcrit is the least charge that leaves any storage
 node of the struck instance on the wrong side of mid-supply 2 ns after the strike; the cell's figure is the
@@ -30,6 +32,9 @@ ITERATIONS = 14
 DCK_NODES = ("q", "qb", "q2", "q2b")
 NOR_NODES = ("q", "qb")
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SIZED_REFERENCE = os.path.join(ROOT, "benches", "nor11t_sized.spice")
+
 
 class QcritError(RuntimeError):
     pass
@@ -45,6 +50,10 @@ class Case:
         self.labels = dict(labels or {})
 
 
+def case_name(node, stored):
+    return "%s stored %d" % (node, stored)
+
+
 def peak_current(charge):
     # the integral of I0 (exp(-t/fall) - exp(-t/rise)) is I0 (fall - rise)
     return charge / (FALL_TAU - RISE_TAU)
@@ -55,13 +64,13 @@ def set_strike(session, case, charge):
                   [0.0, peak_current(charge), STRIKE_TIME, RISE_TAU, STRIKE_TIME, FALL_TAU])
 
 
-def run_strikes(session, cases, charges, vdd):
+def run_strikes(session, cases, charges, vdd, read_delay=READ_DELAY, steps=(TIME_STEP, MAX_STEP)):
     """Strike every case with its own charge; return, per case, the storage node levels read after the strike."""
     for case in cases:
         set_strike(session, case, charges[case.name])
     nodes = sorted({node for case in cases for node in case.expected})
-    session.transient(TIME_STEP, STRIKE_TIME + READ_DELAY + 50e-12, MAX_STEP, save=nodes)
-    levels = session.values_at(nodes, [STRIKE_TIME - 5e-12, STRIKE_TIME + READ_DELAY])
+    session.transient(steps[0], STRIKE_TIME + read_delay + 50e-12, steps[1], save=nodes)
+    levels = session.values_at(nodes, [STRIKE_TIME - 5e-12, STRIKE_TIME + read_delay])
     result = {}
     for case in cases:
         for node, level in case.expected.items():
@@ -122,20 +131,23 @@ def strike_source(name, node, level):
     return "I%s vdd %s EXP(0 0 1 1 1 1)\n" % (name, node)
 
 
-def dck_deck(header, netlist):
+def dck_deck(header, netlist, struck_nodes=DCK_NODES, held=True):
     cases = []
     body = ""
     for stored in (1, 0):
         levels = dict(q=stored, qb=1 - stored, q2=stored, q2b=1 - stored)
-        for struck in DCK_NODES:
+        for struck in struck_nodes:
             tag = "d%d%s" % (stored, struck)
             nodes = {node: "%s_%s" % (tag, node) for node in DCK_NODES}
             body += "X%s 0 vdd vdd 0 0 vdd %s vdd 0 dck_cell\n" % (tag, " ".join(nodes[n] for n in DCK_NODES))
             body += "Xi%s vdd %s 0 ignore_pd\n" % (tag, " ".join(nodes[n] for n in DCK_NODES))
             body += ".ic %s\n" % " ".join(level_text(nodes[n], levels[n]) for n in DCK_NODES)
             body += strike_source("s" + tag, nodes[struck], levels[struck])
-            cases.append(Case("%s stored %d" % (struck, stored), "is" + tag,
+            cases.append(Case(case_name(struck, stored), "is" + tag,
                               {nodes[n]: levels[n] for n in DCK_NODES}, nodes))
+
+    if not held:
+        return deck_text("dck_cell Qcrit", header, netlist, body), cases
 
     # held disagreements against agreed words, each on its own supply
     for tag, levels in (("held1", (0, 1, 1, 0)), ("held0", (1, 0, 0, 1)),
@@ -148,20 +160,20 @@ def dck_deck(header, netlist):
     return deck_text("dck_cell Qcrit", header, netlist, body), cases
 
 
-def nor_deck(header, netlist):
+def nor_deck(header, netlist, cell="nor11t_cell", extra=None):
     cases = []
-    body = ""
+    body = ".include %s\n" % extra if extra else ""
     for stored in (1, 0):
         levels = dict(q=stored, qb=1 - stored)
         for struck in NOR_NODES:
             tag = "n%d%s" % (stored, struck)
             nodes = {node: "x%s.%s" % (tag, node) for node in NOR_NODES}
-            body += "X%s 0 vdd vdd 0 0 vdd vdd 0 nor11t_cell\n" % tag
+            body += "X%s 0 vdd vdd 0 0 vdd vdd 0 %s\n" % (tag, cell)
             body += ".ic %s\n" % " ".join(level_text(nodes[n], levels[n]) for n in NOR_NODES)
             body += strike_source("s" + tag, nodes[struck], levels[struck])
-            cases.append(Case("%s stored %d" % (struck, stored), "is" + tag,
+            cases.append(Case(case_name(struck, stored), "is" + tag,
                               {nodes[n]: levels[n] for n in NOR_NODES}, nodes))
-    return deck_text("nor11t_cell Qcrit", header, netlist, body), cases
+    return deck_text("%s Qcrit" % cell, header, netlist, body), cases
 
 
 def deck_text(title, header, netlist, body):
@@ -185,24 +197,46 @@ def held_current(session):
     return max(drawn["vheld1#branch"], drawn["vheld0#branch"]) - agreed
 
 
-def measure(kind, header, netlist, vdd, workdir):
-    deck, cases = (dck_deck if kind == "dck" else nor_deck)(header, netlist)
+def build_deck(kind, header, netlist, struck_nodes=DCK_NODES, held=True):
+    if kind == "dck":
+        return dck_deck(header, netlist, struck_nodes, held)
+    if kind == "nor":
+        return nor_deck(header, netlist)
+    if kind == "nor_sized":
+        if not os.path.isfile(SIZED_REFERENCE):
+            raise QcritError("%s not found" % SIZED_REFERENCE)
+        return nor_deck(header, netlist, "nor11t_sized", SIZED_REFERENCE)
+    raise QcritError("no deck for %s" % kind)
+
+
+def open_session(kind, header, netlist, workdir, struck_nodes=DCK_NODES, held=True):
+    """Write one cell's deck into workdir and load it. Returns the session and the deck's cases."""
+    deck, cases = build_deck(kind, header, netlist, struck_nodes, held)
     path = os.path.join(workdir, "qcrit_%s.sp" % kind)
     with open(path, "w") as handle:
         handle.write(deck)
     session = NgSession(log_path=os.path.join(workdir, "qcrit_%s.log" % kind))
     try:
         session.load(path)
+    except NgspiceError:
+        session.close()
+        raise
+    return session, cases
+
+
+def measure(kind, header, netlist, vdd, workdir, struck_nodes=DCK_NODES, held=True):
+    """Bisect every case of one cell. For the DCK cell, held also measures the current of a held disagreement."""
+    session, cases = open_session(kind, header, netlist, workdir, struck_nodes, held)
+    held_ua = None
+    try:
         results = bisect(session, cases, vdd)
-        if kind == "dck":
+        if kind == "dck" and held:
             for case in cases:
                 set_strike(session, case, 0.0)
-            held = held_current(session) * 1e6
-        else:
-            held = None
+            held_ua = held_current(session) * 1e6
     finally:
         session.close()
-    return results, cases, held
+    return results, cases, held_ua
 
 
 def signoff_inputs(tool, workdir):
@@ -228,20 +262,26 @@ def main():
     try:
         dck, dck_cases, held = measure("dck", header, netlist, vdd, workdir)
         nor, nor_cases, _ = measure("nor", header, netlist, vdd, workdir)
+        sized, sized_cases, _ = measure("nor_sized", header, netlist, vdd, workdir)
     except (NgspiceError, QcritError) as problem:
         sys.exit("qcrit: %s" % problem)
 
     dck_name, dck_charge, dck_levels = worst(dck)
     nor_name, nor_charge, nor_levels = worst(nor)
+    _, sized_charge, _ = worst(sized)
     print("dck worst case: %s; reference worst case: %s" % (dck_name, nor_name))
     for case in dck_cases:
         print("  dck %-12s %7.3f fC" % (case.name, dck[case.name][0] * 1e15))
     for case in nor_cases:
         print("  nor %-12s %7.3f fC" % (case.name, nor[case.name][0] * 1e15))
+    for case in sized_cases:
+        print("  nor_sized %-12s %7.3f fC" % (case.name, sized[case.name][0] * 1e15))
 
     print("dck_fc = %.4f" % (dck_charge * 1e15))
     print("nor_fc = %.4f" % (nor_charge * 1e15))
+    print("nor_sized_fc = %.4f" % (sized_charge * 1e15))
     print("ratio = %.4f" % (dck_charge / nor_charge))
+    print("ratio_same_size = %.4f" % (dck_charge / sized_charge))
     dck_labels = next(case.labels for case in dck_cases if case.name == dck_name)
     for node in DCK_NODES:
         print("dck_final_%s_v = %.4f" % (node, dck_levels[dck_labels[node]]))

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -87,3 +88,39 @@ def test_missing_input_fails(tmp_path):
     result = run_bench(tmp_path, str(tmp_path / "absent.spice"), str(tmp_path / "absent.spice"))
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+# sized reference against the schematics it copies
+
+def schematic_sizes(cell):
+    with open(os.path.join(ROOT, "xschem", "%s.sch" % cell)) as handle:
+        text = handle.read()
+    sizes = {}
+    for name, width, length in re.findall(r"name=(\w+)\s+(?:model=\w+\s+)?W=([\d.]+)\s+L=([\d.]+)", text):
+        sizes[name] = (float(width), float(length))
+    return sizes
+
+
+def sized_reference_sizes():
+    sizes = {}
+    with open(qcrit.SIZED_REFERENCE) as handle:
+        for line in handle:
+            device = re.match(r"^X(\w+) ", line)
+            if device:
+                width = re.search(r"\bW=([\d.]+)", line)
+                length = re.search(r"\bL=([\d.]+)", line)
+                sizes[device.group(1)] = (float(width.group(1)), float(length.group(1)))
+    return sizes
+
+
+def test_sized_reference_has_copy_a_sizes_and_reference_loads():
+    copy_a = schematic_sizes("dck_cell")
+    reference = schematic_sizes("nor11t_cell")
+    sized = sized_reference_sizes()
+    pairs = {"MP1": "MPA1", "MP2": "MPA2", "MN1": "MNA1", "MN2": "MNA2", "MA1": "MXA1", "MA2": "MXA2",
+             "MT1N": "MT1N", "MT1P": "MT1P", "MT2N": "MT2N", "MT2P": "MT2P", "MPD": "MPD"}
+    for device, original in pairs.items():
+        assert sized[device] == copy_a[original], device
+    for load in ("CWL", "CML", "CBL", "CBLB", "CSL", "CSLB"):
+        assert sized[load] == reference[load], load
+    assert len(sized) == len(pairs) + 6
