@@ -6,6 +6,9 @@ word in one bit. Each search strikes that bit in one copy with 1.5 times the Qcr
 precharges and searches again with the same key. A hit in either search, or a bit whose two copies both end
 on the wrong value, is a false hit: the second search is there because a strike after the matchline has
 tripped could leave an agreed wrong bit that only a later search shows.
+
+With --per-node, each strike is scaled from the Qcrit of its own node and stored value instead of the cell's
+least, so that every strike flips its copy; --copy keeps the searches that strike one copy.
 """
 import argparse
 import os
@@ -56,14 +59,17 @@ class Search:
     def key(self):
         return self.word ^ (1 << self.bit)
 
+    def struck_kind(self):
+        """The struck node of the cell, as the Qcrit bench names it: q, qb, q2 or q2b."""
+        kinds = ("q", "qb") if self.copy == "A" else ("q2", "q2b")
+        return kinds[0] if bool(self.stored) == bool(self.node_high) else kinds[1]
+
     def struck_node(self):
         """The node of the struck copy that sits high (node_high) or low, e.g. ('q2b3', 1)."""
-        stored = self.stored
-        names = ("q%d" % self.bit, "qb%d" % self.bit) if self.copy == "A" else \
-                ("q2_%d" % self.bit, "q2b%d" % self.bit)
-        if bool(stored) == bool(self.node_high):
-            return names[0], stored
-        return names[1], 1 - stored
+        kind = self.struck_kind()
+        name = {"q": "q%d", "qb": "qb%d", "q2": "q2_%d", "q2b": "q2b%d"}[kind] % self.bit
+        level = self.stored if kind in ("q", "q2") else 1 - self.stored
+        return name, level
 
 
 def plan(count=SEARCHES, word=WORD):
@@ -195,7 +201,21 @@ def set_strike(session, node, charge, time):
     session.alter("@vmark[pwl]", marks)
 
 
-def run_word(root, header, netlist, vdd, workdir, word, searches, charge):
+def strike_charges(searches, results, factor, per_node):
+    """Charge of each search's strike, by search index, from the Qcrit bench's results."""
+    if per_node:
+        charges = {}
+        for search in searches:
+            name = qcrit.case_name(search.struck_kind(), search.stored)
+            if name not in results:
+                raise StrikeError("no Qcrit for %s" % name)
+            charges[search.index] = factor * results[name][0]
+        return charges
+    _, least, _ = qcrit.worst(results)
+    return {search.index: factor * least for search in searches}
+
+
+def run_word(root, header, netlist, vdd, workdir, word, searches, charges):
     path = os.path.join(workdir, "strike_%04x.sp" % word)
     with open(path, "w") as handle:
         handle.write(deck_text(root, header, netlist, word))
@@ -208,7 +228,7 @@ def run_word(root, header, netlist, vdd, workdir, word, searches, charge):
         for search in searches:
             node, _ = search.struck_node()
             set_key(session, search.key, vdd)
-            set_strike(session, node, charge, HALF + search.delay)
+            set_strike(session, node, charges[search.index], HALF + search.delay)
             session.transient(TIME_STEP, STOP, MAX_STEP, save=saved)
             samples = session.values_at(["match"], [PERIOD - SETUP, 2 * PERIOD - SETUP])["match"]
             levels = session.values_at(["x15.xrow.%s" % n for n in nodes], [STOP - 0.1e-9])
@@ -226,30 +246,46 @@ def main():
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--searches", type=int, default=SEARCHES)
     parser.add_argument("--factor", type=float, default=STRIKE_FACTOR)
+    parser.add_argument("--copy", choices=("A", "B"))
+    parser.add_argument("--per-node", action="store_true")
     args = parser.parse_args()
     header, netlist, vdd, workdir = qcrit.signoff_inputs("strike", args.workdir)
     root = os.getcwd()
 
+    searches = [search for search in plan(args.searches) if args.copy in (None, search.copy)]
+    if not searches:
+        sys.exit("strike: no searches to run")
+    if args.per_node:
+        # only the struck copy's nodes need a bisection, and the held current is not needed
+        struck = [node for node in qcrit.DCK_NODES if node in {search.struck_kind() for search in searches}]
+    else:
+        struck = qcrit.DCK_NODES
+
     try:
-        results, _, _ = qcrit.measure("dck", header, netlist, vdd, workdir)
-        _, dck_charge, _ = qcrit.worst(results)
-        charge = args.factor * dck_charge
-        searches = plan(args.searches)
+        results, _, _ = qcrit.measure("dck", header, netlist, vdd, workdir, struck, held=False)
+        charges = strike_charges(searches, results, args.factor, args.per_node)
         outcomes = []
         for word in sorted({search.word for search in searches}, reverse=True):
             subset = [search for search in searches if search.word == word]
-            outcomes += run_word(root, header, netlist, vdd, workdir, word, subset, charge)
+            outcomes += run_word(root, header, netlist, vdd, workdir, word, subset, charges)
     except (NgspiceError, qcrit.QcritError, StrikeError) as problem:
         sys.exit("strike: %s" % problem)
 
     for search, outcome in sorted(outcomes, key=lambda pair: pair[0].index):
         node, level = search.struck_node()
-        print("  search %2d word %04x bit %2d copy %s node %-5s at %d, +%.2f ns: hits %d double %d "
+        print("  search %2d word %04x bit %2d copy %s node %-5s at %d, +%.2f ns, %6.2f fC: hits %d double %d "
               "unflipped %d others %d" % (search.index, search.word, search.bit, search.copy, node, level,
-                                           search.delay * 1e9, outcome["hits"], outcome["double"],
-                                           outcome["unflipped"], outcome["other_flips"]))
-    print("dck_fc = %.4f" % (dck_charge * 1e15))
-    print("strike_fc = %.4f" % (charge * 1e15))
+                                           search.delay * 1e9, charges[search.index] * 1e15, outcome["hits"],
+                                           outcome["double"], outcome["unflipped"], outcome["other_flips"]))
+    if args.per_node:
+        for name in sorted(results):
+            print("  qcrit %-12s %7.3f fC" % (name, results[name][0] * 1e15))
+    else:
+        _, least, _ = qcrit.worst(results)
+        print("dck_fc = %.4f" % (least * 1e15))
+    print("strike_fc = %.4f" % (min(charges.values()) * 1e15))
+    if args.per_node:
+        print("strike_max_fc = %.4f" % (max(charges.values()) * 1e15))
     print("searches = %d" % len(outcomes))
     print("false_hits = %d" % sum(outcome["false_hit"] for _, outcome in outcomes))
     print("double_flips = %d" % sum(outcome["double"] for _, outcome in outcomes))

@@ -125,3 +125,46 @@ def test_garbled_samples_fail():
     after["q3"] = float("nan")
     with pytest.raises(strike.StrikeError):
         strike.judge(s, 0.0, 0.0, after, VDD)
+
+
+# strike charges
+
+def test_struck_kind_names_the_qcrit_case():
+    assert strike.Search(0, 0x0008, 3, "A", True, 0.0).struck_kind() == "q"
+    assert strike.Search(0, 0x0008, 3, "A", False, 0.0).struck_kind() == "qb"
+    assert strike.Search(0, 0x0000, 3, "B", True, 0.0).struck_kind() == "q2b"
+    assert strike.Search(0, 0x0000, 3, "B", False, 0.0).struck_kind() == "q2"
+
+
+def qcrit_results(order):
+    charges = {"q stored 1": 45e-15, "q2b stored 1": 88e-15, "q2 stored 0": 86e-15}
+    return {name: (charges[name], {}) for name in order}
+
+
+def test_each_node_gets_its_own_qcrit():
+    searches = [strike.Search(0, 0x0008, 3, "A", True, 0.0), strike.Search(1, 0x0008, 3, "B", False, 0.0),
+                strike.Search(2, 0x0000, 3, "B", False, 0.0)]
+    charges = strike.strike_charges(searches, qcrit_results(["q stored 1", "q2b stored 1", "q2 stored 0"]), 1.5, True)
+    assert charges == pytest.approx({0: 67.5e-15, 1: 132e-15, 2: 129e-15})
+
+
+def test_least_qcrit_in_either_order():
+    searches = [strike.Search(0, 0x0008, 3, "B", False, 0.0)]
+    for order in (["q stored 1", "q2b stored 1", "q2 stored 0"], ["q2 stored 0", "q2b stored 1", "q stored 1"]):
+        charges = strike.strike_charges(searches, qcrit_results(order), 1.5, False)
+        assert charges == pytest.approx({0: 67.5e-15})
+
+
+def test_node_without_a_qcrit_fails():
+    searches = [strike.Search(0, 0x0000, 3, "A", True, 0.0)]
+    with pytest.raises(strike.StrikeError):
+        strike.strike_charges(searches, qcrit_results(["q stored 1"]), 1.5, True)
+
+
+def test_copy_split_keeps_every_search_once():
+    searches = strike.plan()
+    copy_a = [s.index for s in searches if s.copy == "A"]
+    copy_b = [s.index for s in searches if s.copy == "B"]
+    assert len(copy_a) == len(copy_b) == 20
+    assert sorted(copy_a + copy_b) == list(range(40))
+    assert {s.struck_kind() for s in searches if s.copy == "B"} == {"q2", "q2b"}
