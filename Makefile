@@ -11,7 +11,9 @@ NETLISTS := netlist/cam_row.spice netlist/crit_bitrow.spice netlist/row15.spice 
 	netlist/crit_array.spice netlist/cam_array.spice
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cam test unit signoff clean
+SWEEP_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
+
+.PHONY: all netlists cam test unit signoff strike-sweep clean
 
 all: netlists cam
 
@@ -50,6 +52,13 @@ signoff: netlists
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config; \
 	done
+
+# strikes of 1.5 to 20 times each node's own Qcrit, every corner; too long for CI
+strike-sweep: netlists
+	@set -e; for corner in $(SWEEP_CORNERS); do \
+		$(SIGNOFF) sim signoff/ocotillo.toml strike_sweep --corner $$corner -j 1 --out build/strike_sweep/$$corner; \
+	done
+	$(PYTHON) sim/strike_sweep.py --summary build/strike_sweep
 
 clean:
 	rm -rf build
