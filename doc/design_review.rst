@@ -2,9 +2,11 @@ Design review of the plan
 =========================
 
 The plan was reviewed before any circuit existed by reviewers who saw only the requirements and the plan,
-and who worked concrete cases through it. A second reading of the plan added cases S1 to S4. Every case
-below held against the plan as it then stood, and the plan was changed. The last column names the bench or
-run in this project that covers the case now, or says what part will cover it once it is built.
+and who worked concrete cases through it. A second reading of the plan added cases S1 to S4. Once the first
+circuit ran at every corner, a review of its measured figures added D1 to D3, each shown by a simulation.
+Every case below held against the plan or the circuit as it then stood, and the plan was changed. The last
+column names the bench or run in this project that covers the case now, or says what part will cover it once
+it is built.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +52,9 @@ run in this project that covers the case now, or says what part will cover it on
      - serious
      - Hardening rule 2 and long coupling gates; the strike bench counts double flips and strikes that
        flipped nothing.
-     - hold bench with the struck node at its clamp; strike bench figures double_flips and unflipped.
-       The sweep from 1.5 to 20 times Qcrit is not built yet.
+     - hold bench with the struck node at its clamp; strike bench figures double_flips and unflipped;
+       ``make strike-sweep`` (1.5 to 20 times each node's own Qcrit), whose recorded run flips both copies
+       at 20 times (listed as pending, see D2).
    * - R6
      - With weak coupling a minimum copy A reaches only about 1.45 times the reference's Qcrit.
      - serious
@@ -123,3 +126,31 @@ run in this project that covers the case now, or says what part will cover it on
      - hold bench (masked-write case for either copy upset, bitlines held at VDD) at every corner and 20
        mismatch samples; write bench, whose unselected columns hold an upset bit in either copy behind the real
        write driver (project rows hold_flips and write_disturb).
+   * - D1
+     - The Qcrit ratio of 6.4 at tt compares the DCK cell, whose latches are 1.3 and 1.6 um with 1.0 um
+       access devices, with a minimum-size reference. The same reference at copy A's sizes has a Qcrit of
+       18.9 fC at tt, so the keeping technique alone gives about 2.4 times and the rest is the larger latch.
+       The row holds as specified, but the figure overstates the technique.
+     - serious
+     - The qcrit bench also bisects nor11t_sized, the reference with copy A's latch, access, compare and
+       pull-down sizes and the same wire loads, and prints ratio_same_size. The datasheet will give both
+       ratios with the area of each cell.
+     - qcrit bench figure ratio_same_size at every corner (2.25 at ss_cold to 2.51 at sf_hot on the
+       schematic); a unit test holds nor11t_sized to copy A's sizes.
+   * - D2
+     - At 1.5 times the cell's least Qcrit no strike on copy B flips it, because its nodes carry the
+       keepers' long gates (84 to 88 fC at tt), so 20 of the 40 struck searches at every corner test
+       nothing and the ignore path for a flipped copy B is never struck.
+     - serious
+     - A second run of the 40 searches strikes each node at 1.5 times its own Qcrit, split by the copy
+       struck into the benches strike_a and strike_b. The sweep from 1.5 to 20 times each node's own Qcrit
+       is a make target with a recorded result.
+     - project rows strike_own_qcrit_a and strike_own_qcrit_b (false_hits, unflipped and searches) at every
+       corner; ``make strike-sweep``. The sweep flips both copies when copy B's low node takes 20 times its
+       Qcrit, which needs a cell change (listed as pending).
+   * - D3
+     - Mismatch runs only at tt, while the worst corners are ss_cold for resolve and fs_hot for the bounce
+       margin.
+     - minor
+     - Project rows with 20 mismatch samples at each row's worst corner.
+     - project rows resolve_mismatch_ss_cold, bounce_margin_mismatch_fs_hot and bounce_flips_mismatch_fs_hot.

@@ -44,8 +44,8 @@ copies are written at once through their own access transistors.
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/ocotillo.toml` on 2026-12-21, on the schematic
-(xschem and SPICE netlists with estimated wire loads; no layout is drawn yet). The same command in .ci/run on a
+The figures of the first three tables come from one run, `signoff run signoff/ocotillo.toml` on 2026-12-21, on
+the schematic (xschem and SPICE netlists with estimated wire loads; no layout is drawn yet). The same command in .ci/run on a
 fresh clone gave the same figures. The specification sets resolve,
 write and the Qcrit ratio on extracted cells, so these rows are still open until the layout exists.
 
@@ -90,11 +90,130 @@ because copy B's nodes carry the keepers' gates and are heavier than copy A's Q,
 The die-side step is 1.17 times the 150 mV step against a budget of 1.1, which leaves the bounce margin above
 480 mV all the same.
 
+### Rows and figures added since
+
+These rows came from the review of the first circuit's figures. Their figures come from single-bench runs of
+`signoff sim signoff/ocotillo.toml BENCH --corner CORNER` on 2026-12-22, on the schematic. The mismatch columns
+come from `signoff sim signoff/ocotillo.toml miss --corner ss_cold --samples 20` and
+`signoff sim signoff/ocotillo.toml bounce --corner fs_hot --samples 20` on the same day.
+
+| Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_hot | Mismatch, 20 samples |
+|---|---|---|---|---|---|---|---|
+| Copy A struck at 1.5 times each node's own Qcrit: false hits, strikes that flipped nothing | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
+| Copy B struck at 1.5 times each node's own Qcrit: false hits, strikes that flipped nothing | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
+| One-bit-miss resolve at the slowest corner (ns) | <= 3.0 | | 1.484 | | | | 1.431 to 1.592 |
+| Bounce margin at fs_hot, 1.62 V, 85 C (mV) | >= 250 | | | | 486 | | 430 to 540 |
+| Bits flipped by supply steps at fs_hot, 1.62 V, 85 C | 0 | | | | 0 | | 0 |
+
+Each of strike_a and strike_b ran its 20 searches at every corner, and neither found a double flip.
+
+| Figure | tt | ss_cold | ff_hot | fs_hot | sf_hot |
+|---|---|---|---|---|---|
+| 11T-NOR with copy A's sizes, Qcrit (fC) | 18.86 | 16.59 | 20.63 | 17.76 | 20.06 |
+| DCK Qcrit over it (ratio_same_size) | 2.37 | 2.25 | 2.51 | 2.28 | 2.51 |
+| Strike charge on copy A (fC) | 67.1 to 82.3 | 56.1 to 69.1 | 77.7 to 94.9 | 60.8 to 70.3 | 75.7 to 92.6 |
+| Strike charge on copy B (fC) | 126.0 to 132.5 | 107.1 to 112.5 | 144.7 to 152.8 | 111.9 to 116.3 | 143.3 to 150.3 |
+
+The reference with copy A's sizes (benches/nor11t_sized.spice) separates the two sources of the Qcrit ratio.
+Against it the DCK cell gains 2.25 to 2.51 times, which is what the keeping technique gives by itself. The rest of
+the 6.2 to 6.9 times over the minimum-size reference of the specification's row comes from the larger latch.
+
+### Strike sweep
+
+`make strike-sweep` strikes each storage node of an isolated DCK cell (Q, QB, Q2 and Q2B, each storing 1 and 0)
+at 1.5, 3, 10 and 20 times that node's own Qcrit, and reads both copies 5 ns after the strike. It runs
+`signoff sim signoff/ocotillo.toml strike_sweep --corner CORNER` at the five corners, writes
+build/strike_sweep/summary.md, and fails when any strike flips both copies. The run on 2026-12-22, on the
+schematic, gave these counts of the eight strikes at each factor (restored, one copy flipped, both copies
+flipped):
+
+| Corner | 1.5 times | 3 times | 10 times | 20 times |
+|---|---|---|---|---|
+| tt | 0, 8, 0 | 0, 8, 0 | 0, 8, 0 | 0, 6, 2 |
+| ss_cold | 0, 8, 0 | 0, 8, 0 | 0, 8, 0 | 0, 6, 2 |
+| ff_hot | 0, 8, 0 | 0, 8, 0 | 0, 8, 0 | 0, 6, 2 |
+| fs_hot | 0, 8, 0 | 0, 8, 0 | 0, 8, 0 | 0, 6, 2 |
+| sf_hot | 0, 8, 0 | 0, 8, 0 | 0, 8, 0 | 0, 6, 2 |
+
+No strike restored its cell, so each one left a held disagreement that the ignore stacks turn into a miss. Up to
+10 times Qcrit no strike flips both copies. At 20 times, the strike on copy B's low node (Q2B storing 1, Q2
+storing 0) flips both copies at every corner. A finer sweep of that node at tt put the onset between 14 and 16
+times its Qcrit (about 1.3 pC). This is a design failure. Its cause is in the failure notes, and it is listed as
+pending because any mend changes the cell.
+
+### Crossings of the corners
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, on
+2026-12-22 on the schematic. The crossings are corners of a scratch configuration, signoff/scratch_crossings.toml,
+which git ignores. It reads:
+
+```toml
+include = "signoff/ocotillo.toml"
+
+[[corner]]
+name = "ss_cold_hv"
+process = "ss"
+vdd = 1.98
+temp = -20
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff_hot_lv"
+process = "ff"
+vdd = 1.62
+temp = 85
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ff_hot_rc_high"
+process = "ff"
+vdd = 1.98
+temp = 85
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ss_cold_rc_low"
+process = "ss"
+vdd = 1.62
+temp = -20
+res = "low"
+cap = "low"
+```
+
+Slow and cold at 1.62 V is the locked corner ss_cold, which was run in the same way. Each run was
+`signoff sim signoff/scratch_crossings.toml BENCH --corner CROSSING --samples 0 -j 1`. The bounce rows fix
+1.62 V and 85 C, so the bounce bench was run again at each crossing's own supply and temperature, with
+`--at vdd=VDD --at temp=TEMP` added. The hold runs at ss_cold and ss_cold_hv were made without `--samples 0` and
+so also ran the 20 mismatch samples of hold_flips_mismatch (no flip, worst node 7.21% and 6.78% from its rail).
+
+| Bench, figure | Limit | ss_cold | ss_cold_hv | ff_hot_lv | ff_hot_rc_high | ss_cold_rc_low |
+|---|---|---|---|---|---|---|
+| hold, worst node from its rail (%) | <= 10 | 6.95 | 6.61 | 5.05 | 5.12 | 6.95 |
+| hold, copies flipped | 0 | 0 | 0 | 0 | 0 | 0 |
+| miss, resolve (ns) | <= 3.0 | 1.484 | 1.019 | 0.818 | 0.791 | 1.281 |
+| miss, keeper current (uA) | >= 20 | 23.5 | 32.3 | 36.3 | 45.0 | 23.5 |
+| miss, keeper over the weaker pull-down | <= 0.5 | 0.25 | 0.25 | 0.28 | 0.27 | 0.25 |
+| write, settled in both copies (ns) | <= 4.0 | 1.267 | 0.978 | 1.042 | 0.888 | 1.257 |
+| write, half-selected bits changed | 0 | 0 | 0 | 0 | 0 | 0 |
+| bounce at 1.62 V, 85 C, margin (mV) | >= 250 | 582 | 582 | 576 | 576 | 578 |
+| bounce at 1.62 V, 85 C, bits flipped | 0 | 0 | 0 | 0 | 0 | 0 |
+| bounce at the crossing's supply and temperature, margin (mV) | >= 250 | 650 | 829 | 576 | 750 | 642 |
+| bounce at the crossing's supply and temperature, bits flipped | 0 | 0 | 0 | 0 | 0 | 0 |
+| qcrit, DCK over 11T-NOR | >= 2.5 | 6.27 | 6.62 | 6.33 | 6.62 | 6.27 |
+| qcrit, DCK over 11T-NOR with copy A's sizes | | 2.25 | 2.40 | 2.40 | 2.51 | 2.25 |
+
+Every row of these benches held at every crossing, so no block needed a mend and no crossing became a row. The
+keeper current at ss_cold is the closest to its limit, at 23.5 uA against 20.
+
 ## Building and testing
 
 `make` netlists the xschem cells, writes the array netlists and the generated benches, and runs the whole CAM at
 the typical corner. `make test` runs the unit tests of the measurements and then `signoff run` on every
 configuration in signoff/. CI (.ci/run) installs what it needs and runs `make test` from a clean build.
+`make strike-sweep` runs the strike sweep at the five corners, which is too long for CI.
 
 The tools it needs are ngspice, xschem, Tcl, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off
 command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. While any row in signoff/pending is
@@ -105,8 +224,8 @@ open, the run ends SIGNOFF OPEN.
 | xschem/ | dck_cell and nor11t_cell schematics |
 | cells/ | hand-written SPICE leaf cells |
 | netlist/ | cam_row, crit_bitrow, row15, crit_array and cam_array, written by scripts/gen_netlist.tcl |
-| benches/ | ngspice decks; cam.sp and power.sp are generated by scripts/ |
-| sim/ | the Qcrit bisection and the strike search (Python, one ngspice session each) |
+| benches/ | ngspice decks (cam.sp and power.sp are generated by scripts/) and the reference cell with copy A's sizes |
+| sim/ | the Qcrit bisection, the strike search and the strike sweep (Python, one ngspice session each) |
 | tests/ | unit tests of the measurements, their inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | the design review of the plan and the design failures met |
@@ -126,3 +245,23 @@ eight runs in parallel. The whole signoff run took 18 minutes on 8 cores.
 | power | row 15, 33 random searches | 150 |
 | qcrit | both cells, one session each | 67 |
 | strike | DCK Qcrit, then 40 struck searches on row 15 | 446 |
+
+The benches added or changed since that run were timed by single-bench `signoff sim` runs on 2026-12-22, with
+at most four of them in parallel beside other jobs on the machine. Each figure is the slowest of the five
+corners.
+
+| Bench | What it simulates | Seconds, slowest corner |
+|---|---|---|
+| qcrit | both cells and the reference with copy A's sizes, one session each | 36 (ss_cold) |
+| strike_a | Qcrit of copy A's nodes, then 20 struck searches on row 15 | 81 (ss_cold) |
+| strike_b | Qcrit of copy B's nodes, then 20 struck searches on row 15 | 81 (tt) |
+| strike_sweep | eight isolated cells, Qcrit, then 32 strikes (`make strike-sweep` only) | 93 (tt) |
+| miss, 20 samples at ss_cold | 21 runs on four cores | 115 |
+| bounce, 20 samples at fs_hot | 21 runs on four cores | 78 |
+
+In the same conditions the strike bench took 153 s at tt and 163 s at ss_cold, and `make strike-sweep` took
+7.3 minutes for its five corners. Two ways of making the strike bench faster were measured on four of its
+searches at tt and gave nothing: 13 forced time points around the strike instead of 26 with a 200 ps maximum
+step took 19.5 s against 18.2 s, and the KLU solver 17.6 s against 17.3 s. The strike bench is therefore
+unchanged. CI has not been timed since strike_a, strike_b and the two mismatch rows were added. From the times
+above they add about 26 core-minutes, or between 3 and 8 minutes on 8 cores depending on the load.
