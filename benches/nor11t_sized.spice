@@ -1,7 +1,7 @@
 * 11T-NOR reference with copy A's latch, access, compare and pull-down sizes
 
-* Port order, node names and wire loads are those of nor11t_cell, so the Qcrit bench strikes both in the same
-* way. Junction areas follow the xschem symbols (0.29 um of diffusion beside each gate).
+* Port order and node names are those of nor11t_cell, so the Qcrit bench strikes both in the same way.
+* Junction areas follow the xschem symbols (0.29 um of diffusion beside each gate).
 
 .subckt nor11t_sized WL BL BLB SL SLB ML VDD VSS
 
@@ -26,12 +26,9 @@ XMT2P SL Q MM VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218
 * matchline pull-down, 0.7 um as copy A's MPD
 XMPD ML MM VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0.4143 nrs=0.4143 sa=0 sb=0 sd=0
 
-* estimated wire loads of nor11t_cell: 2.4 fF on the 12 um row wires, 1.2 fF on the 6 um column wires
-XCWL WL VSS sky130_fd_pr__cap_mim_m3_1 W=0.95 L=0.95 MF=1
-XCML ML VSS sky130_fd_pr__cap_mim_m3_1 W=0.95 L=0.95 MF=1
-XCBL BL VSS sky130_fd_pr__cap_mim_m3_1 W=0.62 L=0.63 MF=1
-XCBLB BLB VSS sky130_fd_pr__cap_mim_m3_1 W=0.62 L=0.63 MF=1
-XCSL SL VSS sky130_fd_pr__cap_mim_m3_1 W=0.62 L=0.63 MF=1
-XCSLB SLB VSS sky130_fd_pr__cap_mim_m3_1 W=0.62 L=0.63 MF=1
+* storage-node wiring of the drawn nor11t_cell, 3.05 and 3.11 fF in its extraction
+* (signoff extract signoff/cam_unit.toml nor11t_cell, 2026-12-22); its ports are tied to rails in the bench
+XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 W=1.085 L=1.085 MF=1
+XCQB QB VSS sky130_fd_pr__cap_mim_m3_1 W=1.097 L=1.097 MF=1
 
 .ends nor11t_sized

@@ -113,14 +113,15 @@ def sized_reference_sizes():
     return sizes
 
 
-def test_sized_reference_has_copy_a_sizes_and_reference_loads():
+def test_sized_reference_has_copy_a_sizes_and_storage_wiring():
     copy_a = schematic_sizes("dck_cell")
-    reference = schematic_sizes("nor11t_cell")
     sized = sized_reference_sizes()
     pairs = {"MP1": "MPA1", "MP2": "MPA2", "MN1": "MNA1", "MN2": "MNA2", "MA1": "MXA1", "MA2": "MXA2",
              "MT1N": "MT1N", "MT1P": "MT1P", "MT2N": "MT2N", "MT2P": "MT2P", "MPD": "MPD"}
     for device, original in pairs.items():
         assert sized[device] == copy_a[original], device
-    for load in ("CWL", "CML", "CBL", "CBLB", "CSL", "CSLB"):
-        assert sized[load] == reference[load], load
-    assert len(sized) == len(pairs) + 6
+    # about 3 fF of wiring on each storage node, as the drawn reference carries
+    for load in ("CQ", "CQB"):
+        width, length = sized[load]
+        assert 2.5 < 2.0 * (width + 0.15) * (length + 0.15) < 3.5, load
+    assert len(sized) == len(pairs) + 2

@@ -139,7 +139,7 @@ expect_within write_droop $figures droop_pct 9.9 10.1
 # power bench stand-in: constant supply currents and a MATCH that reads a miss or a hit
 
 proc power_row {row_ua driver_ua match} {
-    set lines [list ".subckt row15 [row_ports]" "Irow VDDA VSS ${row_ua}u" "Idriver VDDD VSS ${driver_ua}u"]
+    set lines [list ".subckt row15 [row_ports] sl_cell_ff=0" "Irow VDDA VSS ${row_ua}u" "Idriver VDDD VSS ${driver_ua}u"]
     lappend lines "Vmatch MATCH VSS $match" "Xrow VSS standin_row" ".ends row15" ".subckt standin_row VSS"
     for {set bit 0} {$bit < 16} {incr bit} {
         foreach node [list q$bit qb$bit q2_$bit q2b$bit] {
