@@ -42,83 +42,99 @@ A write also takes one cycle. The wordline and the data of the selected columns 
 low, and every bitline pair returns to VDD while it is high. An unselected column holds both bitlines at VDD. Both
 copies are written at once through their own access transistors.
 
+## Layout
+
+The core is drawn in Magic by layout/draw.tcl (`make layout`, into build/layout). It places the kit's own
+nfet_01v8 and pfet_01v8 devices at fixed coordinates and draws every wire as a rectangle. The bit tile is
+ignore_pd (2.32 um wide) beside dck_cell (14.66 um), 16.98 by 9.0 um in all. Copy A sits at the ignore_pd end and
+copy B at the row end, with the eight L = 6 um coupling and keeper devices between them, so the nearest junctions
+of the two copies' storage nodes are 6.0 um apart (the two ends of a coupling gate) and the two latches' drains
+8.09 um apart. Each latch is drawn as two mirror-image halves. Rows mirror about their shared VDD and VSS rails
+(met1), WL runs across on met3, ML on met4 inside the tile and on met3 where tiles meet, and BL, BLB, SL and SLB run
+up the columns on met2. Each bitline reaches copy A's access device through a met3 strap across the tile. Every
+tile carries its own well and substrate taps.
+
+cam_unit is four rows of four tiles with an ml_sense (4.2 by 9.0 um) at each row's end and met2 straps beyond
+the senses that join the rails of the two row pairs. nor11t_cell, the minimum-size reference, is a tile of its
+own (6.7 by 4.6 um).
+
+![cam_unit](doc/cam_unit_layout.png)
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| dck_cell with ignore_pd (bit tile) | 16.98 x 9.0 | 152.8 |
+| ml_sense | 4.2 x 9.0 | 37.8 |
+| nor11t_cell | 6.7 x 4.6 | 30.8 |
+| cam_unit (4 x 4 tiles, senses and straps) | 73.5 x 36.5 | 2,682 (as drawn, from `signoff run signoff/cam_unit.toml`) |
+| 16 x 16 core, estimated from the tile | 277 x 144 | about 40,000 |
+
+signoff/cam_unit.toml (kind analog) judges cam_unit and nor11t_cell: zero DRC errors in KLayout and Magic, an LVS
+match against netlist/cam_unit.spice and build/xschem/nor11t_cell.spice, and benches/unit.sp, which writes the
+four words through the project's wordline and write drivers and searches them ten times on the extracted unit at
+every corner. `signoff run signoff/cam_unit.toml` on 2026-12-22 ended SIGNOFF PASS with 0 wrong decisions of 40
+at each corner. Its planted fault leaves out the via from copy A's compare pull-down to its matchline riser, and LVS
+catches it.
+
 ## Results
 
-The figures of the first three tables come from one run, `signoff run signoff/ocotillo.toml` on 2026-12-21, on
-the schematic (xschem and SPICE netlists with estimated wire loads; no layout is drawn yet). The same command in .ci/run on a
-fresh clone gave the same figures. The specification sets resolve,
-write and the Qcrit ratio on extracted cells, so these rows are still open until the layout exists.
+All figures of the next three tables come from one run, `signoff run signoff/ocotillo.toml` on 2026-12-22. The
+drawn cells (dck_cell, ignore_pd, ml_sense and nor11t_cell) are simulated from their capacitance-only extraction,
+while the drivers (sl_driver, write_driver, wl_driver) and decap stay schematic with estimated wire loads, and the
+cells that the critical netlists leave out are kit capacitors of the extracted tile's port capacitance
+(scripts/tile_ports.tcl, from benches/ports.sp). The run took 12 minutes on 8 cores and ended SIGNOFF OPEN, open
+only on the model and controller rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_hot | Mismatch, 20 samples |
 |---|---|---|---|---|---|---|---|
 | Wrong decisions (cam.errors) | 0 | 0 | 0 | 0 | 0 | 0 | |
 | Decisions checked (cam.decisions) | >= 256 | 288 | 288 | 288 | 288 | 288 | |
-| One-bit-miss resolve (ns) | <= 3.0 (stretch 2.0) | 0.924 | 1.484 | 0.694 | 1.060 | 0.831 | 0.88 to 1.00 at tt |
-| Write settled in both copies (ns) | <= 4.0 | 1.000 | 1.267 | 0.878 | 1.217 | 0.993 | |
-| Qcrit ratio DCK / 11T-NOR | >= 2.5 (stretch 3.5) | 6.44 | 6.27 | 6.62 | 6.23 | 6.91 | |
+| One-bit-miss resolve (ns) | <= 3.0 (stretch 2.0) | 1.097 | 1.711 | 0.838 | 1.264 | 0.975 | 1.05 to 1.17 at tt, 1.62 to 1.83 at ss_cold |
+| Write settled in both copies (ns) | <= 4.0 | 1.230 | 1.587 | 1.088 | 1.567 | 1.213 | |
+| Qcrit ratio DCK / 11T-NOR | >= 2.5 (stretch 3.5) | 4.39 | 4.27 | 4.51 | 4.28 | 4.62 | |
 | False hits under strike (40 searches) | 0 | 0 | 0 | 0 | 0 | 0 | |
-| Bounce margin at 1.62 V, 85 C (mV) | >= 250 | 581 | 582 | 576 | 486 | 676 | 526 to 633 at tt |
-| Bits flipped by supply steps | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt |
-| Average power, random searches (mW) | <= 1.2 | 1.052 | | | | | |
+| Bounce margin at 1.62 V, 85 C (mV) | >= 250 | 597 | 597 | 591 | 501 | 694 | 564 to 636 at tt, 468 to 541 at fs_hot |
+| Bits flipped by supply steps | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt and at fs_hot |
+| Average power, random searches (mW) | <= 1.2 | 1.104 | | | | | |
 | Model resolve error (%) | <= 15 | not built | | | | | |
 | Controller bench, reset, slack, routing | | not built | | | | | |
 
-In the bounce row the columns name the process corner, each at 1.62 V and 85 C. The rows below are the project's
-own, from the design review of the plan.
+In the bounce row the columns name the process corner, each at 1.62 V and 85 C. Power misses the project's own
+budget of 1.1 mW by 0.3% (see the design failures). The rows below are the project's own, from the design
+reviews.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_hot | Mismatch, 20 samples |
 |---|---|---|---|---|---|---|---|
-| Worst storage node from its rail, held disagreement (%) | <= 10 | 5.87 | 6.95 | 5.12 | 4.29 | 5.55 | |
+| Worst storage node from its rail, held disagreement (%) | <= 10 | 5.15 | 6.28 | 4.40 | 3.78 | 4.88 | |
 | Copies flipped: disagreement, clamped strike, masked write | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt |
 | Half-selected bits changed by a write | 0 | 0 | 0 | 0 | 0 | 0 | |
 | Keeper current (uA) | >= 20 at sf_hot | | | | | 33.7 | |
-| Keeper over the weaker pull-down | <= 0.5 | 0.27 | 0.25 | 0.27 | 0.35 | 0.23 | 0.33 to 0.40 at fs_hot |
+| Keeper over the weaker pull-down | <= 0.5 | 0.26 | 0.24 | 0.25 | 0.34 | 0.22 | 0.31 to 0.40 at fs_hot |
+| Copy A struck at 1.5 times each node's own Qcrit: false hits, strikes that flipped nothing | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
+| Copy B struck at 1.5 times each node's own Qcrit: false hits, strikes that flipped nothing | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
 
 The same run printed these figures, which no row limits:
 
 | Figure | tt | ss_cold | ff_hot | fs_hot | sf_hot |
 |---|---|---|---|---|---|
-| DCK Qcrit (fC) | 44.7 | 37.4 | 51.8 | 40.6 | 50.4 |
-| 11T-NOR Qcrit (fC) | 6.95 | 5.97 | 7.82 | 6.51 | 7.30 |
-| Static current of a held disagreement (uA) | 32.3 | 23.2 | 40.9 | 20.1 | 36.9 |
-| Struck searches that flipped nothing, of 40 | 20 | 20 | 20 | 20 | 20 |
-| Double flips | 0 | 0 | 0 | 0 | 0 |
-| Die-side peak step at 1.62 V, 85 C (mV) | 175.4 | 173.8 | 177.0 | 175.4 | 175.3 |
+| DCK Qcrit (fC) | 62.2 | 53.3 | 70.9 | 56.3 | 69.5 |
+| 11T-NOR Qcrit, drawn at minimum size (fC) | 14.2 | 12.5 | 15.7 | 13.1 | 15.0 |
+| 11T-NOR with copy A's sizes (fC) | 24.6 | 23.1 | 25.4 | 22.8 | 26.4 |
+| DCK Qcrit over it (ratio_same_size) | 2.53 | 2.31 | 2.79 | 2.46 | 2.64 |
+| Static current of a held disagreement (uA) | 32.6 | 23.3 | 41.2 | 20.2 | 37.2 |
+| Struck searches at 1.5 times the cell's least Qcrit that flipped nothing, of 40 | 20 | 20 | 20 | 20 | 20 |
+| Double flips in the 80 struck searches of strike, strike_a and strike_b | 0 | 0 | 0 | 0 | 0 |
+| Die-side peak step at 1.62 V, 85 C (mV) | 180.0 | 176.9 | 181.4 | 180.7 | 179.1 |
 
-Every strike on copy A flips it, and the ignore stacks turn the search into a miss. No strike on copy B flips it,
-because copy B's nodes carry the keepers' gates and are heavier than copy A's Q, which sets the cell's least Qcrit.
-The die-side step is 1.17 times the 150 mV step against a budget of 1.1, which leaves the bounce margin above
-480 mV all the same.
+Every strike on copy A flips it, and the ignore stacks turn the search into a miss. At 1.5 times the cell's least
+Qcrit no strike on copy B flips it, because copy B's nodes carry the keepers' long gates and are heavier than copy
+A's, so strike_a and strike_b strike each node at 1.5 times its own Qcrit, and every one of their 40 searches flips
+the struck copy. The reference with copy A's sizes (benches/nor11t_sized.spice, a schematic with the drawn
+reference's storage-node wiring) separates the two sources of the Qcrit ratio: against it the DCK cell gains 2.31
+to 2.79 times, which is what the keeping technique gives by itself, and the rest comes from the larger latch. The
+die-side step is 1.18 to 1.21 times the 150 mV step against a budget of 1.1, which leaves the bounce margin above
+460 mV all the same.
 
-### Rows and figures added since
-
-These rows came from the review of the first circuit's figures. Their figures come from single-bench runs of
-`signoff sim signoff/ocotillo.toml BENCH --corner CORNER` on 2026-12-22, on the schematic. The mismatch columns
-come from `signoff sim signoff/ocotillo.toml miss --corner ss_cold --samples 20` and
-`signoff sim signoff/ocotillo.toml bounce --corner fs_hot --samples 20` on the same day.
-
-| Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_hot | Mismatch, 20 samples |
-|---|---|---|---|---|---|---|---|
-| Copy A struck at 1.5 times each node's own Qcrit: false hits, strikes that flipped nothing | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
-| Copy B struck at 1.5 times each node's own Qcrit: false hits, strikes that flipped nothing | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
-| One-bit-miss resolve at the slowest corner (ns) | <= 3.0 | | 1.484 | | | | 1.431 to 1.592 |
-| Bounce margin at fs_hot, 1.62 V, 85 C (mV) | >= 250 | | | | 486 | | 430 to 540 |
-| Bits flipped by supply steps at fs_hot, 1.62 V, 85 C | 0 | | | | 0 | | 0 |
-
-Each of strike_a and strike_b ran its 20 searches at every corner, and neither found a double flip.
-
-| Figure | tt | ss_cold | ff_hot | fs_hot | sf_hot |
-|---|---|---|---|---|---|
-| 11T-NOR with copy A's sizes, Qcrit (fC) | 18.86 | 16.59 | 20.63 | 17.76 | 20.06 |
-| DCK Qcrit over it (ratio_same_size) | 2.37 | 2.25 | 2.51 | 2.28 | 2.51 |
-| Strike charge on copy A (fC) | 67.1 to 82.3 | 56.1 to 69.1 | 77.7 to 94.9 | 60.8 to 70.3 | 75.7 to 92.6 |
-| Strike charge on copy B (fC) | 126.0 to 132.5 | 107.1 to 112.5 | 144.7 to 152.8 | 111.9 to 116.3 | 143.3 to 150.3 |
-
-The reference with copy A's sizes (benches/nor11t_sized.spice) separates the two sources of the Qcrit ratio.
-Against it the DCK cell gains 2.25 to 2.51 times, which is what the keeping technique gives by itself. The rest of
-the 6.2 to 6.9 times over the minimum-size reference of the specification's row comes from the larger latch.
-
-### Strike sweep
+## Strike sweep
 
 `make strike-sweep` strikes each storage node of an isolated DCK cell (Q, QB, Q2 and Q2B, each storing 1 and 0)
 at 1.5, 3, 10 and 20 times that node's own Qcrit, and reads both copies 5 ns after the strike. It runs
@@ -141,7 +157,7 @@ storing 0) flips both copies at every corner. A finer sweep of that node at tt p
 times its Qcrit (about 1.3 pC). This is a design failure. Its cause is in the failure notes, and it is listed as
 pending because any mend changes the cell.
 
-### Crossings of the corners
+## Crossings of the corners
 
 Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, on
 2026-12-22 on the schematic. The crossings are corners of a scratch configuration, signoff/scratch_crossings.toml,
@@ -211,24 +227,28 @@ keeper current at ss_cold is the closest to its limit, at 23.5 uA against 20.
 ## Building and testing
 
 `make` netlists the xschem cells, writes the array netlists and the generated benches, and runs the whole CAM at
-the typical corner. `make test` runs the unit tests of the measurements and then `signoff run` on every
-configuration in signoff/. CI (.ci/run) installs what it needs and runs `make test` from a clean build.
-`make strike-sweep` runs the strike sweep at the five corners, which is too long for CI.
+the typical corner. `make layout` draws the core into build/layout, and `make layout-png` redraws
+doc/cam_unit_layout.png from it (KLayout through $PYTHON_EXE). `make test` runs the unit tests of the measurements,
+draws the layout and then runs `signoff run` on every configuration in signoff/: ocotillo.toml (kind models, every
+row of the specification) and cam_unit.toml (kind analog, the drawn unit). CI (.ci/run) installs what it needs and
+runs `make test` from a clean build. `make strike-sweep` runs the strike sweep at the five corners, which is too
+long for CI.
 
-The tools it needs are ngspice, xschem, Tcl, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off
-command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. While any row in signoff/pending is
-open, the run ends SIGNOFF OPEN.
+The tools it needs are ngspice, xschem, Magic with the SKY130 kit, Tcl, Python 3 with NumPy and pytest, and
+`signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
+While any row in signoff/pending is open, the run ends SIGNOFF OPEN.
 
 | Path | Contents |
 |---|---|
 | xschem/ | dck_cell and nor11t_cell schematics |
 | cells/ | hand-written SPICE leaf cells |
-| netlist/ | cam_row, crit_bitrow, row15, crit_array and cam_array, written by scripts/gen_netlist.tcl |
-| benches/ | ngspice decks (cam.sp and power.sp are generated by scripts/) and the reference cell with copy A's sizes |
+| layout/ | draw.tcl, the Magic script that draws the core |
+| netlist/ | cam_row, crit_bitrow, row15, crit_array, cam_array, cam_unit and unit_array, written by scripts/gen_netlist.tcl |
+| benches/ | ngspice decks (cam.sp, unit.sp and power.sp are generated by scripts/) and the reference cell with copy A's sizes |
 | sim/ | the Qcrit bisection, the strike search and the strike sweep (Python, one ngspice session each) |
 | tests/ | unit tests of the measurements, their inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | the design review of the plan and the design failures met |
+| signoff/ | the locked limits, both configurations and the pending list |
+| doc/ | the design review, the design failures met and the unit's picture |
 
 ## Bench times
 
