@@ -78,7 +78,7 @@ signoff: netlists layout
 	done
 
 # strikes of 1.5 to 20 times each node's own Qcrit, every corner; too long for CI
-strike-sweep: netlists
+strike-sweep: netlists layout
 	@set -e; for corner in $(SWEEP_CORNERS); do \
 		$(SIGNOFF) sim signoff/ocotillo.toml strike_sweep --corner $$corner -j 1 --out build/strike_sweep/$$corner; \
 	done
