@@ -54,8 +54,8 @@ it is built.
      - Hardening rule 2 and long coupling gates; the strike bench counts double flips and strikes that
        flipped nothing.
      - hold bench with the struck node at its clamp; strike bench figures double_flips and unflipped;
-       ``make strike-sweep`` (1.5 to 20 times each node's own Qcrit), whose recorded run flips both copies
-       at 20 times (listed as pending, see D2).
+       ``make strike-sweep`` (1.5 to 20 times each node's own Qcrit): no double flip on the extracted
+       cells at any corner; on the schematic, both copies flipped at 20 times on copy B's low node.
    * - R6
      - With weak coupling a minimum copy A reaches only about 1.45 times the reference's Qcrit.
      - serious
@@ -173,8 +173,8 @@ it is built.
      - The qcrit bench also bisects nor11t_sized, the reference with copy A's latch, access, compare and
        pull-down sizes and the same wire loads, and prints ratio_same_size. The datasheet will give both
        ratios with the area of each cell.
-     - qcrit bench figure ratio_same_size at every corner (2.25 at ss_cold to 2.51 at sf_hot on the
-       schematic); a unit test holds nor11t_sized to copy A's sizes.
+     - qcrit bench figure ratio_same_size at every corner (2.31 at ss_cold to 2.79 at ff_hot against the
+       extracted DCK cell); a unit test holds nor11t_sized to copy A's sizes.
    * - D2
      - At 1.5 times the cell's least Qcrit no strike on copy B flips it, because its nodes carry the
        keepers' long gates (84 to 88 fC at tt), so 20 of the 40 struck searches at every corner test
@@ -184,8 +184,7 @@ it is built.
        struck into the benches strike_a and strike_b. The sweep from 1.5 to 20 times each node's own Qcrit
        is a make target with a recorded result.
      - project rows strike_own_qcrit_a and strike_own_qcrit_b (false_hits, unflipped and searches) at every
-       corner; ``make strike-sweep``. The sweep flips both copies when copy B's low node takes 20 times its
-       Qcrit, which needs a cell change (listed as pending).
+       corner; ``make strike-sweep``, whose run on the extracted cells found no double flip up to 20 times.
    * - D3
      - Mismatch runs only at tt, while the worst corners are ss_cold for resolve and fs_hot for the bounce
        margin.

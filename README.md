@@ -139,23 +139,18 @@ die-side step is 1.18 to 1.21 times the 150 mV step against a budget of 1.1, whi
 `make strike-sweep` strikes each storage node of an isolated DCK cell (Q, QB, Q2 and Q2B, each storing 1 and 0)
 at 1.5, 3, 10 and 20 times that node's own Qcrit, and reads both copies 5 ns after the strike. It runs
 `signoff sim signoff/ocotillo.toml strike_sweep --corner CORNER` at the five corners, writes
-build/strike_sweep/summary.md, and fails when any strike flips both copies. The run on 2026-12-22, on the
-schematic, gave these counts of the eight strikes at each factor (restored, one copy flipped, both copies
-flipped):
+build/strike_sweep/summary.md, and fails when any strike flips both copies. Its run on 2026-12-22, on the
+extracted cells, gave these counts of the eight strikes at each factor (restored, one copy flipped, both copies
+flipped), the same at every corner:
 
 | Corner | 1.5 times | 3 times | 10 times | 20 times |
 |---|---|---|---|---|
-| tt | 0, 8, 0 | 0, 8, 0 | 0, 8, 0 | 0, 6, 2 |
-| ss_cold | 0, 8, 0 | 0, 8, 0 | 0, 8, 0 | 0, 6, 2 |
-| ff_hot | 0, 8, 0 | 0, 8, 0 | 0, 8, 0 | 0, 6, 2 |
-| fs_hot | 0, 8, 0 | 0, 8, 0 | 0, 8, 0 | 0, 6, 2 |
-| sf_hot | 0, 8, 0 | 0, 8, 0 | 0, 8, 0 | 0, 6, 2 |
+| tt, ss_cold, ff_hot, fs_hot, sf_hot | 0, 8, 0 | 0, 8, 0 | 0, 8, 0 | 0, 8, 0 |
 
-No strike restored its cell, so each one left a held disagreement that the ignore stacks turn into a miss. Up to
-10 times Qcrit no strike flips both copies. At 20 times, the strike on copy B's low node (Q2B storing 1, Q2
-storing 0) flips both copies at every corner. A finer sweep of that node at tt put the onset between 14 and 16
-times its Qcrit (about 1.3 pC). This is a design failure. Its cause is in the failure notes, and it is listed as
-pending because any mend changes the cell.
+No strike restored its cell, so each one left a held disagreement that the ignore stacks turn into a miss, and
+no strike up to 20 times flipped both copies. The same sweep on the schematic, earlier the same day, flipped both
+copies at 20 times on copy B's low node at every corner (0, 6, 2 at 20 times, and as above below it). The design
+failures give the cause and why the drawn cell differs.
 
 ## Crossings of the corners
 

@@ -12,17 +12,16 @@ being sized; they describe the failing version, not the current design.
 - **Clamped strike dragged the partner copy to 11.3% at ss_cold.** With keepers at L = 4 um and 1.0 um pull-ups, a
   node held at its junction clamp pulled its partner through the coupling gate. The pull-ups went to 1.3 um and the
   keepers to L = 6 um.
-- **A strike of 20 times its node's own Qcrit flips both copies** when it lands on copy B's low node (Q2B
-  storing 1, Q2 storing 0), at every corner (`make strike-sweep` on 2026-12-22). A finer sweep of that node at
-  tt with the sweep's own code, on the same day, put the onset between 14 and 16 times, and the levels below come
-  from the same deck. A strike current into a low node is not clamped near VDD + 0.6 V in the kit's
-  models, because the PMOS drain junction sits behind the model's body resistors (rbodymod), so Q2B runs up to
-  about 14 V, where the NMOS drain junction breaks down. The keepers' 6 um gates and the coupling gate
-  carry that swing onto copy A: Q rises to 4.7 V with Q2B and is pulled through mid-supply as Q2B falls
-  back, with the keeper NMOS still on. A strike of up to 30 times on a high node of copy B at tt, which goes
-  to about -5 V, and every strike on copy A leave one copy flipped. This is not mended. Any mend (less gate
-  area on Q2 and Q2B, a stiffer copy B latch, or a different keeper) changes the cell sizes that the layout
-  is drawn from, so the case is listed as pending.
+- **On the schematic, a strike of 20 times its node's own Qcrit flipped both copies** when it landed on copy B's
+  low node (Q2B storing 1, Q2 storing 0), at every corner (`make strike-sweep` on 2026-12-22, before the cells
+  were drawn). A finer sweep of that node at tt put the onset between 14 and 16 times. A strike current into a
+  low node is not clamped near VDD + 0.6 V in the kit's models, because the PMOS drain junction sits behind the
+  model's body resistors (rbodymod), so Q2B ran up to about 14 V, where the NMOS drain junction breaks down. The
+  keepers' 6 um gates and the coupling gate carried that swing onto copy A: Q rose to 4.7 V with Q2B and was
+  pulled through mid-supply as Q2B fell back, with the keeper NMOS still on. The same sweep on the extracted
+  cells (the five corners of `signoff sim signoff/ocotillo.toml strike_sweep`, 2026-12-22) found no double flip up
+  to 20 times at any corner: the drawn copy B carries about 14 fF of wiring on each node, which slows that
+  swing. The cell was not changed, and the margin above 20 times on the drawn cell is not known.
 - **Matchline at 150 fF against the 80 fF budget.** Ignore stacks of 2 um and a 1 um compare pull-down put 9.5 fF on
   the matchline per bit. Stacks of 1.2 um and a 0.7 um pull-down give 6.74 fF and still pass about 140 uA at fs_hot
   with mismatch.
