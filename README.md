@@ -247,36 +247,24 @@ While any row in signoff/pending is open, the run ends SIGNOFF OPEN.
 
 ## Bench times
 
-Each bench runs one ngspice process. Times are wall-clock seconds at tt from the run above, on one core each, with
-eight runs in parallel. The whole signoff run took 18 minutes on 8 cores.
+Each bench runs one ngspice process. The times below are wall-clock seconds from the CI run of 2026-12-22
+(`.ci/run` on a fresh clone, 8 cores, 12 minutes 50 s in all), taken from the time stamps of each run's files, at
+tt and at the slowest corner. The longest single run is the strike bench at 165 s.
 
-| Bench | What it simulates | Seconds at tt |
-|---|---|---|
-| cam | critical row and column, 35 cycles | 217 |
-| miss | row 15, both polarities | 54 |
-| write | row 15, a word and its complement | 54 |
-| hold | dck_cell pairs | 15 |
-| bounce | row 15 behind the package | 32 |
-| power | row 15, 33 random searches | 150 |
-| qcrit | both cells, one session each | 67 |
-| strike | DCK Qcrit, then 40 struck searches on row 15 | 446 |
+| Bench | What it simulates | Seconds at tt | Slowest corner (s) |
+|---|---|---|---|
+| cam | critical row and column, 35 cycles | 95 | 107 (ss_cold, ff_hot) |
+| miss | row 15, both polarities, and the keeper sweep | 26 | 27 (ss_cold) |
+| write | row 15, a word and its complement | 17 | 21 (ss_cold) |
+| hold | dck_cell pairs | 6 | 6 |
+| bounce | row 15 behind the package, at 1.62 V and 85 C | 13 | 15 (fs_hot) |
+| power | row 15, 33 random searches | 53 | |
+| qcrit | both cells and the reference with copy A's sizes, one session each | 37 | 39 (fs_hot) |
+| strike | DCK Qcrit, then 40 struck searches on row 15 | 151 | 165 (sf_hot) |
+| strike_a | Qcrit of copy A's nodes, then 20 struck searches on row 15 | 96 | 100 (ff_hot) |
+| strike_b | Qcrit of copy B's nodes, then 20 struck searches on row 15 | 98 | 101 (ff_hot) |
+| unit | the drawn 4x4 unit, 14 cycles (signoff/cam_unit.toml) | 10 | 12 |
 
-The benches added or changed since that run were timed by single-bench `signoff sim` runs on 2026-12-22, with
-at most four of them in parallel beside other jobs on the machine. Each figure is the slowest of the five
-corners.
-
-| Bench | What it simulates | Seconds, slowest corner |
-|---|---|---|
-| qcrit | both cells and the reference with copy A's sizes, one session each | 36 (ss_cold) |
-| strike_a | Qcrit of copy A's nodes, then 20 struck searches on row 15 | 81 (ss_cold) |
-| strike_b | Qcrit of copy B's nodes, then 20 struck searches on row 15 | 81 (tt) |
-| strike_sweep | eight isolated cells, Qcrit, then 32 strikes (`make strike-sweep` only) | 93 (tt) |
-| miss, 20 samples at ss_cold | 21 runs on four cores | 115 |
-| bounce, 20 samples at fs_hot | 21 runs on four cores | 78 |
-
-In the same conditions the strike bench took 153 s at tt and 163 s at ss_cold, and `make strike-sweep` took
-7.3 minutes for its five corners. Two ways of making the strike bench faster were measured on four of its
-searches at tt and gave nothing: 13 forced time points around the strike instead of 26 with a 200 ps maximum
-step took 19.5 s against 18.2 s, and the KLU solver 17.6 s against 17.3 s. The strike bench is therefore
-unchanged. CI has not been timed since strike_a, strike_b and the two mismatch rows were added. From the times
-above they add about 26 core-minutes, or between 3 and 8 minutes on 8 cores depending on the load.
+The mismatch rows add 20 runs of miss at tt and at ss_cold, of bounce at tt and at fs_hot, of hold at tt and of
+miss's keeper sweep at fs_hot. `make strike-sweep` (eight isolated cells, their Qcrit, then 32 strikes) took
+about 100 s a corner on 2026-12-22 and is not part of CI.
