@@ -265,6 +265,6 @@ tt and at the slowest corner. The longest single run is the strike bench at 165 
 | strike_b | Qcrit of copy B's nodes, then 20 struck searches on row 15 | 98 | 101 (ff_hot) |
 | unit | the drawn 4x4 unit, 14 cycles (signoff/cam_unit.toml) | 10 | 12 |
 
-The mismatch rows add 20 runs of miss at tt and at ss_cold, of bounce at tt and at fs_hot, of hold at tt and of
-miss's keeper sweep at fs_hot. `make strike-sweep` (eight isolated cells, their Qcrit, then 32 strikes) took
+The mismatch rows add 20 runs of miss at tt and at ss_cold, of bounce at tt and at fs_hot, of hold at tt, and of
+miss at fs_hot for the keeper ratio. `make strike-sweep` (eight isolated cells, their Qcrit, then 32 strikes) took
 about 100 s a corner on 2026-12-22 and is not part of CI.
