@@ -156,8 +156,8 @@ it is built.
      - serious
      - Matchline on met4 inside the tile and search lines on their own met2 columns; power measured on
        the extracted cells against a budget of 1.1 mW.
-     - power bench on the extracted cells (1.104 mW at tt, the budget missed by 0.3%, see the design
-       failures).
+     - power bench on the extracted cells (1.104 mW at tt in ``signoff run signoff/ocotillo.toml`` of
+       2026-12-22, the budget missed by 0.3%, see the design failures).
    * - R18
      - Layout, extraction and more benches push CI past 30 minutes and the strike bench past 10 minutes
        a run.
@@ -165,19 +165,20 @@ it is built.
      - CI timed after each change; the strike benches split by copy.
      - the README's bench times and the CI time of each green run.
    * - D1
-     - The Qcrit ratio of 6.4 at tt compares the DCK cell, whose latches are 1.3 and 1.6 um with 1.0 um
+     - On the schematic, the Qcrit ratio of 6.4 at tt compares the DCK cell, whose latches are 1.3 and 1.6 um with 1.0 um
        access devices, with a minimum-size reference. The same reference at copy A's sizes has a Qcrit of
        18.9 fC at tt, so the keeping technique alone gives about 2.4 times and the rest is the larger latch.
        The row holds as specified, but the figure overstates the technique.
      - serious
      - The qcrit bench also bisects nor11t_sized, the reference with copy A's latch, access, compare and
-       pull-down sizes and the same wire loads, and prints ratio_same_size. The datasheet will give both
+       pull-down sizes and the drawn reference's storage-node wiring, and prints ratio_same_size. The datasheet will give both
        ratios with the area of each cell.
      - qcrit bench figure ratio_same_size at every corner (2.31 at ss_cold to 2.79 at ff_hot against the
-       extracted DCK cell); a unit test holds nor11t_sized to copy A's sizes.
+       extracted DCK cell, ``signoff run signoff/ocotillo.toml`` of 2026-12-22); a unit test holds
+       nor11t_sized to copy A's sizes.
    * - D2
      - At 1.5 times the cell's least Qcrit no strike on copy B flips it, because its nodes carry the
-       keepers' long gates (84 to 88 fC at tt), so 20 of the 40 struck searches at every corner test
+       keepers' long gates (84 to 88 fC at tt on the schematic), so 20 of the 40 struck searches at every corner test
        nothing and the ignore path for a flipped copy B is never struck.
      - serious
      - A second run of the 40 searches strikes each node at 1.5 times its own Qcrit, split by the copy
