@@ -14,11 +14,21 @@ CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(wildcard signoff/
 
 SWEEP_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
 
-.PHONY: all netlists layout layout-png cam test unit signoff strike-sweep clean
+.PHONY: all netlists cosim layout layout-png cam test unit signoff strike-sweep clean
 
 all: netlists cam
 
-netlists: $(XSCHEM_NETLISTS) $(NETLISTS) benches/cam.sp benches/unit.sp benches/power.sp
+netlists: $(XSCHEM_NETLISTS) $(NETLISTS) benches/cam.sp benches/unit.sp benches/power.sp cosim
+
+# the controller and its host for the whole-CAM bench, co-simulated by ngspice's d_cosim
+IVERILOG ?= iverilog
+cosim: build/cosim/cam_cosim.vvp
+
+benches/cam_cosim.sv: benches/cam.sp
+
+build/cosim/cam_cosim.vvp: rtl/cam_ctrl.sv benches/cam_cosim.sv
+	@mkdir -p build/cosim
+	$(IVERILOG) -g2012 -o $@ rtl/cam_ctrl.sv benches/cam_cosim.sv
 
 # xschem cells
 build/xschem/%.spice: xschem/%.sch
