@@ -90,9 +90,6 @@ Figures in this section come from `signoff sim signoff/ocotillo.toml cam --corne
   complement with out_low at VDD and out_high at 0, and such a dac_bridge ramped without end (to 630 V by 35 ns)
   from the unknown outputs before reset. The host now plays the complement, the bridges use the normal levels,
   and an unknown stage input is held high, which leaves its pin idle.
-- **Outputs reported after ngspice had stepped past them cut the step to nothing.** The bridge's delay is now
-  0.3 ns, the common part of the pins' delays, and the largest step 0.2 ns, so every output is delivered on time.
-  Only the excess of pre_n's and the search lines' delays stays in the host.
 - **The bench counted ready high in the sweep's last cycle as an error.** The host samples ready at the rising
   edge, and ready rises in the last sweep cycle so that the edge ending that write registers the first
   operation. ready is now checked 1 ns before each rising edge.
