@@ -333,6 +333,18 @@ proc model::includes {files} {
                       ".include [dict get $files fixtures]"] \n]
 }
 
+# Storage nodes of a row instance holding alternate bits, bit 0 at first
+proc model::stored_word {instance first bits} {
+    set levels {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set value [expr {($bit + $first) % 2}]
+        set high [expr {$value ? "{vdd}" : "0"}]
+        set low [expr {$value ? "0" : "{vdd}"}]
+        lappend levels "v($instance.q$bit)=$high v($instance.qb$bit)=$low v($instance.q2_$bit)=$high v($instance.q2b$bit)=$low"
+    }
+    return $levels
+}
+
 # Row and blocks on a swept matchline: capacitance, current tables and the sense's trip
 proc model::matchline_deck {files vdd} {
     variable table_step
@@ -341,14 +353,7 @@ proc model::matchline_deck {files vdd} {
 
     set row [derive [slurp [dict get $files row]] cam_row cam_row_ml ML]
     set bits 16
-    set word {}
-    set nodeset {}
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        set value [expr {$bit % 2}]
-        set high [expr {$value ? "{vdd}" : "0"}]
-        set low [expr {$value ? "0" : "{vdd}"}]
-        lappend nodeset "v(xrow.q$bit)=$high v(xrow.qb$bit)=$low v(xrow.q2_$bit)=$high v(xrow.q2b$bit)=$low"
-    }
+    set nodeset [stored_word xrow 0 $bits]
     set biases {}
     for {set step 0} {$step * $bias_step < $vdd - 1e-9} {incr step} {
         lappend biases [format %.3f [expr {$step * $bias_step}]]
@@ -393,21 +398,61 @@ proc model::matchline_deck {files vdd} {
         "wrdata matchline_tables.txt keeper compare ignore precharge" \
         "meas dc trip when v(xks.sense)=$half fall=1" \
         "echo \"trip_v = \$&trip\"" \
+        "let lowest = trip - $bias_step" \
+        "set lowest = \"\$&lowest\"" \
         "foreach bias $biases" \
-        "  alter VRML dc = \$bias" \
-        "  ac lin 1 $probe_hz $probe_hz" \
-        "  let farads = imag(i(VRML))/(2*pi*$probe_hz)" \
-        "  echo \"capacitance \$bias \$&farads\"" \
-        "  destroy" \
+        "  if \$bias ge \$lowest" \
+        "    alter VRML dc = \$bias" \
+        "    ac lin 1 $probe_hz $probe_hz" \
+        "    let farads = imag(i(VRML))/(2*pi*$probe_hz)" \
+        "    echo \"capacitance \$bias \$&farads\"" \
+        "    destroy" \
+        "  end" \
         "end" \
         ".endc" \
         ".end" \
         ""] \n]
 }
 
-# Row 15 in the miss bench's search, bit 0's pull-down on its own held matchline (both polarities),
-# and a spare sense on a ramped matchline
-proc model::delay_deck {files vdd hold trip slope} {
+# Bit 0 of a row discharging the row's own matchline from a sharp search edge. The sense is timed on a
+# real row rather than on an ideal ramp, because a ramp hides the keeper's lag and the first inverter's
+# kick back onto ML, which slow ML just after the trip.
+proc model::sense_deck {files vdd trip} {
+    set row [derive [slurp [dict get $files row]] cam_row cam_row_ml ML]
+    set bits 16
+    set search [concat [lrepeat $bits 0] sslb0 [lrepeat [expr {$bits - 1}] 0]]
+    set highs [lrepeat [expr {2 * $bits}] vdd]
+    set word [join [stored_word xsense 1 $bits] " "]
+    set half [expr {$vdd / 2.0}]
+
+    return [join [list \
+        "* sense delay for the model" \
+        [includes $files] \
+        $row \
+        "" \
+        "VDD vdd 0 {vdd}" \
+        "VSSLB0 sslb0 0 pwl(0 0 1n 0 1.01n $vdd)" \
+        "Xsense 0 $search $highs smatch vdd vdd 0 sml cam_row_ml" \
+        "* capture flop input and wire, as in the miss bench" \
+        "XSLOAD smatch vdd 0 bench_load" \
+        "CSWIRE smatch 0 10f" \
+        ".ic v(sml)=$vdd $word" \
+        ".nodeset $word" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 2p 3n" \
+        "meas tran sense_from when v(sml)=$trip fall=1" \
+        "meas tran sense_to when v(smatch)=$half fall=1" \
+        "echo \"sense_from = \$&sense_from\"" \
+        "echo \"sense_to = \$&sense_to\"" \
+        ".endc" \
+        ".end" \
+        ""] \n]
+}
+
+# Row 15 in the miss bench's search with bit 0's pull-down on its own held matchline, both polarities
+proc model::search_deck {files vdd trip} {
     variable search_end_ns
 
     set row [derive [slurp [dict get $files row]] cam_row cam_row_split ML0]
@@ -418,12 +463,12 @@ proc model::delay_deck {files vdd hold trip slope} {
     set circuit [retarget $circuit X15 row15_split hold]
 
     set half [expr {$vdd / 2.0}]
+    set hold [expr {($vdd + $trip) / 2.0}]
     set end [format %.4gn $search_end_ns]
     set late [format %.4gn [expr {$search_end_ns - 0.5}]]
     set early [format %.4gn [expr {$search_end_ns - 1.0}]]
-    set ramp_end [format %.6gn [expr {1.0 + 1e9 * $vdd / $slope}]]
 
-    set control [list ".control" "set num_threads=1" "save pre_n sl0_in slb0_in vhold#branch sml smatch"]
+    set control [list ".control" "set num_threads=1" "save pre_n sl0_in slb0_in vhold#branch"]
     foreach stored {1 0} line {slb0_in sl0_in} {
         lappend control \
             "alterparam stored0=$stored" \
@@ -443,18 +488,11 @@ proc model::delay_deck {files vdd hold trip slope} {
             "echo \"start_$stored = \$&start$stored\"" \
             "echo \"late_$stored = \$&late$stored\"" \
             "echo \"early_$stored = \$&early$stored\""
-        if {$stored} {
-            lappend control \
-                "meas tran sense_from when v(sml)=$trip fall=1" \
-                "meas tran sense_to when v(smatch)=$half fall=1" \
-                "echo \"sense_from = \$&sense_from\"" \
-                "echo \"sense_to = \$&sense_to\""
-        }
     }
     lappend control ".endc" ".end" ""
 
     return [join [list \
-        "* search and sense delays for the model" \
+        "* search-line delays for the model" \
         [includes $files] \
         $row \
         $critical \
@@ -462,13 +500,6 @@ proc model::delay_deck {files vdd hold trip slope} {
         "" \
         "* bit 0's matchline, held midway between VDD and the trip" \
         "VHOLD hold 0 $hold" \
-        "" \
-        "* spare sense on a matchline ramped at the model's slope at the trip" \
-        "VSR sml 0 pwl(0 $vdd 1n $vdd $ramp_end 0)" \
-        "XSR sml vdd smatch vdd 0 ml_sense" \
-        "* capture flop input and wire, as in the miss bench" \
-        "XSRLOAD smatch vdd 0 bench_load" \
-        "CSRWIRE smatch 0 10f" \
         "" \
         {*}$control] \n]
 }
@@ -485,15 +516,16 @@ proc model::transistor_deck {files} {
 
 # Every parameter from the block simulations, written as decks and logs into folder
 proc model::measure {files vdd folder} {
+    variable search_end_ns
     file mkdir $folder
 
     # matchline
     set deck [file join $folder model_matchline.sp]
     spill $deck [matchline_deck $files $vdd]
     set output [ngspice $deck]
-    set trip [figure [figures $output] trip_v]
-    set curve [capacitance_curve $output]
-    set c_ml [expr {1e15 * abs([mean_between $curve $trip $vdd])}]
+    set found [figures $output]
+    set trip [figure $found trip_v]
+    set c_ml [expr {1e15 * abs([mean_between [capacitance_curve $output] $trip $vdd])}]
     if {$c_ml <= 0} {
         error "the matchline capacitance is $c_ml fF"
     }
@@ -509,20 +541,16 @@ proc model::measure {files vdd folder} {
         error "the current tables span [lindex $voltages 0] to [lindex $voltages end] V, not 0 to $vdd V"
     }
 
-    # slope at the trip, keeper against one compare pull-down
-    set pulling [interpolate $voltages [dict get $tables compare] $trip]
-    set keeping [interpolate $voltages [dict get $tables keeper] $trip]
-    if {$pulling <= $keeping} {
-        error "at the trip the keeper ($keeping A) out-drives a compare pull-down ($pulling A)"
-    }
-    set slope [expr {($pulling - $keeping) / ($c_ml * 1e-15)}]
-
-    # delays
-    set hold [expr {($vdd + $trip) / 2.0}]
-    set deck [file join $folder model_delays.sp]
-    spill $deck [delay_deck $files $vdd $hold $trip $slope]
+    # sense
+    set deck [file join $folder model_sense.sp]
+    spill $deck [sense_deck $files $vdd $trip]
     set found [figures [ngspice $deck]]
-    variable search_end_ns
+    set sense [expr {1e12 * ([figure $found sense_to] - [figure $found sense_from])}]
+
+    # search lines
+    set deck [file join $folder model_search.sp]
+    spill $deck [search_deck $files $vdd $trip]
+    set found [figures [ngspice $deck]]
     set end [expr {$search_end_ns * 1e-9}]
     foreach stored {1 0} name {search_slb_ps search_sl_ps} {
         set late [figure $found late_$stored]
@@ -536,7 +564,6 @@ proc model::measure {files vdd folder} {
         dict set result $name [expr {1e12 * ($step - $line)}]
         dict set result offset_$stored [expr {1e12 * ($line - [figure $found pre_$stored])}]
     }
-    set sense [expr {1e12 * ([figure $found sense_to] - [figure $found sense_from])}]
 
     dict set result vdd_v $vdd
     dict set result c_ml_ff $c_ml
