@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 
 // One-bit miss on bit 0 of a word, both stored polarities, timed from pre_n to match as the miss bench
-// times the transistors. +offset_ps=T puts the search lines T after pre_n, as the bench's pins see them.
+// times the transistors. +offset_ps=T puts the search lines T after pre_n (or before it, when T is
+// negative), as the miss bench's pins see them.
 module word_miss_tb;
   localparam logic [15:0] WORD = 16'b1011_0011_0110_1010;
   localparam real PRECHARGE_PS = 10000.0;
@@ -35,11 +36,20 @@ module word_miss_tb;
     #(PRECHARGE_PS);
     if (match !== 1'b1) $fatal(1, "match is not high after precharge");
 
-    pre_n = 1'b1;
-    start = $realtime;
-    #(offset_ps);
-    sl_in = key;
-    slb_in = ~key;
+    // at a slow corner the search lines can reach their pins before pre_n does
+    if (offset_ps < 0.0) begin
+      sl_in = key;
+      slb_in = ~key;
+      #(-offset_ps);
+      pre_n = 1'b1;
+      start = $realtime;
+    end else begin
+      pre_n = 1'b1;
+      start = $realtime;
+      #(offset_ps);
+      sl_in = key;
+      slb_in = ~key;
+    end
     fork
       @(negedge match);
       #(EVALUATE_PS);
