@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(wildcard signoff/
 
 SWEEP_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
 
-.PHONY: all netlists layout layout-png cam test unit signoff strike-sweep clean
+.PHONY: all netlists layout layout-png cam model test unit signoff strike-sweep clean
 
 all: netlists cam
 
@@ -62,6 +62,13 @@ benches/power.sp: scripts/gen_power_stimulus.tcl scripts/tile_ports.tcl
 cam: netlists
 	$(SIGNOFF) sim signoff/ocotillo.toml cam --corner tt
 
+# real-number model with its one-bit-miss testbench
+model: build/model/word_miss.vvp
+
+build/model/word_miss.vvp: model/cam_model.sv model/word_miss_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -s word_miss_tb -o $@ $^
+
 test: unit signoff
 
 unit: netlists
@@ -69,6 +76,7 @@ unit: netlists
 	$(TCLSH) tests/miss_bounce_checks.tcl
 	$(TCLSH) tests/unit_bench_checks.tcl
 	$(TCLSH) tests/ports_checks.tcl
+	$(TCLSH) tests/model_checks.tcl
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout

@@ -27,27 +27,31 @@ proc model::transistor_miss {files folder} {
     return [figure [figures [ngspice $deck]] resolve_ns]
 }
 
-if {[catch {
-    set inputs [model::signoff_inputs]
-    if {![info exists env(SIGNOFF_DIR)]} {
+proc model::bench {} {
+    set inputs [signoff_inputs]
+    if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
-    set folder [file normalize $env(SIGNOFF_DIR)]
-    set files [model::files [dict get $inputs header] [dict get $inputs netlist]]
+    set folder [file normalize $::env(SIGNOFF_DIR)]
+    set files [files [dict get $inputs header] [dict get $inputs netlist]]
 
-    set parameters [model::measure $files [dict get $inputs vdd] $folder]
+    set parameters [measure $files [dict get $inputs vdd] $folder]
     set path [file join $folder model_params.txt]
-    model::write_parameters $path $parameters [dict get $inputs corner]
+    write_parameters $path $parameters [dict get $inputs corner]
 
-    lassign [model::model_miss $path [dict get $parameters offset_ps] $folder] stored1 stored0
-    set modeled [expr {[model::worst $stored1 $stored0] / 1000.0}]
-    set transistor [model::transistor_miss $files $folder]
-    set error_pct [model::error_pct $modeled $transistor]
-} problem]} {
-    puts stderr "model bench: $problem"
-    exit 1
+    lassign [model_miss $path [dict get $parameters offset_ps] $folder] stored1 stored0
+    set modeled [expr {[worst $stored1 $stored0] / 1000.0}]
+    set transistor [transistor_miss $files $folder]
+    return [list $modeled $transistor [error_pct $modeled $transistor]]
 }
 
-puts [format "resolve_ns = %.4f" $modeled]
-puts [format "transistor_resolve_ns = %.4f" $transistor]
-puts [format "resolve_error_pct = %.2f" $error_pct]
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::bench} figures]} {
+        puts stderr "model bench: $figures"
+        exit 1
+    }
+    lassign $figures modeled transistor error_pct
+    puts [format "resolve_ns = %.4f" $modeled]
+    puts [format "transistor_resolve_ns = %.4f" $transistor]
+    puts [format "resolve_error_pct = %.2f" $error_pct]
+}

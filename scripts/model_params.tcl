@@ -251,15 +251,17 @@ proc model::interpolate {xs ys x} {
     if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
         error "interpolation needs two equal lists of at least two points"
     }
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        if {[lindex $xs $i] <= [lindex $xs [expr {$i - 1}]]} {
+            error "interpolation points do not rise at [lindex $xs $i]"
+        }
+    }
     if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
         error "$x lies outside [lindex $xs 0] to [lindex $xs end]"
     }
     for {set i 1} {$i < [llength $xs]} {incr i} {
         set x0 [lindex $xs [expr {$i - 1}]]
         set x1 [lindex $xs $i]
-        if {$x1 <= $x0} {
-            error "interpolation points do not rise at $x1"
-        }
         if {$x <= $x1} {
             set y0 [lindex $ys [expr {$i - 1}]]
             set y1 [lindex $ys $i]
