@@ -13,8 +13,8 @@ namespace eval model {
     # in a few hundred picoseconds never sees.
     variable probe_hz 1e10
 
-    # the search lines settle well before this, even at ss_cold
-    variable search_end_ns 9.0
+    # end of the window in which the compare current must settle; the miss bench's search starts at 5 ns
+    variable search_end_ns 15.0
 }
 
 # Files
@@ -467,6 +467,7 @@ proc model::search_deck {files vdd trip} {
     set half [expr {$vdd / 2.0}]
     set hold [expr {($vdd + $trip) / 2.0}]
     set end [format %.4gn $search_end_ns]
+    set stop [format %.4gn [expr {$search_end_ns + 0.1}]]
     set late [format %.4gn [expr {$search_end_ns - 0.5}]]
     set early [format %.4gn [expr {$search_end_ns - 1.0}]]
 
@@ -475,7 +476,7 @@ proc model::search_deck {files vdd trip} {
         lappend control \
             "alterparam stored0=$stored" \
             "reset" \
-            "tran 20p $end" \
+            "tran 20p $stop" \
             "let drawn = -i(VHOLD)" \
             "let charge = integ(drawn)" \
             "meas tran pre$stored when v(pre_n)=$half rise=1" \
