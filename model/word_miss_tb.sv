@@ -3,7 +3,9 @@
 // One-bit miss on bit 0 of a word, both stored polarities, timed from pre_n to match as the miss bench
 // times the transistors. +offset_ps=T puts the search lines T after pre_n (or before it, when T is
 // negative), as the miss bench's pins see them.
-module word_miss_tb;
+module word_miss_tb #(
+    parameter real STEP_PS = 1.0
+);
   localparam logic [15:0] WORD = 16'b1011_0011_0110_1010;
   localparam real PRECHARGE_PS = 10000.0;
   localparam real EVALUATE_PS = 5000.0;
@@ -15,7 +17,7 @@ module word_miss_tb;
   logic match;
   real offset_ps;
 
-  cam_word_model model (
+  cam_word_model #(.STEP_PS(STEP_PS)) model (
       .pre_n (pre_n),
       .sl_in (sl_in),
       .slb_in(slb_in),

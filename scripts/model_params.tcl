@@ -471,8 +471,8 @@ proc model::search_deck {files vdd trip} {
     set late [format %.4gn [expr {$search_end_ns - 0.5}]]
     set early [format %.4gn [expr {$search_end_ns - 1.0}]]
 
-    set control [list ".control" "set num_threads=1" "save pre_n sl0_in slb0_in vhold#branch"]
-    foreach stored {1 0} line {slb0_in sl0_in} {
+    set control [list ".control" "set num_threads=1" "save pre_n sl0_in slb0_in x15.sl0 x15.slb0 vhold#branch"]
+    foreach stored {1 0} line {slb0 sl0} {
         lappend control \
             "alterparam stored0=$stored" \
             "reset" \
@@ -480,13 +480,15 @@ proc model::search_deck {files vdd trip} {
             "let drawn = -i(VHOLD)" \
             "let charge = integ(drawn)" \
             "meas tran pre$stored when v(pre_n)=$half rise=1" \
-            "meas tran line$stored when v($line)=$half rise=1" \
+            "meas tran line$stored when v(${line}_in)=$half rise=1" \
+            "meas tran far$stored when v(x15.$line)=$half rise=1" \
             "meas tran start$stored find charge at=\$&pre$stored" \
             "meas tran total$stored find charge at=$end" \
             "meas tran late$stored avg drawn from=$late to=$end" \
             "meas tran early$stored avg drawn from=$early to=$late" \
             "echo \"pre_$stored = \$&pre$stored\"" \
             "echo \"line_$stored = \$&line$stored\"" \
+            "echo \"far_$stored = \$&far$stored\"" \
             "echo \"charge_$stored = \$&total$stored\"" \
             "echo \"start_$stored = \$&start$stored\"" \
             "echo \"late_$stored = \$&late$stored\"" \
@@ -566,6 +568,7 @@ proc model::measure {files vdd folder} {
         set line [figure $found line_$stored]
         dict set result $name [expr {1e12 * ($step - $line)}]
         dict set result offset_$stored [expr {1e12 * ($line - [figure $found pre_$stored])}]
+        dict set result far_$stored [expr {1e12 * ([figure $found far_$stored] - $line)}]
     }
 
     dict set result vdd_v $vdd
@@ -584,7 +587,9 @@ proc model::write_parameters {path parameters corner} {
     set lines [list \
         "# ocotillo-match model parameters, $corner" \
         "# Written by scripts/model_params.tcl from block simulations; do not edit." \
-        "# In the miss bench the search lines reach their pins [format %.1f [dict get $parameters offset_ps]] ps after pre_n."]
+        "# In the miss bench the search lines reach their pins [format %.1f [dict get $parameters offset_ps]] ps after pre_n," \
+        "# and the far cell's SL and SLB cross 50% [format %.1f [dict get $parameters far_0]] and\
+            [format %.1f [dict get $parameters far_1]] ps after their pins."]
     foreach {key format} {vdd_v %.4f c_ml_ff %.3f trip_v %.5f sense_ps %.2f search_sl_ps %.2f search_slb_ps %.2f} {
         lappend lines "$key [format $format [dict get $parameters $key]]"
     }

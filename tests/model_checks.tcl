@@ -254,7 +254,8 @@ if {[lrange $deck 1 2] ne {{.include /corner/header.spice} {.include /corner/cel
 }
 
 # Parameter decks on stand-in cells: a 98 fF matchline, a 1.0 V trip, 120 ps of sense, search lines
-# 400 ps (SL) and 500 ps (SLB) from the pins, whose inputs rise 200 ps after pre_n
+# at the far cell 300 ps after the pins and at its compare 400 ps (SL) and 500 ps (SLB) after them, and
+# pins that rise 200 ps after pre_n
 
 proc standin_files {cells} {
     global here
@@ -273,6 +274,8 @@ if {[catch {model::measure [standin_files $cells] 1.8 [file join $work standin]}
     expect_close standin_search_sl [dict get $parameters search_sl_ps] 400 1
     expect_close standin_search_slb [dict get $parameters search_slb_ps] 500 1
     expect_close standin_offset [dict get $parameters offset_ps] 200 1
+    expect_close standin_far_sl [dict get $parameters far_0] 300 1
+    expect_close standin_far_slb [dict get $parameters far_1] 300 1
     set voltages [dict get $parameters voltages]
     foreach {name want} {keeper 30e-6 compare 300e-6 ignore 375e-6 precharge 180e-6} {
         expect_close standin_$name [model::interpolate $voltages [dict get $parameters $name] 1.5] $want 1e-9
