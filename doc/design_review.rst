@@ -86,7 +86,8 @@ it is built.
      - Resolve timed from sl_in leaves out the pre_n to sl_in gap.
      - minor
      - Resolve from PRE_N at 50% at the macro pin.
-     - miss bench.
+     - miss bench; the model bench times the model's miss from PRE_N too, with the search lines at the offset
+       that the miss bench's pins show.
    * - R12
      - Match reads all ones after a write, which would give a hit in the next cycle.
      - minor

@@ -95,7 +95,7 @@ only on the model and controller rows.
 | Bounce margin at 1.62 V, 85 C (mV) | >= 250 | 597 | 597 | 591 | 501 | 694 | 564 to 636 at tt, 468 to 541 at fs_hot |
 | Bits flipped by supply steps | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt and at fs_hot |
 | Average power, random searches (mW) | <= 1.2 | 1.104 | | | | | |
-| Model resolve error (%) | <= 15 | not built | | | | | |
+| Model resolve error (%) | <= 15 | not in this run, see Real-number model | | | | | |
 | Controller bench, reset, slack, routing | | not built | | | | | |
 
 In the bounce row the columns name the process corner, each at 1.62 V and 85 C. Power misses the project's own
@@ -151,6 +151,97 @@ No strike restored its cell, so each one left a held disagreement that the ignor
 no strike up to 20 times flipped both copies. The same sweep on the schematic, earlier the same day, flipped both
 copies at 20 times on copy B's low node at every corner (0, 6, 2 at 20 times, and as above below it). The design
 failures give the cause and why the drawn cell differs.
+
+## Real-number model
+
+model/cam_model.sv is a real-number SystemVerilog model of the array, for Icarus Verilog. Each word
+(cam_word_model) is the charge balance of its matchline. In evaluate
+
+```
+C_ML dV/dt = I_keeper(V) - n_miss I_pd(V) - n_ignore I_ign(V)
+```
+
+is stepped in fixed steps of real time (1 ps by default), where n_miss counts the bits whose search line has
+reached the cell and disagrees with copy A, and n_ignore the bits whose two copies disagree. MATCH follows V
+against the sense trip one sense delay later. While PRE_N is low the precharge table takes the keeper's place, so
+ML charges back and MATCH returns high. A word whose matchline has settled sleeps until one of its inputs moves.
+
+cam_array_model puts 16 words behind the macro's pins and is meant to be the array in the controller's bench.
+
+| Port | Direction | Function |
+|---|---|---|
+| pre_n | in | low: precharge; high: evaluate |
+| wl_en[15:0] | in | while wl_en[i] is high, word i takes wd in both copies of every column whose csel is high |
+| sl_in[15:0], slb_in[15:0] | in | search lines; bit j misses when sl_in[j] is high and copy A stores 0, or slb_in[j] is high and copy A stores 1 |
+| wd[15:0], csel[15:0] | in | write data and column select |
+| match[15:0] | out | one per word, high for a hit |
+
+Both copies of every word are module variables, copy_a[16] and copy_b[16], so a bench upsets one copy by a
+hierarchical assignment, for example `array.copy_b[5][9] = ~array.copy_b[5][9];`. That word then misses through
+its ignore stack until it is written again. At power-up every copy of every bit is random from the SEED parameter,
+so the words disagree until the controller's reset sweep writes them. A search cycle in which all 16 words miss
+costs about 0.3 s of Icarus time with 1 ps steps and 0.08 s with 5 ps steps. At tt a 10 ps step moves the model's
+one-bit miss by less than 1 ps, so a long controller bench can set STEP_PS to 10.
+
+### Parameters
+
+The model reads every circuit value at time 0 from the file named by +params=FILE. A missing file, a missing,
+repeated or unknown key, or a garbled line stops the run with $fatal, and vvp exits with 1. The file holds these
+keys and then one row per table point:
+
+| Key | Unit | Measured as |
+|---|---|---|
+| vdd_v | V | the corner's supply |
+| c_ml_ff | fF | the mean of C(V) from the trip to VDD, that is the charge over the swing, from AC at 10 GHz at 50 mV steps on a row whose ML sits on a source |
+| trip_v | V | the sense's DC trip: ML where the first inverter's output crosses VDD/2 |
+| sense_ps | ps | from ML at the trip to MATCH at 50%, on a row whose bit 0 discharges ML from a 10 ps search edge, with MATCH loaded as in the miss bench |
+| search_sl_ps, search_slb_ps | ps | from sl_in (slb_in) at 50% at the pins to the far cell's compare, in the miss bench's search of row 15 (see below) |
+| points, row | V, uA | a DC sweep of ML from 0 to VDD in 10 mV steps: the keeper (ml_sense with PRE_N high, its first inverter following ML), one compare pull-down and one ignore stack with their gates at VDD, and the precharge (ml_sense with PRE_N low, keeper included) |
+
+The search delay is not the search line's 50% crossing. The search line rises slowly and the compare pull-down
+follows it through the transmission gate, so its current lags the line. We hold bit 0's matchline midway between
+VDD and the trip, run the miss bench's search, and take the time of a step of the final compare current that
+removes the same charge by 15 ns. At tt the far cell's SL crosses 50% 287 ps after its pin and that step falls
+536 ps after it (both in model_params.txt of the tt run below). The capacitance is read at 10 GHz because at low
+frequency the keeper's lag behind the first inverter reads as a large extra capacitance near the trip, which a
+matchline falling in a few hundred picoseconds never sees. The sense is timed on a real row rather than on an
+ideally ramped matchline, because the ramp hides the keeper's lag and the first inverter's kick back onto ML just
+after the trip. The design failures give the figures behind these three choices.
+
+### Model bench
+
+The model bench (scripts/model_bench.tcl, bench model of signoff/ocotillo.toml) builds its decks on
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, so it simulates the extracted dck_cell, ignore_pd and ml_sense with the
+schematic drivers. It runs four ngspice decks one after another, each written with its log into $SIGNOFF_DIR:
+the matchline deck (capacitance, tables, trip), the sense deck, the search deck (the circuit of benches/miss.sp
+with bit 0's matchline split off, both stored values) and benches/miss.sp itself for the transistor figure. It
+writes model_params.txt, runs model/word_miss_tb.sv in Icarus for the same one-bit miss on bit 0, with the search
+lines at the offset from PRE_N that the miss bench's pins show, and prints resolve_ns (the slower stored value),
+transistor_resolve_ns and resolve_error_pct. Any failed simulation or unreadable figure ends it with exit
+status 1. `tclsh scripts/model_params.tcl FILE` writes the parameter file alone, with its decks beside it. It
+reads the same SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD (and SIGNOFF_CORNER for the file's title), and the
+netlist must hold dck_cell, ignore_pd, ml_sense, sl_driver, write_driver, wl_driver and decap.
+
+Each corner below is one run of `signoff sim signoff/ocotillo.toml model --corner CORNER --samples 0 -j 1` on
+2026-12-22, one at a time, with the extracted cells. The model figure comes from the model, the transistor figure
+from the extracted cells. The run time is wall-clock on the shared 8-core machine.
+
+| Corner | Model resolve (ns) | Transistor resolve (ns) | Error (%) | C_ML (fF) | Trip (V) | Sense (ps) | Search (ps) | Run (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.074 | 1.097 | 2.17 | 84.2 | 0.930 | 213 | 536 | 73 |
+| ss_cold | 1.688 | 1.711 | 1.36 | 84.1 | 0.801 | 407 | 984 | 90 |
+| ff_hot | 0.802 | 0.838 | 4.31 | 85.1 | 1.081 | 134 | 356 | 112 |
+| fs_hot | 1.236 | 1.264 | 2.21 | 85.8 | 0.983 | 262 | 601 | 91 |
+| sf_hot | 0.921 | 0.975 | 5.58 | 86.4 | 0.982 | 139 | 463 | 96 |
+
+The model is fast by 1.4 to 5.6% at every corner, against the specification's 15%. Its keeper turns off as the
+static table says, while the real keeper lags behind the first inverter, and from the equivalent step on it draws
+the full compare current, which the real pull-down reaches only as its search line settles.
+
+The planted fault weak_search_driver (tests/faults/weak_search_driver.patch) draws the search-line driver's output
+PMOS at the input stage's 0.55 um. On a patched copy of the project, the same command gave a model resolve of
+2.21 ns at tt and 4.20 ns at ss_cold (transistors 2.12 and 4.04 ns), so the project row model_resolve (model
+resolve at most 3.0 ns) misses at ss_cold.
 
 ## Crossings of the corners
 
@@ -227,10 +318,10 @@ doc/cam_unit_layout.png from it (KLayout through $PYTHON_EXE). `make test` runs 
 draws the layout and then runs `signoff run` on every configuration in signoff/: ocotillo.toml (kind models, every
 row of the specification) and cam_unit.toml (kind analog, the drawn unit). CI (.ci/run) installs what it needs and
 runs `make test` from a clean build. `make strike-sweep` runs the strike sweep at the five corners, which is too
-long for CI.
+long for CI. `make model` compiles the real-number model with its one-bit-miss testbench.
 
-The tools it needs are ngspice, xschem, Magic with the SKY130 kit, Tcl, Python 3 with NumPy and pytest, and
-`signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
+The tools it needs are ngspice, xschem, Magic with the SKY130 kit, Icarus Verilog, Tcl, Python 3 with NumPy and
+pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
 While any row in signoff/pending is open, the run ends SIGNOFF OPEN.
 
 | Path | Contents |
@@ -241,6 +332,7 @@ While any row in signoff/pending is open, the run ends SIGNOFF OPEN.
 | netlist/ | cam_row, crit_bitrow, row15, crit_array, cam_array, cam_unit and unit_array, written by scripts/gen_netlist.tcl |
 | benches/ | ngspice decks (cam.sp, unit.sp and power.sp are generated by scripts/) and the reference cell with copy A's sizes |
 | sim/ | the Qcrit bisection, the strike search and the strike sweep (Python, one ngspice session each) |
+| model/ | the real-number model (cam_word_model, cam_array_model) and its one-bit-miss testbench |
 | tests/ | unit tests of the measurements, their inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the locked limits, both configurations and the pending list |
 | doc/ | the design review, the design failures met and the unit's picture |
@@ -264,6 +356,9 @@ tt and at the slowest corner. The longest single run is the strike bench at 165 
 | strike_a | Qcrit of copy A's nodes, then 20 struck searches on row 15 | 96 | 100 (ff_hot) |
 | strike_b | Qcrit of copy B's nodes, then 20 struck searches on row 15 | 98 | 101 (ff_hot) |
 | unit | the drawn 4x4 unit, 14 cycles (signoff/cam_unit.toml) | 10 | 12 |
+
+The model bench came after that run. Its runs under Real-number model took 73 s at tt and 112 s at ff_hot, in
+four ngspice processes and one Icarus run.
 
 The mismatch rows add 20 runs of miss at tt and at ss_cold, of bounce at tt and at fs_hot, of hold at tt, and of
 miss at fs_hot for the keeper ratio. `make strike-sweep` (eight isolated cells, their Qcrit, then 32 strikes) took

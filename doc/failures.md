@@ -141,3 +141,31 @@ extracted cells, 2026-12-22.
   fixed to the L = 6 um devices, so the circuit fault moved to the write driver, which stays schematic: hold PMOS
   of 1 um on an unselected column let two upset bits merge (write.disturbed = 2 at tt, ff_hot and sf_hot).
 
+## Model
+
+The figures in this section come from the model bench or from hand-written decks on the extracted cells at the
+corner named, all on 2026-12-22, through the models header and cell netlist of a `signoff sim` run.
+
+- **At 10 MHz the matchline's capacitance read 80 fF at VDD and 290 fF at 0.95 V** (tt), just above the 0.93 V
+  trip. Near the trip the keeper's current follows the first inverter with a lag, and AC reads that lag as
+  capacitance. At 10 GHz the same row gives 79 to 97 fF, and driving ML from VDD to the trip in 0.29 ns, less the
+  keeper's static current, gives 85 fF. The bench reads C(V) at 10 GHz.
+- **The search line's 50% crossing would have put the model about 25% fast** (tt). In row 15 the far cell's SLB
+  crossed 50% 0.33 ns after PRE_N, but bit 0's compare current reached half its final value only at 0.55 ns and
+  95% at 0.9 ns, because the pull-down follows the slow search line through the transmission gate. Stepping the
+  tables from 0.33 ns gave about 0.8 ns by hand against the transistors' 1.10 ns. The bench now takes the time of
+  a step of the final current that removes the same charge (0.58 ns after PRE_N at tt).
+- **With the sense timed on an ideal ramp the model was 7 to 9% fast** (7.2% at tt, 9.4% at ss_cold, 7.1% at
+  ff_hot). Ramped at the model's 3.4 V/ns, ML took the sense 158 ps from the trip to MATCH at tt, while the real
+  row took 216 ps. Just after the trip the keeper is still on behind the lagging first inverter and the inverter
+  kicks back onto ML, so ML stalls. A constant current into an ideal 84 fF gave only 169 ps, and the row itself
+  discharged by its bit 0 gives 213 ps. The sense deck now times that row, and the model is 1.4 to 5.6% fast.
+- **A spare row in the search deck tripled the deck's set-up.** ngspice took 50 s instead of 15 s to read and
+  expand the deck before the first transient, so the sense got a small deck of its own.
+- **The bench refused the planted weak search driver** because bit 0's compare current still rose by 3% between
+  the last two half nanoseconds of a window that ended at 9 ns (tt). The window now ends at 15 ns.
+- **At ss_cold the search lines reach their pins 61 ps before PRE_N**, which carries the 16 senses and its wire.
+  The testbench waited a negative delay there; it now puts the search lines first when the offset is negative.
+- **Icarus 13 miscounts $countones of an expression.** `$countones((s & ~a) | (sb & a))` returned 8 for all-zero
+  search lines, so the model counts missing and disagreeing bits in a loop.
+
