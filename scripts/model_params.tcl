@@ -8,9 +8,9 @@ namespace eval model {
     variable table_step 0.01
     variable bias_step 0.05
 
-    # The capacitance is read at 10 GHz, above the bandwidth of the sense's keeper loop. At 10 MHz the
-    # keeper's lag behind the first inverter reads as up to 300 fF near the trip, which a matchline falling
-    # in a few hundred picoseconds never sees.
+    # The capacitance is read at 10 GHz, above the bandwidth of the sense's keeper loop. At low frequency
+    # the keeper's lag behind the first inverter reads as a large capacitance near the trip, which a
+    # matchline falling in a few hundred picoseconds never sees.
     variable probe_hz 1e10
 
     # end of the window in which the compare current must settle; the miss bench's search starts at 5 ns
@@ -524,8 +524,9 @@ proc model::measure {files vdd folder} {
     variable search_end_ns
     file mkdir $folder
 
-    # matchline
+    # matchline; a table left by an earlier run must not stand in for this one's
     set deck [file join $folder model_matchline.sp]
+    file delete [file join $folder matchline_tables.txt]
     spill $deck [matchline_deck $files $vdd]
     set output [ngspice $deck]
     set found [figures $output]
