@@ -85,6 +85,7 @@ unit: netlists
 	$(TCLSH) tests/write_power_checks.tcl
 	$(TCLSH) tests/miss_bounce_checks.tcl
 	$(TCLSH) tests/unit_bench_checks.tcl
+	$(TCLSH) tests/cam_bench_checks.tcl
 	$(TCLSH) tests/ports_checks.tcl
 	$(TCLSH) tests/model_checks.tcl
 	$(PYTHON) -m pytest -q tests
