@@ -84,5 +84,18 @@ strike-sweep: netlists layout
 	done
 	$(PYTHON) sim/strike_sweep.py --summary build/strike_sweep
 
+# datasheet curves: named runs into build/plots, then doc/*.png through gnuplot
+.PHONY: plots
+PLOT_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
+
+plots: netlists layout
+	@set -e; for corner in $(PLOT_CORNERS); do \
+		$(SIGNOFF) sim signoff/ocotillo.toml miss --corner $$corner --samples 0 -j 1 --out build/plots/miss/$$corner; \
+		$(SIGNOFF) sim signoff/ocotillo.toml qcrit --corner $$corner --samples 0 -j 1 --out build/plots/qcrit/$$corner; \
+	done
+	$(SIGNOFF) sim signoff/ocotillo.toml strike_sweep --corner tt --samples 0 -j 1 --out build/plots/strike_sweep/tt
+	$(SIGNOFF) sim signoff/ocotillo.toml bounce --corner fs_hot --samples 0 -j 1 --out build/plots/bounce/fs_hot
+	$(TCLSH) scripts/plots.tcl build/plots doc
+
 clean:
 	rm -rf build

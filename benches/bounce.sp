@@ -201,6 +201,7 @@ let dg = abs(v(vss) - v(vss)[0])
 meas tran dv_down max dv from=5n to=10n
 meas tran dg_down max dg from=5n to=10n
 set low_down = $&low_down dv_down = $&dv_down dg_down = $&dg_down
+wrdata bounce_wave.txt v(vdd) v(vss) v(x15.xrow.ml) v(trip) v(match)
 
 * storage nodes that changed state
 let fin = length(time) - 1

@@ -195,6 +195,7 @@ let resolve_ns = 1e9*($tres1 + tres0 + abs($tres1 - tres0))/2
 echo "resolve_ns = $&resolve_ns"
 echo "keeper_ua = $keeper_ua"
 echo "keeper_ratio = $keeper_ratio"
+wrdata miss_wave.txt v(pre_n) v(x15.xrow.ml) v(match)
 .endc
 
 .end

@@ -24,7 +24,11 @@ proc run_standin {name bench inserted work} {
     set channel [open $path w]
     puts $channel [join $deck "\n"]
     close $channel
+    # run in the work folder, where the benches' wrdata files land
+    set caller [pwd]
+    cd $work
     catch {exec ngspice -b $path 2>@1} log
+    cd $caller
     set channel [open [file join $work $name.log] w]
     puts $channel $log
     close $channel
