@@ -171,7 +171,7 @@ it is built.
        The row holds as specified, but the figure overstates the technique.
      - serious
      - The qcrit bench also bisects nor11t_sized, the reference with copy A's latch, access, compare and
-       pull-down sizes and the drawn reference's storage-node wiring, and prints ratio_same_size. The datasheet will give both
+       pull-down sizes and the drawn reference's storage-node wiring, and prints ratio_same_size. The datasheet gives both
        ratios with the area of each cell.
      - qcrit bench figure ratio_same_size at every corner (2.31 at ss_cold to 2.79 at ff_hot against the
        extracted DCK cell, ``signoff run signoff/ocotillo.toml`` of 2026-12-22); a unit test holds

@@ -227,11 +227,12 @@ doc/cam_unit_layout.png from it (KLayout through $PYTHON_EXE). `make test` runs 
 draws the layout and then runs `signoff run` on every configuration in signoff/: ocotillo.toml (kind models, every
 row of the specification) and cam_unit.toml (kind analog, the drawn unit). CI (.ci/run) installs what it needs and
 runs `make test` from a clean build. `make strike-sweep` runs the strike sweep at the five corners, which is too
-long for CI.
+long for CI. `make plots` runs the benches behind the datasheet's curves and redraws them into doc/ with
+scripts/plots.tcl (16.5 minutes on one core on 2026-12-22).
 
-The tools it needs are ngspice, xschem, Magic with the SKY130 kit, Tcl, Python 3 with NumPy and pytest, and
-`signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
-While any row in signoff/pending is open, the run ends SIGNOFF OPEN.
+The tools it needs are ngspice, xschem, Magic with the SKY130 kit, Tcl, Python 3 with NumPy and pytest, gnuplot
+for `make plots`, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff
+run` is a sign-off. While any row in signoff/pending is open, the run ends SIGNOFF OPEN.
 
 | Path | Contents |
 |---|---|
@@ -243,7 +244,7 @@ While any row in signoff/pending is open, the run ends SIGNOFF OPEN.
 | sim/ | the Qcrit bisection, the strike search and the strike sweep (Python, one ngspice session each) |
 | tests/ | unit tests of the measurements, their inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the locked limits, both configurations and the pending list |
-| doc/ | the design review, the design failures met and the unit's picture |
+| doc/ | the datasheet and its curves, the design review, the design failures met and the unit's picture |
 
 ## Bench times
 

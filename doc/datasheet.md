@@ -1,0 +1,295 @@
+# ocotillo-match datasheet
+
+ocotillo-match is a binary CAM macro of 16 entries by 16 bits for SKY130 at 1.8 V, hardened against single-event
+upsets. It was built as the tag store of the microcontroller in an implantable cardiac monitor. A false hit there
+corrupts therapy data while a miss only costs a refetch, so the macro is designed so that an upset in a stored
+bit can only turn a search into a miss.
+
+Each bit is a dual-cell keeping cell (dck_cell). Copy A is an 11T-NOR CAM cell that does the compare, and copy B
+is a second latch on the same wordline and bitlines. The two copies are joined by weak always-on transmission
+gates and by keepers that copy B drives onto copy A. Beside every bit sits an ignore pull-down (ignore_pd), two
+series NMOS stacks from the matchline (ML) to VSS that conduct whenever the two copies disagree. A struck bit
+therefore discharges its word's matchline on every search until the word is written again.
+
+The matchlines are NOR type: ML is precharged high and any mismatching bit pulls it low (see "Low power and high
+performance hybrid content addressable memory (CAM) in SOI technology", section "CAM organization"). Each row ends
+in ml_sense, which holds the precharge PMOS, a weak PMOS keeper and a high-skewed sense inverter. The macro
+contains the 16 by 16 array, one ml_sense per row, the search-line, wordline and write drivers, and damped on-die
+decoupling. The search controller (cam_ctrl, SystemVerilog) is a separate block that drives the pins below.
+
+## Pins
+
+Bus index k is a column (bit of the word) and index i a row (entry).
+
+| Pin | Direction | Function |
+|---|---|---|
+| PRE_N | in | Precharge, active low. Low precharges every ML to VDD. High starts evaluate. Held low through a write |
+| SL_IN[15:0] | in | Search key bit k, high only during evaluate (return to zero) |
+| SLB_IN[15:0] | in | Complement of key bit k. With SL_IN low as well the bit is masked. With both high the bit always mismatches |
+| WL_IN[15:0] | in | Wordline of entry i, high only in the clock-low half of a write. At most one is high |
+| WD[15:0] | in | Write data of column k |
+| CSEL[15:0] | in | Column select. High writes WD[k] into the addressed entry. Low holds both bitlines at VDD, so that column keeps its bit |
+| MATCH[15:0] | out | Match of entry i. High while precharged and for a matching word. Falls in evaluate on a miss |
+| VDDA | supply | Array, senses and decap |
+| VDDD | supply | Search-line, wordline and write drivers |
+| VSS | ground | Common ground |
+
+VDDA and VDDD are separate pins, which lets the power bench read the charge of the array and of the drivers
+apart. Both must be within the operating range below, and every bench feeds them at the same voltage.
+
+## Operation
+
+A search takes one 10 ns cycle of the 100 MHz clock. While the clock is high PRE_N is low, every ML is precharged to
+VDD and both search lines of every column are low, so no compare pull-down is on. At the falling edge PRE_N rises
+first, and the search lines follow it with the key, SL_IN[k] carrying the key bit and SLB_IN[k] its complement. In a
+mismatching bit the compare node rises and that bit's pull-down discharges ML. The sense inverter trips, turns its
+keeper off, and MATCH falls. The controller captures MATCH at the next rising edge. At that same edge the search
+lines return to zero first and PRE_N falls only after them, so MATCH holds its value past the capture and precharge
+never fights a pull-down that is still on.
+
+A write also takes one cycle. The wordline of the addressed entry and CSEL of the selected columns are high only
+while the clock is low, and WD changes at the same falling edge. Both copies of each selected bit are written at
+once through their own access transistors, so the coupling between copies never carries a write. While the
+clock is high CSEL is low and every bitline pair sits at VDD, so a falling wordline only ever meets its own data
+or the no-write state. PRE_N stays low and the search lines stay low during a write, so MATCH reads all ones after
+it. The controller therefore takes hits from search cycles only.
+
+The diagram shows a search followed by a write, at 0.5 ns per character. The miss is drawn near its slowest extracted
+corner (ss_cold).
+
+```
+time (ns)      0         5         10        15        20
+               |         |         |         |         |
+cycle          |      search       |       write       |
+clk            ----------\_________/---------\_________/-
+PRE_N          ___________/---------\____________________
+SL_IN, SLB_IN  ____________/-------\_____________________
+MATCH (hit)    ------------------------------------------
+MATCH (miss)   --------------\________/------------------
+WL_IN[i]       _______________________________/--------\_
+CSEL[k]        _______________________________/--------\_
+WD[k]          xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx<data======
+```
+
+In the search, only the search line of each bit that the key asks for rises (SL_IN for a 1, SLB_IN for a 0), and
+a masked bit keeps both low. A missing word's MATCH returns high once PRE_N has precharged its ML in the next
+clock-high half.
+
+### Timing at the pins
+
+| Parameter | Limit | Measured | Source |
+|---|---|---|---|
+| Clock | 100 MHz, 5 ns low | | |
+| SL_IN and SLB_IN rise after PRE_N rises | 0 to 0.2 ns | | benches drive them 0.2 ns apart |
+| One-bit-miss resolve, PRE_N at 50% to MATCH at 50% | at most 3.0 ns (stretch 2.0 ns) | 0.838 ns (ff_hot) to 1.711 ns (ss_cold) | extracted, run M |
+| Write, WL_IN at 50% to all four storage nodes within 10% of their rails | at most 4.0 ns | 1.088 ns (ff_hot) to 1.587 ns (ss_cold) | extracted, run W |
+| Wordline, WL_IN at 50% to the row's wordline at 90% | | 0.264 ns (ff_hot) to 0.436 ns (ss_cold) | extracted, run W |
+| Return at the capture edge | SL_IN and SLB_IN fall before PRE_N | | |
+
+The capture edge must also cover a miss that the ignore stacks alone make, when a strike has flipped copy A at the
+start of evaluate. That case is budgeted at 3.0 ns from PRE_N, and the controller must keep PRE_N's output
+delay plus the capture setup within 0.7 ns. From these budgets the clock-low half must last at least 3.7 ns,
+against the 5 ns it has at 100 MHz with an even duty cycle. A late miss would be captured as a hit.
+
+Figure 1 shows ML and MATCH of one row during a one-bit miss at the five corners. The legend gives the resolve of
+the polarity drawn (stored 0 searched with 1). The limit above is judged on the slower of both polarities, which
+differ by under 1 ps in every run.
+
+![One-bit miss at five corners](miss_corners.png)
+
+*Figure 1. One-bit miss of row 15 at the five corners, extracted cells, run M (`make plots`, 2026-12-22).*
+
+## Operating range
+
+| Parameter | Range |
+|---|---|
+| Supply, VDDA and VDDD | 1.62 to 1.98 V (1.8 V nominal) |
+| Temperature | -20 to 85 C |
+| Search and write clock | 100 MHz |
+| Supply steps tolerated | opposite 150 mV steps with 1 ns edges on VDD and ground, through 0.2 ohm and 1.5 nH in series on each rail with 1 pF at each package pin |
+
+Every simulated figure in this datasheet was taken at the five corners below, or at the one named.
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 | 27 | typical |
+| ss_cold | slow NMOS and PMOS | 1.62 | -20 | high |
+| ff_hot | fast NMOS and PMOS | 1.98 | 85 | low |
+| fs_hot | slow NMOS, fast PMOS | 1.62 | 85 | typical |
+| sf_hot | fast NMOS, slow PMOS | 1.98 | 85 | typical |
+
+Under the supply steps a fully matching ML must stay at least 250 mV above the sense trip and no stored bit may
+flip. Run B (extracted) gives 501 mV at fs_hot, 1.62 V and 85 C, the process with the least margin, in the worse
+polarity (VDD falling while ground rises), with no bit flipped. The die sees a step of 180.7 mV, 1.20 times the 150
+mV step, which exceeds the project's budget of 1.1 times. The margin holds all the same, and the budget is listed as
+an open item. Figure 2 shows that run.
+
+![Supply bounce at fs_hot](bounce.png)
+
+*Figure 2. Full match under supply steps at fs_hot, 1.62 V, 85 C, extracted cells, run B (`make plots`,
+2026-12-22).*
+
+## Area
+
+The cells were measured in Magic from the drawn layout (run L). Rows mirror about their VDD and VSS rails, which
+are centred on the tile edges, so each cell's bounding box is 0.48 um taller than its pitch in the array. The
+0.045 um that dck_cell reaches to the left lies over ignore_pd.
+
+| Cell | Bounding box (um) | Pitch in the array (um) | Area at pitch (um2) |
+|---|---|---|---|
+| dck_cell | 14.71 x 9.48 | 14.66 x 9.0 | 131.9 |
+| ignore_pd | 2.32 x 9.48 | 2.32 x 9.0 | 20.9 |
+| Bit tile (ignore_pd beside dck_cell) | | 16.98 x 9.0 | 152.8 |
+| ml_sense | 4.20 x 9.48 | 4.2 x 9.0 | 37.8 |
+| nor11t_cell, the minimum-size reference | 6.70 x 5.08 | 6.7 x 4.6 | 30.8 |
+| cam_unit, 4 by 4 tiles with senses and supply straps | 73.52 x 36.48 | | 2,682 (bounding box) |
+
+The 16 by 16 core is estimated from the tile as in cam_unit: 16 tiles of 16.98 um, one ml_sense and the 1.4 um of
+supply straps make 277.3 um across, and 16 rows of 9.0 um with the outer half rails make 144.5 um. That is about
+40,100 um2 (0.040 mm2). The drivers, the decap and the controller are not drawn yet and are not included. The
+decap alone holds ten MOS capacitors of 13 by 20 um.
+
+The two copies of a bit sit at the two ends of dck_cell, with the eight L = 6 um coupling and keeper devices
+between them. The nearest storage junctions of copy A and copy B are therefore the two ends of a coupling gate,
+6 um apart.
+
+![cam_unit layout](cam_unit_layout.png)
+
+*Figure 3. cam_unit as drawn (4 by 4 bit tiles, ml_sense at the right of each row), from `make layout-png`
+(2026-12-22). Wells and implants are left out.*
+
+## Supply current
+
+| Figure | tt | ss_cold | ff_hot | fs_hot | sf_hot | Source |
+|---|---|---|---|---|---|---|
+| Average power, random searches at 100 MHz (mW) | 1.103 | | | | | extracted, run P |
+| Extra current of one held disagreement (uA) | 32.6 | 23.3 | 41.2 | 20.2 | 37.2 | extracted, run Q |
+
+The specification limits average power to 1.2 mW at tt. Run P scales the energy of row 15 to 16 rows and adds
+fully loaded search lines, with random stored words and keys.
+
+A held disagreement is a bit whose copies differ after an upset. It draws current through the coupling gates and
+keepers until the word is rewritten. The figure above is that cell's supply current above an agreeing cell's, for
+the worse of the two stored values. It leaves out the current of the ignore stacks, which pull on the word's ML
+against the precharge PMOS in every clock-high half. After reset the controller writes every entry once, which
+clears the disagreements that power-up leaves, so this current only flows in a word that an upset has hit.
+
+Standby current is not measured. No bench of the project reads the supply current of an idle array (clock stopped,
+PRE_N low, every driver idle), so no figure can be given yet.
+
+## Soft-error hardening
+
+### What changed from the published cell
+
+The cell starts from the DCK-RCAM of "Reducing vulnerability to soft errors in sub-100 nm content addressable
+memory circuits" (Sun Yan et al., Journal of Semiconductors 31(2), 2010), section 3.2 and Fig. 5(b), with the
+ignore mechanism of its section 3.3. There a minimum-size SRAM copy is added to an 11T-NOR cell, the two are joined
+through transmission gates, and keeping transistors tie storage nodes to the rails so that each copy holds the
+other strongly. The paper sweeps the cell from 1x to 8x at 90 nm, and its Table 1 gives the averages: 25.92 fC of
+Qcrit against 7.13 fC for the 11T-NOR cell, and 11.4 um2 against 5.2 um2 of area. We changed four things.
+
+1. **Weak coupling, and a rule it must meet.** Strong coupling is what gives the published cell its Qcrit, but it
+   also lets a large strike on one copy drag the other copy over. Both copies then hold the same wrong value, the
+   ignore stacks see no disagreement, and a later search can hit falsely. We require instead that every strike
+   ends with the cell restored or with its two copies disagreeing. In a held disagreement, and with the struck node
+   held at its junction clamp (-0.6 V or VDD + 0.6 V), every storage node must stay within 10% of its rail, so the
+   ignore stacks keep full gate drive and neither copy can overwrite the other. That takes coupling gates and
+   keepers of W = 0.42 um and L = 6 um, whose resistance against the partner node's capacitance is well above the
+   16 ps strike. The price is that an upset is held, not corrected. The word misses until it is rewritten and draws
+   the current given above.
+2. **Larger latches.** With weak coupling, Qcrit has to come from the latches themselves. Both copies have 1.3 um
+   pull-ups, 1.6 um pull-downs and 1.0 um access devices, where the reference is 0.42 um throughout, and copy B is
+   as large as copy A rather than minimum size. The compare gates, keepers and coupling gates add node
+   capacitance too. With the eight L = 6 um devices, this is why the bit tile with its ignore pull-down is five
+   times the reference's area, against about 2.2 times for the paper's averaged DCK cell.
+3. **Standard-threshold devices.** SKY130 has no high-threshold NMOS, so every transistor of dck_cell, ignore_pd
+   and ml_sense is the standard nfet_01v8 or pfet_01v8. The low-threshold devices are left out as well, which
+   limits matchline leakage when hot.
+4. **Keeper and gate sizes chosen against write time.** The paper sizes its transmission gates to limit the write
+   delay that the second copy adds (up to 60% over its 1x cell). Here both copies are written through their own
+   access transistors, so the coupling and keeper sizes follow the rule in item 1, and the write was checked against
+   them. Both copies settle within 1.59 ns at the worst corner against the 4.0 ns limit (extracted, run W). When the
+   larger pull-ups slowed the write, the write driver's pull-down stacks were widened from 2 to 4 um.
+
+### Qcrit against both references
+
+Qcrit is the least charge that leaves any storage node of the cell on the wrong side of mid-supply 2 ns after the
+strike, taken over every storage node and both stored values. The specification compares the DCK cell with a
+minimum-size 11T-NOR cell (nor11t_cell). That ratio mixes two gains, the keeping technique and the larger latch, so
+the Qcrit bench also bisects nor11t_sized, the same 11T-NOR cell with copy A's latch, access, compare and
+pull-down sizes and the drawn reference's storage-node wiring. The ratio against it is the technique's own share.
+nor11t_sized is not drawn, so its figures are schematic.
+
+| Corner | DCK (fC) | 11T-NOR, minimum size (fC) | Ratio | 11T-NOR, copy A's sizes (fC) | Ratio, same size |
+|---|---|---|---|---|---|
+| tt | 62.21 | 14.17 | 4.39 | 24.57 | 2.53 |
+| ss_cold | 53.32 | 12.50 | 4.27 | 23.07 | 2.31 |
+| ff_hot | 70.92 | 15.73 | 4.51 | 25.38 | 2.79 |
+| fs_hot | 56.27 | 13.15 | 4.28 | 22.84 | 2.46 |
+| sf_hot | 69.53 | 15.04 | 4.62 | 26.37 | 2.64 |
+
+DCK and the minimum-size reference are extracted, and the same-size reference is schematic (run Q). The
+specification's ratio of at least 2.5, and its stretch of 3.5, hold at every corner. Against the same-size
+reference the cell gains 2.31 to 2.79 times, which is below 2.5 at ss_cold and fs_hot. The specification sets no
+limit on that ratio. For comparison, the paper's averages give 3.6 times against its own 11T-NOR cell at 90 nm.
+
+Figure 4 gives the Qcrit of every struck node. Copy B's nodes (Q2, Q2B) need nearly twice the charge of copy A's,
+because they carry the keepers' long gates. The cell's Qcrit is therefore always set by copy A.
+
+![Qcrit per node](qcrit_nodes.png)
+
+*Figure 4. Qcrit of each struck node of the DCK cell and of both references at the five corners, run Q (`make
+plots`, 2026-12-22).*
+
+### Strike sweep
+
+The strike sweep strikes each storage node of an isolated cell (Q, QB, Q2 and Q2B, each storing 1 and 0) at 1.5,
+3, 10 and 20 times that node's own Qcrit and reads both copies 5 ns later. Run S, at tt on the extracted cells,
+struck from 93 fC up to 2.58 pC. Every one of the 32 strikes flipped exactly one copy, so each left a disagreement
+that the ignore stacks turn into a miss. None restored its cell and none flipped both copies (Figure 5).
+
+![Strike sweep at tt](strike_sweep.png)
+
+*Figure 5. Outcome of each strike of the sweep at tt, extracted cells, run S (`make plots`, 2026-12-22).*
+
+### Limits of the strike model
+
+Every hardening figure above rests on the specification's strike model, and the macro is not characterised
+outside it.
+
+- The strike is a double-exponential current from the drain to the bulk of the off device on one storage node,
+  with a 2 ps rise and a 16 ps fall. Both time constants are assumptions. The 16 ps comes from the paper's 90 nm
+  work and has not been measured for SKY130. A slower collection, closer to the coupling gates' time constant,
+  would give the partner copy more time to follow the struck one.
+- One node is struck at a time. Charge collected on two drains at once, in one copy or in both, is not simulated.
+  The 6 um between the copies' storage junctions makes a track through both less likely but does not exclude it.
+- Only storage nodes are struck. A single-event transient on a sense output (inside ml_sense or on MATCH) near
+  the capture edge can turn a miss into a hit, and lies outside the model. So do transients on the search lines,
+  wordlines and PRE_N. The controller's doubled registers cover upsets of its own flip-flops, not transients on
+  these wires.
+- The clamp check assumes that a struck node stops near -0.6 V or VDD + 0.6 V. In the kit's models a strike into a
+  low node is not clamped near VDD + 0.6 V, because the PMOS drain junction sits behind the model's body
+  resistors. On the schematic cell, 20 times its own Qcrit on copy B's low node flipped both copies at every
+  corner. The drawn cell held up to 20 times in run S and in the five-corner `make strike-sweep` run of
+  2026-12-22, for the reason given in the design failures (section "Bit cell"), but its margin above 20 times is
+  not known.
+
+## Runs behind the figures
+
+Every figure above names one of these runs. "Extracted" means that the drawn leaf cells (dck_cell, ignore_pd,
+ml_sense, nor11t_cell) are simulated from their capacitance-only extraction, while the search-line, wordline and
+write drivers and the decap stay schematic with estimated wire loads. signoff's own table marks such a run
+schematic, because not every cell in it is drawn. No figure here comes from the model, which is not built yet.
+
+| Run | Command | Date | Netlist |
+|---|---|---|---|
+| M | `signoff sim signoff/ocotillo.toml miss --corner CORNER --samples 0 -j 1 --out build/plots/miss/CORNER`, at each of the five corners | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
+| W | `signoff sim signoff/ocotillo.toml write --corner CORNER --samples 0 -j 1 --out build/plots/write/CORNER`, at each of the five corners | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
+| Q | `signoff sim signoff/ocotillo.toml qcrit --corner CORNER --samples 0 -j 1 --out build/plots/qcrit/CORNER`, at each of the five corners | 2026-12-22 | extracted dck_cell, ignore_pd and nor11t_cell, schematic nor11t_sized |
+| S | `signoff sim signoff/ocotillo.toml strike_sweep --corner tt --samples 0 -j 1 --out build/plots/strike_sweep/tt` | 2026-12-22 | extracted dck_cell, ignore_pd |
+| B | `signoff sim signoff/ocotillo.toml bounce --corner fs_hot --samples 0 -j 1 --out build/plots/bounce/fs_hot` (at 1.62 V and 85 C, as the bounce rows set) | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
+| P | `signoff sim signoff/ocotillo.toml power --corner tt --samples 0 -j 1 --out build/plots/power/tt` | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
+| L | `make layout`, then Magic's `box` on each cell loaded from build/layout (`load CELL`, `select top cell`, `box`) | 2026-12-22 | drawn layout |
+
+`make plots` makes runs M, Q, S and B and then draws Figures 1, 2, 4 and 5 with scripts/plots.tcl, which needs
+gnuplot. The caption line in each picture names its runs, their date and the netlist of every cell.
