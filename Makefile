@@ -18,7 +18,7 @@ SWEEP_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
 
 all: netlists cam
 
-netlists: $(XSCHEM_NETLISTS) $(NETLISTS) benches/cam.sp benches/unit.sp benches/power.sp cosim
+netlists: $(XSCHEM_NETLISTS) $(NETLISTS) benches/cam.sp benches/unit.sp benches/power.sp benches/standby.sp cosim
 
 # the controller and its host for the whole-CAM bench, co-simulated by ngspice's d_cosim
 IVERILOG ?= iverilog
@@ -67,6 +67,9 @@ benches/%.sp: scripts/gen_cam_bench.tcl scripts/spice_text.tcl tests/cases/%_seq
 
 benches/power.sp: scripts/gen_power_stimulus.tcl scripts/tile_ports.tcl
 	$(TCLSH) scripts/gen_power_stimulus.tcl
+
+benches/standby.sp: scripts/gen_standby.tcl scripts/spice_text.tcl
+	$(TCLSH) scripts/gen_standby.tcl
 
 # whole CAM at typical
 cam: netlists
