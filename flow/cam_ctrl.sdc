@@ -1,0 +1,81 @@
+# cam_ctrl at 100 MHz, with the array's timing at the macro pins
+
+source /opt/signoff/sdc.tcl
+
+set period 10.0
+set half [expr {$period / 2}]
+
+create_clock -name clk -period $period [get_ports clk]
+
+# 5% derate, early and late
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# array budgets (ns)
+set pre_n_late 0.45    ;# pre_n at the macro, after the falling edge
+set capture    0.25    ;# match pin to the capture flip-flops, setup included
+set sl_lag     0.2     ;# search lines after pre_n, part of the resolve budget
+set miss       3.0     ;# miss through the ignore stacks alone, from pre_n, slowest array corner
+set release    0.2     ;# pre_n and search lines held after the capture edge
+set write_late 2.0     ;# wordline, data and column select, after the falling edge
+
+# Least clock-low time, 3.7 ns: pre_n, the slowest miss and the capture. The macro works at any duty cycle
+# that keeps the clock low at least this long.
+set low_least [expr {$pre_n_late + $miss + $capture}]
+
+# SoC budgets (ns), half the cycle for the SoC's own logic on either side
+set soc_in_late  5.0
+set soc_in_early 0.5   ;# at least a flip-flop's clock-to-output in the SoC
+set soc_out_late 5.0
+
+set soc_inputs   [get_ports {req op key[*] addr[*] mask[*]}]
+set soc_outputs  [get_ports {ready hit hit_addr[*]}]
+set search_lines [get_ports {sl_in[*] slb_in[*]}]
+set write_pins   [get_ports {wl_en[*] csel[*] wd[*]}]
+
+# drivers
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n req op key[*] addr[*] mask[*]}]
+# ml_sense's output inverter is 1.0 um PMOS over 0.84 um NMOS, about an inv_1
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports {match[*]}]
+
+# Macro pins load about 1.07 fF per um of gate width plus 5 fF of wire. pre_n reaches the 2 um precharge
+# PMOS of all 16 ml_sense cells with 1.2 fF of wire per row, and csel the four large devices of a write driver.
+set_load 0.055 [get_ports pre_n]
+set_load 0.005 $search_lines
+set_load 0.010 [get_ports {wl_en[*]}]
+set_load 0.030 [get_ports {csel[*]}]
+set_load 0.015 [get_ports {wd[*]}]
+set_load 0.010 $soc_outputs
+
+set outside [at_mean_arrival clk]
+
+# SoC side
+set_input_delay {*}$outside -max $soc_in_late $soc_inputs
+set_input_delay {*}$outside -min $soc_in_early $soc_inputs
+set_output_delay {*}$outside -max $soc_out_late $soc_outputs
+set_output_delay {*}$outside -min 0.0 $soc_outputs
+
+# pre_n rises from the falling edge, captured against the next rising edge
+set_output_delay {*}$outside -max [expr {$half - $pre_n_late}] [get_ports pre_n]
+
+# every search line within sl_lag of pre_n
+set_output_delay {*}$outside -max [expr {$half - $pre_n_late - $sl_lag}] $search_lines
+
+# pre_n and the search lines return from the rising edge that captures match, and either can move match.
+# The negative minimum delay keeps them at the macro until release after that edge, and the minimum input
+# delay on match below holds the capture flip-flops' hold against it, with the macro's own delay taken as zero.
+set_output_delay {*}$outside -min [expr {-$release}] [list [get_ports pre_n] $search_lines]
+
+# match settles a miss after pre_n. It is timed as if the clock were low for only low_least, which leaves
+# the capture budget between it and the rising edge.
+set_input_delay {*}$outside -clock_fall -max [expr {$half - $low_least + $pre_n_late + $miss}] [get_ports {match[*]}]
+set_input_delay {*}$outside -min $release -add_delay [get_ports {match[*]}]
+
+# The wordline falls from the rising edge, so it stays high for at least 3 ns of the 5 ns low phase, against
+# the 1.7 ns that a write takes to settle. Data and column select come with it.
+set_output_delay {*}$outside -max [expr {$half - $write_late}] $write_pins
+set_output_delay {*}$outside -min 0.0 $write_pins
+
+# rst_n is asynchronous and is synchronised inside; bound it without a hold check
+set_max_delay -ignore_clock_latency $half -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]

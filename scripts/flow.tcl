@@ -1,0 +1,98 @@
+#!/usr/bin/env tclsh
+# cam_ctrl through the stock OpenROAD flow on sky130hd, into build/flow
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts flow_reports.tcl]
+
+proc fail {message {log {}}} {
+    puts "flow: $message"
+    if {$log ne "" && ![catch {open $log} channel]} {
+        set shown 0
+        while {[gets $channel line] >= 0 && $shown < 5} {
+            if {[regexp {^(\[ERROR|ERROR:|Error)} $line]} {
+                puts $line
+                incr shown
+            }
+        }
+        close $channel
+    }
+    exit 1
+}
+
+# Registers held twice, as name_a and name_b, with their widths
+set pairs {search 1 key 16 mask 16 eval_fall 1 eval_rise 1 drive_fall 1 drive_rise 1 match 16 valid 16}
+
+foreach variable {FLOW_HOME PDK_ROOT} {
+    if {![info exists ::env($variable)] || ![file isdirectory $::env($variable)]} {
+        fail "$variable does not name a folder"
+    }
+}
+foreach tool {make openroad yosys} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on the path"
+    }
+}
+
+set cores [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : [exec nproc]}]
+set work [file join $root build flow]
+file delete -force $work
+file mkdir $work
+
+# Yosys writes its temporary files under TMPDIR, which must be a local folder
+set ::env(TMPDIR) /tmp
+set make [list make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
+    WORK_HOME=$work NUM_CORES=$cores]
+
+# stock flow, synthesis to the routed and filled layout
+set start [clock seconds]
+if {[catch {exec {*}$make >& [file join $work flow.log]}]} {
+    fail "the stock flow stopped; see build/flow/flow.log" [file join $work flow.log]
+}
+
+# own timing on the extracted layout, and the flip-flop list
+if {[catch {exec {*}$make run RUN_SCRIPT=[file join $root scripts flow_final.tcl] \
+        RUN_LOG_NAME_STEM=7_final_check >& [file join $work final.log]}]} {
+    fail "the final timing session stopped; see build/flow/final.log" [file join $work final.log]
+}
+set seconds [expr {[clock seconds] - $start}]
+
+set reports [file join $work reports sky130hd cam_ctrl base]
+set logs [file join $work logs sky130hd cam_ctrl base]
+
+if {[catch {
+    foreach check {setup hold} {
+        set paths {}
+        foreach corner {slow fast} {
+            set path [file join $reports final_${check}_$corner.rpt]
+            dict set slack $check $corner [flow_worst_slack [list $path]]
+            lappend paths $path
+        }
+        dict set slack $check worst [flow_worst_slack $paths]
+    }
+    set route [flow_route_violations [file join $logs 5_2_route.json]]
+    set flops [flow_read_flops [file join $reports final_flops.rpt]]
+} message]} {
+    fail $message
+}
+
+set problems [flow_check_pairs $flops $pairs]
+foreach problem $problems {
+    puts "flow: $problem"
+}
+if {[llength $problems]} {
+    fail "a register pair is not whole in the final netlist"
+}
+
+set pair_count [expr {[tcl::mathop::+ {*}[dict values $pairs]]}]
+puts "flow: $pair_count register pairs whole in the final netlist, [dict size $flops] flip-flops in all"
+puts "flow: finished in $seconds s on $cores cores"
+foreach check {setup hold} {
+    foreach corner {slow fast} {
+        puts "${check}_slack_${corner}_ns = [dict get $slack $check $corner]"
+    }
+    puts "${check}_slack_ns = [dict get $slack $check worst]"
+}
+puts "route_drc_violations = [dict get $route drc]"
+puts "route_antenna_violations = [dict get $route antenna]"
+puts "route_violations = [dict get $route total]"
+puts "register_pairs = $pair_count"
