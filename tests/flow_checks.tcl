@@ -1,0 +1,73 @@
+#!/usr/bin/env tclsh
+# Known-answer checks of the flow's report reading, on small reports in tests/cases
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+source [file join $root scripts flow_reports.tcl]
+
+set passed 0
+set failed 0
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc expect {name script want} {
+    if {[catch {uplevel 1 $script} got]} {
+        puts "FAIL $name: $got"
+        incr ::failed
+    } elseif {$got ne $want} {
+        puts "FAIL $name: got '$got', expected '$want'"
+        incr ::failed
+    } else {
+        puts "ok   $name: $got"
+        incr ::passed
+    }
+}
+
+proc expect_error {name script} {
+    if {[catch {uplevel 1 $script} message]} {
+        puts "ok   $name: $message"
+        incr ::passed
+    } else {
+        puts "FAIL $name: read '$message' where it must fail"
+        incr ::failed
+    }
+}
+
+# slack: the least of every path, in either order of paths and of reports
+expect slack_met_first {flow_worst_slack [list [case flow_slack_a.rpt]]} -0.375
+expect slack_violated_first {flow_worst_slack [list [case flow_slack_b.rpt]]} -0.375
+expect slack_one_path {flow_worst_slack [list [case flow_slack_met.rpt]]} 0.125
+expect slack_reports_forward {flow_worst_slack [list [case flow_slack_met.rpt] [case flow_slack_b.rpt]]} -0.375
+expect slack_reports_backward {flow_worst_slack [list [case flow_slack_b.rpt] [case flow_slack_met.rpt]]} -0.375
+expect_error slack_missing {flow_worst_slack [list [case flow_slack_met.rpt] [case flow_slack_absent.rpt]]}
+expect_error slack_no_path {flow_worst_slack [list [case flow_slack_none.rpt]]}
+expect_error slack_garbled {flow_worst_slack [list [case flow_slack_garbled.rpt]]}
+expect_error slack_cut {flow_worst_slack [list [case flow_slack_cut.rpt]]}
+expect_error slack_nothing_given {flow_worst_slack {}}
+
+# routing: the final value of each metric, not an iteration's or an earlier check's
+expect route_drc {dict get [flow_route_violations [case flow_route.json]] drc} 2
+expect route_antenna {dict get [flow_route_violations [case flow_route.json]] antenna} 1
+expect route_total {dict get [flow_route_violations [case flow_route.json]] total} 3
+expect_error route_no_drc {flow_route_violations [case flow_route_no_drc.json]}
+expect_error route_garbled {flow_route_violations [case flow_route_garbled.json]}
+expect_error route_missing {flow_route_violations [case flow_route_absent.json]}
+
+# register pairs
+set pairs {search 1 key 2}
+expect pairs_whole {flow_check_pairs [flow_read_flops [case flow_flops_whole.rpt]] $pairs} {}
+expect pairs_merged {flow_check_pairs [flow_read_flops [case flow_flops_merged.rpt]] $pairs} \
+    {{key_a[1] or key_b[1] has no flip-flop}}
+expect pairs_shared {flow_check_pairs [flow_read_flops [case flow_flops_shared.rpt]] $pairs} \
+    {{search_a and search_b share flip-flop search_b$_DFF_PN0_} {search_a and search_b share output net search_a}}
+expect pairs_prefix {flow_bit_flops [flow_read_flops [case flow_flops_prefix.rpt]] {key_a[1]}} {}
+expect pairs_net_name {flow_bit_flops [flow_read_flops [case flow_flops_whole.rpt]] {key_b[1]}} \
+    {{key_b[1]$_DFFE_PN0P_}}
+expect_error pairs_garbled {flow_read_flops [case flow_flops_garbled.rpt]}
+expect_error pairs_empty {flow_read_flops [case flow_flops_empty.rpt]}
+expect_error pairs_missing {flow_read_flops [case flow_flops_absent.rpt]}
+
+puts "flow: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
