@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(wildcard signoff/
 
 SWEEP_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
 
-.PHONY: all netlists layout layout-png cam test unit signoff strike-sweep clean
+.PHONY: all netlists layout layout-png cam flow test unit signoff strike-sweep clean
 
 all: netlists cam
 
@@ -62,6 +62,10 @@ benches/power.sp: scripts/gen_power_stimulus.tcl scripts/tile_ports.tcl
 cam: netlists
 	$(SIGNOFF) sim signoff/ocotillo.toml cam --corner tt
 
+# controller through the stock OpenROAD flow, into build/flow
+flow:
+	$(SIGNOFF) sim signoff/ocotillo.toml flow
+
 test: unit signoff
 
 unit: netlists
@@ -69,6 +73,7 @@ unit: netlists
 	$(TCLSH) tests/miss_bounce_checks.tcl
 	$(TCLSH) tests/unit_bench_checks.tcl
 	$(TCLSH) tests/ports_checks.tcl
+	$(TCLSH) tests/flow_checks.tcl
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout
