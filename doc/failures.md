@@ -141,3 +141,28 @@ extracted cells, 2026-12-22.
   fixed to the L = 6 um devices, so the circuit fault moved to the write driver, which stays schematic: hold PMOS
   of 1 um on an unselected column let two upset bits merge (write.disturbed = 2 at tt, ff_hot and sf_hot).
 
+
+## Controller flow
+
+Figures in this section come from `signoff sim signoff/ocotillo.toml flow`, 2026-12-22, on the routed and
+extracted controller. The slow corner is the kit's ss Liberty at 100 C and 1.60 V, the fast one ff at -40 C and
+1.95 V, both with the 5% derate.
+
+- **pre_n, the search lines and the match capture miss the array's 0.7 ns budget.** At the slow corner pre_n
+  reaches the macro 2.14 ns after the falling edge (budget 0.45 ns), the last search line 2.78 ns after it
+  (budget 0.65 ns), and match needs 0.90 ns from its pin into the capture flip-flops (budget 0.25 ns), which gives
+  a worst setup slack of -2.13 ns. At the fast corner pre_n takes 0.73 ns (-0.28 ns). The rise of pre_n starts at
+  a negative-edge flip-flop (dfrtn_1, the library's only size, 0.79 ns to its output) and passes the phase XOR,
+  two levels of OR over the four phase signals and a buffer for the 55 fF of the macro pin. The capture passes
+  the port buffer and the AND with the search flag before a 0.26 ns setup. Synthesis first put a four-input OR on
+  pre_n at 0.93 ns, so the flow keeps the four-input OR and NOR cells out, which brought pre_n from 2.7 to 2.1 ns.
+  The stock flow can do no more. Pre_n and capture together take 3.04 ns, so a 3.0 ns miss through the ignore
+  stacks needs the clock low for 6.0 ns, and at 100 MHz with an even duty cycle such a miss has only 1.96 ns.
+  Not fixed: no register-launched pre_n reaches 0.45 ns at the slow corner, so either pre_n is gated from the
+  clock itself or the clock-low time grows.
+- **The search lines return after pre_n, not before it.** At the capture edge the search-line enable still
+  passes the key and mask gates and the fan-out buffers of 32 outputs, while pre_n passes only the OR. The last
+  search line falls 1.21 ns after the first fall of pre_n at the slow corner and 0.38 ns after it at the fast one,
+  so precharge fights any pull-down that is still on for that long. The capture itself is safe, because both are
+  held at least 0.2 ns past the edge (hold slack 0.13 ns at the fast corner). Not fixed: the controller must delay
+  the fall of pre_n by more than the search-line path, at every corner.
