@@ -68,7 +68,8 @@ set_output_delay {*}$outside -min [expr {-$release}] [list [get_ports pre_n] $se
 
 # match settles a miss after pre_n. It is timed as if the clock were low for only low_least, which leaves
 # the capture budget between it and the rising edge.
-set_input_delay {*}$outside -clock_fall -max [expr {$half - $low_least + $pre_n_late + $miss}] [get_ports {match[*]}]
+set match_late [expr {$half - $low_least + $pre_n_late + $miss}]
+set_input_delay {*}$outside -clock_fall -max $match_late [get_ports {match[*]}]
 set_input_delay {*}$outside -min $release -add_delay [get_ports {match[*]}]
 
 # The wordline falls from the rising edge, so it stays high for at least 3 ns of the 5 ns low phase, against

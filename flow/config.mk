@@ -19,7 +19,8 @@ export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # The four-input OR and NOR take 0.9 ns or more at the slow corner, and synthesis put one on pre_n. Without
 # them pre_n maps to two-input gates, which gains about 0.5 ns there.
-export DONT_USE_CELLS += $(foreach cell,or4 or4b or4bb nor4 nor4b nor4bb,$(foreach size,1 2 4,sky130_fd_sc_hd__$(cell)_$(size)))
+WIDE_OR = or4 or4b or4bb nor4 nor4b nor4bb
+export DONT_USE_CELLS += $(foreach cell,$(WIDE_OR),$(foreach size,1 2 4,sky130_fd_sc_hd__$(cell)_$(size)))
 
 # floorplan and placement
 export CORE_UTILIZATION = 40

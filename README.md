@@ -221,30 +221,30 @@ keeper current at ss_cold is the closest to its limit, at 23.5 uA against 20.
 
 ## Controller flow
 
-The search controller (rtl/cam_ctrl.sv) goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
-platform sky130hd) by one script, `tclsh scripts/flow.tcl`, which `make flow` and the flow bench of
-signoff/ocotillo.toml run. The flow is set up by flow/config.mk and builds into build/flow. It has two corners, the
-kit's slow Liberty (ss, 100 C, 1.60 V) and fast Liberty (ff, -40 C, 1.95 V), a hold margin of 50 ps and a fixed
-router seed, and it uses as many cores as nproc reports (NUM_CORES overrides it). Timing is repaired once the clock
-tree is built (flow/post_cts.tcl), because the port budgets count from the clock at the registers. After the flow,
+The search controller (rtl/cam_ctrl.sv) goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+sky130hd) by one script, `tclsh scripts/flow.tcl`, which `make flow` and the flow bench of signoff/ocotillo.toml
+run. The flow is set up by flow/config.mk and builds into build/flow. It has two corners, the kit's slow Liberty
+(ss, 100 C, 1.60 V) and fast Liberty (ff, -40 C, 1.95 V), a hold margin of 50 ps and a fixed router seed, and it
+uses as many cores as nproc reports (NUM_CORES overrides it). Timing is repaired once the clock tree is built
+(flow/post_cts.tcl), because the port budgets count from the clock at the registers. After the flow,
 scripts/flow_final.tcl extracts the routed layout with the kit's max RC rules for the slow corner and min RC rules
 for the fast one, reads flow/cam_ctrl.sdc again and writes the worst path of every group at each corner, the array
 paths one by one and a list of every flip-flop with its output nets. scripts/flow.tcl then prints the worst setup
-and hold slack of the two corners, the routing violations (DRC errors and antenna nets after detailed routing)
-and the number of whole register pairs. It exits non-zero when a step stops, when a report can't be read, and
-when the final netlist has lost either flip-flop of one of the 69 pairs (search, key, mask, the four phase
-signals, match, valid) or when the two share an output net. On a scratch copy of the RTL without its keep
-attributes (synthesis alone, 2026-12-22), Yosys merged 65 of the 69 pairs, and the check reported every one.
+and hold slack of the two corners, the routing violations (DRC errors and antenna nets after detailed routing) and
+the number of whole register pairs. It exits non-zero when a step stops, when a report can't be read, and when the
+final netlist has lost either flip-flop of one of the 69 pairs (search, key, mask, the four phase signals, match,
+valid) or when the two share an output net. On a scratch copy of the RTL without its keep attributes (synthesis
+alone, 2026-12-22), Yosys merged 65 of the 69 pairs, and the check reported every one.
 
-The constraints are in flow/cam_ctrl.sdc, at 100 MHz with a 5% derate, early and late. Port budgets count from
-the mean clock arrival at the registers.
+The constraints are in flow/cam_ctrl.sdc, at 100 MHz with a 5% derate, early and late. Port budgets count from the
+mean clock arrival at the registers.
 
 | Ports | Constraint | Why |
 |---|---|---|
 | pre_n | rises within 0.45 ns of the falling edge | with the capture below, the 0.7 ns that a 3.0 ns miss leaves in the least clock-low time |
 | match | settles 3.0 ns after pre_n, then 0.25 ns into the capture flip-flops, setup included | the slowest miss, through the ignore stacks alone, must be captured as a miss |
 | sl_in, slb_in | within 0.2 ns of pre_n (0.65 ns of the falling edge) | part of the one-bit-miss budget |
-| pre_n, sl_in, slb_in, match | the returns reach the macro no earlier than 0.2 ns after the rising edge, and match is held from then | the capture flip-flops' hold, with the macro's own delay taken as zero, so that precharge can't reach match before the capture edge |
+| pre_n, sl_in, slb_in, match | the returns reach the macro no earlier than 0.2 ns after the rising edge, and match is held from then | the capture flip-flops' hold, with the macro's own delay taken as zero, so that precharge can't reach match before the capture edge (design review, R14) |
 | wl_en, csel, wd | within 2.0 ns of the falling edge | the wordline stays high at least 3 ns, against the 1.7 ns that a write takes to settle |
 | req, op, key, addr, mask | arrive 0.5 to 5.0 ns after the rising edge | half the cycle for the SoC |
 | ready, hit, hit_addr | needed 5.0 ns before the next rising edge | half the cycle for the SoC |
@@ -254,8 +254,8 @@ The least clock-low time is therefore 3.7 ns (pre_n, the miss and the capture). 
 their gates and wire: 55 fF on pre_n, which reaches the precharge PMOS of all 16 ml_sense cells, 30 fF on each
 csel, 15 fF on wd, 10 fF on wl_en and 5 fF on each search line.
 
-These figures come from `signoff sim signoff/ocotillo.toml flow` on 2026-12-22, with NUM_CORES=4 (157 s), on the
-controller's routed and extracted layout.
+These figures come from `signoff sim signoff/ocotillo.toml flow` on 2026-12-22, with NUM_CORES=4, on the
+controller's routed and extracted layout. Three such runs gave the same figures.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
@@ -264,23 +264,23 @@ controller's routed and extracted layout.
 | Routing violations (DRC errors, antenna nets) | 0 (0, 0) | | controller_route, 0: met |
 | Register pairs whole in the final netlist | 69 of 69 | | |
 
-The controller has 1,400 cells (13,199 um2, 263 of them flip-flops) on a 25,784 um2 die. Every setup miss is on
-the array interface, and the SoC ports, the write outputs and every register-to-register path meet their
-budgets. The array paths below are read from build/flow/reports/sky130hd/cam_ctrl/base/final_array_slow.rpt and
+The controller has 1,400 cells, 263 of them flip-flops, in 13,199 um2 of a 25,784 um2 die. Every setup miss is on
+the array interface, and the SoC ports, the write outputs and every register-to-register path meet their budgets.
+The array paths below are read from build/flow/reports/sky130hd/cam_ctrl/base/final_array_slow.rpt and
 final_array_fast.rpt of the same run, from the clock at the registers.
 
 | Path | Budget | slow | fast |
 |---|---|---|---|
 | pre_n rise after the falling edge (ns) | 0.45 | 2.14 | 0.73 |
 | last search line after the falling edge (ns) | 0.65 | 2.78 | 0.90 |
-| match pin into the capture flip-flops, setup included (ns) | 0.25 | 0.90 | 0.29 |
+| match pin into the capture flip-flops, setup included (ns) | 0.25 | 0.89 | 0.29 |
 | first fall of pre_n after the rising edge (ns) | at least 0.2 | 1.64 | 0.54 |
 | last search-line fall after the first fall of pre_n (ns) | at most 0 | 1.21 | 0.38 |
 
-At the slow corner pre_n and the capture take 3.04 ns against 0.7 ns, so a miss through the ignore stacks has
-only 1.96 ns of a 5 ns low phase, and the least clock-low time for a 3.0 ns miss would be 6.0 ns. The search lines
-also fall after pre_n at the capture edge, where the plan has them fall first. The design failures give the cause
-of both. Neither is fixed, and the setup row stays on the pending list.
+At the slow corner pre_n and the capture take 3.04 ns against 0.7 ns, so a miss through the ignore stacks has only
+1.96 ns of a 5 ns low phase, and the least clock-low time for a 3.0 ns miss would be 6.0 ns. The search lines also
+fall after pre_n at the capture edge, although the architecture (section Controller) has them fall first. The
+design failures give the cause of both. Neither is fixed, and the setup row stays on the pending list.
 
 ## Building and testing
 
@@ -293,8 +293,9 @@ runs `make test` from a clean build. `make strike-sweep` runs the strike sweep a
 long for CI.
 
 The tools it needs are ngspice, xschem, Magic with the SKY130 kit, Tcl, Python 3 with NumPy and pytest,
-OpenROAD-flow-scripts (in $FLOW_HOME) with OpenROAD and Yosys, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
-While any row in signoff/pending is open, the run ends SIGNOFF OPEN.
+OpenROAD-flow-scripts (in $FLOW_HOME) with OpenROAD and Yosys, and `signoff`, the project's sign-off command.
+Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. While any row in signoff/pending is open, the
+run ends SIGNOFF OPEN.
 
 | Path | Contents |
 |---|---|
@@ -330,8 +331,8 @@ tt and at the slowest corner. The longest single run is the strike bench at 165 
 | strike_b | Qcrit of copy B's nodes, then 20 struck searches on row 15 | 98 | 101 (ff_hot) |
 | unit | the drawn 4x4 unit, 14 cycles (signoff/cam_unit.toml) | 10 | 12 |
 
-The flow bench came after that run. It took 157 s on 4 cores in `signoff sim signoff/ocotillo.toml flow` on
-2026-12-22, most of it in global and detailed routing.
+The flow bench came after that run. It took 137 to 157 s on 4 cores in three runs of
+`signoff sim signoff/ocotillo.toml flow` on 2026-12-22, most of it in global and detailed routing.
 
 The mismatch rows add 20 runs of miss at tt and at ss_cold, of bounce at tt and at fs_hot, of hold at tt, and of
 miss at fs_hot for the keeper ratio. `make strike-sweep` (eight isolated cells, their Qcrit, then 32 strikes) took

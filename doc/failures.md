@@ -150,7 +150,7 @@ extracted controller. The slow corner is the kit's ss Liberty at 100 C and 1.60 
 
 - **pre_n, the search lines and the match capture miss the array's 0.7 ns budget.** At the slow corner pre_n
   reaches the macro 2.14 ns after the falling edge (budget 0.45 ns), the last search line 2.78 ns after it
-  (budget 0.65 ns), and match needs 0.90 ns from its pin into the capture flip-flops (budget 0.25 ns), which gives
+  (budget 0.65 ns), and match needs 0.89 ns from its pin into the capture flip-flops (budget 0.25 ns), which gives
   a worst setup slack of -2.13 ns. At the fast corner pre_n takes 0.73 ns (-0.28 ns). The rise of pre_n starts at
   a negative-edge flip-flop (dfrtn_1, the library's only size, 0.79 ns to its output) and passes the phase XOR,
   two levels of OR over the four phase signals and a buffer for the 55 fF of the macro pin. The capture passes
