@@ -121,55 +121,10 @@ module cam_ctrl (
             end
         end
 
-    // Phase signals. Each is the XOR of a flip-flop that toggles at the falling edge and one that copies it
-    // at the rising edge, so it is high exactly while the clock is low in an active cycle, returns at the
-    // capture edge, and never glitches because only one input moves at each edge.
-    logic eval_fall_a, eval_rise_a, eval_fall_b, eval_rise_b;
-    logic drive_fall_a, drive_rise_a, drive_fall_b, drive_rise_b;
-    logic [15:0] row_fall, row_rise, col_fall, col_rise;
-
-    (* keep *)
-    always_ff @(negedge clk or negedge rst_q_n)
-        if (!rst_q_n) eval_fall_a <= 1'b0;
-        else          eval_fall_a <= eval_fall_a ^ search_a;
-
-    (* keep *)
-    always_ff @(negedge clk or negedge rst_q_n)
-        if (!rst_q_n) eval_fall_b <= 1'b0;
-        else          eval_fall_b <= eval_fall_b ^ search_b;
-
-    (* keep *)
-    always_ff @(negedge clk or negedge rst_q_n)
-        if (!rst_q_n) drive_fall_a <= 1'b0;
-        else          drive_fall_a <= drive_fall_a ^ search_a;
-
-    (* keep *)
-    always_ff @(negedge clk or negedge rst_q_n)
-        if (!rst_q_n) drive_fall_b <= 1'b0;
-        else          drive_fall_b <= drive_fall_b ^ search_b;
-
-    (* keep *)
-    always_ff @(posedge clk or negedge rst_q_n)
-        if (!rst_q_n) eval_rise_a <= 1'b0;
-        else          eval_rise_a <= eval_fall_a;
-
-    (* keep *)
-    always_ff @(posedge clk or negedge rst_q_n)
-        if (!rst_q_n) eval_rise_b <= 1'b0;
-        else          eval_rise_b <= eval_fall_b;
-
-    (* keep *)
-    always_ff @(posedge clk or negedge rst_q_n)
-        if (!rst_q_n) drive_rise_a <= 1'b0;
-        else          drive_rise_a <= drive_fall_a;
-
-    (* keep *)
-    always_ff @(posedge clk or negedge rst_q_n)
-        if (!rst_q_n) drive_rise_b <= 1'b0;
-        else          drive_rise_b <= drive_fall_b;
-
     // Data reaches the bitlines at the falling edge with the wordline, and stays until the next write's
     // falling edge, so a falling wordline meets only its own data or the no-write state.
+    logic [15:0] row_fall, row_rise, col_fall, col_rise;
+
     always_ff @(negedge clk or negedge rst_q_n)
         if (!rst_q_n) begin
             row_fall <= 16'h0000;
@@ -190,40 +145,101 @@ module cam_ctrl (
             col_rise <= col_fall;
         end
 
-    // Evaluate and drive go on while either flip-flop of a pair says so. pre_n is the OR of both and the
-    // search lines the AND, so at the falling edge pre_n rises before the search lines, and at the capture
-    // edge the search lines fall before pre_n.
-    logic evaluate, drive, search_lines_on;
-
-    assign evaluate        = (eval_fall_a ^ eval_rise_a) | (eval_fall_b ^ eval_rise_b);
-    assign drive           = (drive_fall_a ^ drive_rise_a) | (drive_fall_b ^ drive_rise_b);
-    assign search_lines_on = evaluate & drive;
-    assign pre_n           = evaluate | drive;
-
-    // A disagreeing key pair drives both lines, so the bit misses; a bit is masked only if both masks say so.
-    logic [15:0] masked;
-
-    assign masked = mask_a & mask_b;
-    assign sl_in  = {16{search_lines_on}} & ~masked & (key_a | key_b);
-    assign slb_in = {16{search_lines_on}} & ~masked & ~(key_a & key_b);
-
-    // write
     assign wl_en = row_fall ^ row_rise;
     assign csel  = col_fall ^ col_rise;
 
-    // match capture, with the cycle's operation
+    // Evaluate and drive latches. Each is set straight from the clock pin while the clock is low in a search
+    // cycle, so no clock tree and no clock-to-output delay sit before the rise of pre_n or the search lines.
+    // They open at the rising edge through the tree: the drive latches clear at once, and the evaluate
+    // latches follow the search-line enable, so pre_n falls only after that enable. Reset holds them
+    // open, so that pre_n and the search lines are known without a clock.
+    logic latch_gate;
+    logic latch_set_n_a, latch_set_n_b;
+    logic evaluate_a_n, evaluate_b_n, drive_a_n, drive_b_n;
+    logic drive;
+
+    assign latch_gate    = clk | !rst_q_n;
+    assign latch_set_n_a = clk | !search_a;
+    assign latch_set_n_b = clk | !search_b;
+
+`ifdef SYNTHESIS
+    // Yosys maps no latch with a reset, so the kit's latch is placed by hand. It stores the complement, so
+    // its reset sets the bit and its D input is the inverted next value.
+    (* keep *)
+    sky130_fd_sc_hd__dlrtp_4 evaluate_a (
+        .GATE(latch_gate), .RESET_B(latch_set_n_a), .D(!drive), .Q(evaluate_a_n));
+    (* keep *)
+    sky130_fd_sc_hd__dlrtp_4 evaluate_b (
+        .GATE(latch_gate), .RESET_B(latch_set_n_b), .D(!drive), .Q(evaluate_b_n));
+    (* keep *)
+    sky130_fd_sc_hd__dlrtp_4 drive_a (
+        .GATE(latch_gate), .RESET_B(latch_set_n_a), .D(1'b1), .Q(drive_a_n));
+    (* keep *)
+    sky130_fd_sc_hd__dlrtp_4 drive_b (
+        .GATE(latch_gate), .RESET_B(latch_set_n_b), .D(1'b1), .Q(drive_b_n));
+`else
+    logic evaluate_a, evaluate_b, drive_a, drive_b;
+
+    always_latch
+        if (!latch_set_n_a)  evaluate_a <= 1'b1;
+        else if (latch_gate) evaluate_a <= drive;
+
+    always_latch
+        if (!latch_set_n_b)  evaluate_b <= 1'b1;
+        else if (latch_gate) evaluate_b <= drive;
+
+    always_latch
+        if (!latch_set_n_a)  drive_a <= 1'b1;
+        else if (latch_gate) drive_a <= 1'b0;
+
+    always_latch
+        if (!latch_set_n_b)  drive_b <= 1'b1;
+        else if (latch_gate) drive_b <= 1'b0;
+
+    assign evaluate_a_n = !evaluate_a;
+    assign evaluate_b_n = !evaluate_b;
+    assign drive_a_n    = !drive_a;
+    assign drive_b_n    = !drive_b;
+`endif
+
+    assign drive = !(drive_a_n & drive_b_n);
+    assign pre_n = !(evaluate_a_n & evaluate_b_n);
+
+    // A disagreeing key pair drives both lines, so the bit misses; a bit is masked only if both masks say so.
+    // The line selects settle in the high phase and are kept apart, so that drive meets each line in one gate.
+    logic [15:0] masked;
+    (* keep *) logic [15:0] sl_select, slb_select;
+
+    assign masked     = mask_a & mask_b;
+    assign sl_select  = ~masked & (key_a | key_b);
+    assign slb_select = ~masked & ~(key_a & key_b);
+    assign sl_in      = {16{drive}} & sl_select;
+    assign slb_in     = {16{drive}} & slb_select;
+
+    // match capture, and the operation it belongs to
     logic [15:0] match_a, match_b;
+    logic        searched_a, searched_b;
     logic [15:0] valid_a, valid_b;
 
     (* keep *)
     always_ff @(posedge clk or negedge rst_q_n)
         if (!rst_q_n) match_a <= 16'h0000;
-        else          match_a <= match & {16{search_a}};
+        else          match_a <= match;
 
     (* keep *)
     always_ff @(posedge clk or negedge rst_q_n)
         if (!rst_q_n) match_b <= 16'h0000;
-        else          match_b <= match & {16{search_b}};
+        else          match_b <= match;
+
+    (* keep *)
+    always_ff @(posedge clk or negedge rst_q_n)
+        if (!rst_q_n) searched_a <= 1'b0;
+        else          searched_a <= search_a;
+
+    (* keep *)
+    always_ff @(posedge clk or negedge rst_q_n)
+        if (!rst_q_n) searched_b <= 1'b0;
+        else          searched_b <= search_b;
 
     // valid bits: set by a write, cleared by the sweep
     (* keep *)
@@ -239,7 +255,7 @@ module cam_ctrl (
     // priority encoder, lowest index first
     logic [15:0] hits;
 
-    assign hits = match_a & match_b & valid_a & valid_b;
+    assign hits = match_a & match_b & valid_a & valid_b & {16{searched_a & searched_b}};
     assign hit  = |hits;
 
     always_comb begin
