@@ -7,6 +7,20 @@ set half [expr {$period / 2}]
 
 create_clock -name clk -period $period [get_ports clk]
 
+# pre_n and the search lines rise through the reset pin of the evaluate and drive latches, which OpenSTA
+# leaves untimed unless preset and clear arcs are enabled. The flip-flops' own reset arcs are disabled
+# again, so that reset stays timed to the reset pins only, as before.
+set ::sta_preset_clear_arcs_enabled 1
+foreach {cells from} {dfrtp RESET_B dfrtn RESET_B dfrbp RESET_B dfstp SET_B dfsbp SET_B} {
+    foreach lib_cell [get_lib_cells */sky130_fd_sc_hd__${cells}_*] {
+        foreach to {Q Q_N} {
+            if {[llength [get_lib_pins -quiet [get_full_name $lib_cell]/$to]]} {
+                set_disable_timing -from $from -to $to $lib_cell
+            }
+        }
+    }
+}
+
 # 5% derate, early and late
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -17,6 +31,7 @@ set capture    0.25    ;# match pin to the capture flip-flops, setup included
 set sl_lag     0.2     ;# search lines after pre_n, part of the resolve budget
 set miss       3.0     ;# miss through the ignore stacks alone, from pre_n, slowest array corner
 set release    0.2     ;# pre_n and search lines held after the capture edge
+set precharge  2.5     ;# matchline precharge, pre_n and search lines low before the falling edge
 set write_late 2.0     ;# wordline, data and column select, after the falling edge
 
 # Least clock-low time, 3.7 ns: pre_n, the slowest miss and the capture. The macro works at any duty cycle
@@ -65,6 +80,17 @@ set_output_delay {*}$outside -max [expr {$half - $pre_n_late - $sl_lag}] $search
 # The negative minimum delay keeps them at the macro until release after that edge, and the minimum input
 # delay on match below holds the capture flip-flops' hold against it, with the macro's own delay taken as zero.
 set_output_delay {*}$outside -min [expr {-$release}] [list [get_ports pre_n] $search_lines]
+
+# The returns are timed by the latches' own chain rather than by a register, so they get a budget of their
+# own: pre_n and every search line fall early enough to leave the precharge its time before the falling edge.
+set_output_delay {*}$outside -clock_fall -fall -max [expr {$half - $precharge}] -add_delay \
+    [list [get_ports pre_n] $search_lines]
+
+# When only the drive latches' set moves the evaluate latches' D input (at the falling edge), the evaluate
+# latches are held by their own set, which comes from the same gate, or pre_n is held by the other latch of
+# the pair. That hold check is false.
+set_false_path -hold -through [get_pins {drive_a/RESET_B drive_b/RESET_B}] \
+    -to [get_pins {evaluate_a/D evaluate_b/D}]
 
 # match settles a miss after pre_n. It is timed as if the clock were low for only low_least, which leaves
 # the capture budget between it and the rising edge.

@@ -17,12 +17,13 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# The four-input OR and NOR take 0.9 ns or more at the slow corner, and synthesis put one on pre_n. Without
-# them pre_n maps to two-input gates, which gains about 0.5 ns there.
+# The four-input OR and NOR take 0.9 ns or more at the slow corner, so synthesis builds from smaller gates
 WIDE_OR = or4 or4b or4bb nor4 nor4b nor4bb
 export DONT_USE_CELLS += $(foreach cell,$(WIDE_OR),$(foreach size,1 2 4,sky130_fd_sc_hd__$(cell)_$(size)))
 
-# floorplan and placement
+# floorplan and placement. The ports are not buffered, because match has 0.25 ns from its pin into the
+# capture flip-flops and an input buffer takes about 0.2 ns of it at the slow corner.
+export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
@@ -30,5 +31,11 @@ export PLACE_DENSITY = 0.60
 export HOLD_SLACK_MARGIN = 0.05
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_DIR)/flow/post_cts.tcl
+
+# The stock CTS arguments, with the tree built without non-default rules, because repair_timing after the
+# tree otherwise stops with ODB-0445. Only clk gets a tree, so the latch set nets stay unbuffered, and
+# larger clusters save about 80 ps of tree latency at the slow corner.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none -clk_nets clk \
+	-sink_clustering_size 30 -sink_clustering_max_diameter 200
 
 export OR_SEED = 1

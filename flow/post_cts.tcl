@@ -1,3 +1,35 @@
+# Clock-tree additions and the timing repair against the port budgets, run after the stock CTS step
+
+# The two gates that set the evaluate and drive latches take the clock straight from the clk pin. CTS treats
+# them as clock gates and puts them behind buffers balanced to the register tree, which would put a whole
+# tree latency back into the rise of pre_n and the search lines. Here they are moved to the pin's own net.
+set block [ord::get_db_block]
+set clock_pin_net [[$block findBTerm clk] getNet]
+foreach net_name {latch_set_n_a latch_set_n_b} {
+    set gate [[[$block findNet $net_name] getFirstOutput] getInst]
+    foreach iterm [$gate getITerms] {
+        if {[$iterm isInputSignal] && [[$iterm getNet] getSigType] eq "CLOCK"} {
+            set pin [get_pins [$gate getName]/[[$iterm getMTerm] getName]]
+            disconnect_pin [get_full_name [get_nets -of_objects $pin]] $pin
+            connect_pin [$clock_pin_net getName] $pin
+        }
+    }
+}
+estimate_parasitics -placement
+
+# The match capture flip-flops each take their clock through one more buffer. The array's match settles
+# only 0.25 ns before the mean clock at the registers, which is less than the flip-flops' own setup at the
+# slow corner, so the capture is moved later by about a buffer (0.25 ns slow, 0.08 ns fast). The hold check
+# on match keeps the fast corner's share of it in bounds.
+
+# insert_buffer crashes when it has to name the buffer itself.
+set count 0
+foreach pin [get_pins {match_a*/CLK match_b*/CLK}] {
+    insert_buffer -buffer_cell sky130_fd_sc_hd__clkbuf_1 -load_pins [get_full_name $pin] \
+        -buffer_name capture_clock_$count
+    incr count
+}
+
 # The port budgets follow the clock tree, so the SDC is read again once the tree is built and timing is
 # repaired against it here instead of in the stock CTS step.
 set ::clock_tree_built 1

@@ -20,7 +20,7 @@ proc fail {message {log {}}} {
 }
 
 # Registers held twice, as name_a and name_b, with their widths
-set pairs {search 1 key 16 mask 16 eval_fall 1 eval_rise 1 drive_fall 1 drive_rise 1 match 16 valid 16}
+set pairs {search 1 key 16 mask 16 evaluate 1 drive 1 match 16 searched 1 valid 16}
 
 foreach variable {FLOW_HOME PDK_ROOT} {
     if {![info exists ::env($variable)] || ![file isdirectory $::env($variable)]} {
@@ -33,7 +33,8 @@ foreach tool {make openroad yosys} {
     }
 }
 
-set cores [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : [exec nproc]}]
+# Two cores by default, because the flow shares the machine with the other benches; NUM_CORES overrides it
+set cores [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : 2}]
 set work [file join $root build flow]
 file delete -force $work
 file mkdir $work

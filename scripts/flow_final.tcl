@@ -32,19 +32,22 @@ foreach corner {slow fast} {
     report_checks -path_delay min -scenes $corner -digits 3 > $reports/final_hold_$corner.rpt
 }
 
-# The array interface path by path, read by hand. The last two are the returns at the capture edge: the last
-# search line to fall and the first fall of pre_n, both launched by the rising-edge halves of the phase pairs.
-set returns [get_cells {eval_rise_* drive_rise_*}]
+# The array interface path by path, read by hand. The last three are the returns at the capture edge: the
+# last search line and pre_n to fall, and the first change of the evaluate latches' D input, which pre_n
+# follows once the search-line enable has fallen.
+set drive_latches [get_cells {drive_a drive_b}]
+set evaluate_inputs [get_pins {evaluate_a/D evaluate_b/D}]
 set search_lines [get_ports {sl_in[*] slb_in[*]}]
 foreach corner {slow fast} {
     set file $reports/final_array_$corner.rpt
-    report_checks -path_delay max -scenes $corner -digits 3 -to [get_ports pre_n] > $file
-    report_checks -path_delay max -scenes $corner -digits 3 -to $search_lines >> $file
+    report_checks -path_delay max -scenes $corner -digits 3 -rise_to [get_ports pre_n] > $file
+    report_checks -path_delay max -scenes $corner -digits 3 -rise_to $search_lines >> $file
     report_checks -path_delay max -scenes $corner -digits 3 -from [get_ports {match[*]}] >> $file
     report_checks -path_delay min -scenes $corner -digits 3 -to [get_ports pre_n] >> $file
     report_checks -path_delay min -scenes $corner -digits 3 -from [get_ports {match[*]}] >> $file
-    report_checks -path_delay max -scenes $corner -digits 3 -from $returns -fall_to $search_lines >> $file
-    report_checks -path_delay min -scenes $corner -digits 3 -from $returns -fall_to [get_ports pre_n] >> $file
+    report_checks -path_delay max -scenes $corner -digits 3 -from $drive_latches -fall_to $search_lines >> $file
+    report_checks -path_delay max -scenes $corner -digits 3 -from $drive_latches -fall_to [get_ports pre_n] >> $file
+    report_checks -path_delay min -scenes $corner -digits 3 -from $drive_latches -to $evaluate_inputs >> $file
 }
 
 # every flip-flop with the nets on its outputs
