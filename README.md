@@ -225,16 +225,47 @@ The search controller (rtl/cam_ctrl.sv) goes through the kit's stock OpenROAD fl
 sky130hd) by one script, `tclsh scripts/flow.tcl`, which `make flow` and the flow bench of signoff/ocotillo.toml
 run. The flow is set up by flow/config.mk and builds into build/flow. It has two corners, the kit's slow Liberty
 (ss, 100 C, 1.60 V) and fast Liberty (ff, -40 C, 1.95 V), a hold margin of 50 ps and a fixed router seed, and it
-uses as many cores as nproc reports (NUM_CORES overrides it). Timing is repaired once the clock tree is built
-(flow/post_cts.tcl), because the port budgets count from the clock at the registers. After the flow,
-scripts/flow_final.tcl extracts the routed layout with the kit's max RC rules for the slow corner and min RC rules
-for the fast one, reads flow/cam_ctrl.sdc again and writes the worst path of every group at each corner, the array
-paths one by one and a list of every flip-flop with its output nets. scripts/flow.tcl then prints the worst setup
-and hold slack of the two corners, the routing violations (DRC errors and antenna nets after detailed routing) and
-the number of whole register pairs. It exits non-zero when a step stops, when a report can't be read, and when the
-final netlist has lost either flip-flop of one of the 69 pairs (search, key, mask, the four phase signals, match,
-valid) or when the two share an output net. On a scratch copy of the RTL without its keep attributes (synthesis
-alone, 2026-12-22), Yosys merged 65 of the 69 pairs, and the check reported every one.
+runs on 2 cores (NUM_CORES overrides it). After the flow, scripts/flow_final.tcl extracts the routed layout with the
+kit's max RC rules for the slow corner and min RC rules for the fast one, reads flow/cam_ctrl.sdc again and writes
+the worst path of every group at each corner, the array paths one by one and a list of every flip-flop and latch
+with its output nets. scripts/flow.tcl then prints the worst setup and hold slack of the two corners, the routing
+violations (DRC errors and antenna nets after detailed routing) and the number of whole register pairs. It exits
+non-zero when a step stops, when a report can't be read, and when the final netlist has lost either register of
+one of the 68 pairs or when the two share an output net.
+
+### How the controller meets the array
+
+pre_n and the search lines are not launched by flip-flops. Each comes from a pair of the kit's latches with reset
+(dlrtp): evaluate_a and evaluate_b for pre_n, drive_a and drive_b for the search-line enable. A gate on the clk
+pin sets a latch through its reset pin while the clock is low in a search cycle (search_a or search_b), so pre_n
+rises one gate and one latch after the falling edge, without the clock tree. The latches open through the tree at
+the rising edge that captures match. The drive latches clear at once and the search lines fall, while the evaluate
+latches take the search-line enable as their input and so hold pre_n high until it has fallen. Reset holds all
+four latches open, so pre_n and the search lines are low without a clock. Match goes straight into the capture
+flip-flops, and the search flag of the same cycle is captured beside it (searched_a, searched_b) and ANDed after
+them. At the ports every output moves in the same clock cycle and phase as before. Only the edge timing changed:
+pre_n and the search lines rise from the clock pin instead of a falling-edge flip-flop, and they fall on the
+latches' own chain after the tree instead of behind a rising-edge flip-flop.
+
+| Pair (`_a`, `_b`) | Kind | Held |
+|---|---|---|
+| search | flip-flop | the accepted request is a search |
+| key, mask | flip-flop, 16 bits | the search key and mask |
+| evaluate | latch | pre_n high (matchlines evaluate) |
+| drive | latch | search lines driven |
+| match | flip-flop, 16 bits | the captured match vector |
+| searched | flip-flop | the captured match belongs to a search |
+| valid | flip-flop, 16 bits | entry written since the reset sweep |
+
+Three things in the flow serve this structure. CTS builds a tree for clk only, and flow/post_cts.tcl moves the two
+set gates to the clk pin's own net, because CTS would otherwise balance them against the register tree. The same
+script puts one clkbuf_1 in front of each capture flip-flop's clock. The SDC enables OpenSTA's reset arcs, which it
+leaves untimed by default, so that the rise of pre_n and the search lines through the latches is timed, and
+disables them again on the flip-flops. The ports are not buffered, because an input buffer would take most of the
+capture budget of match. On a scratch copy of the earlier RTL without its keep attributes (synthesis alone,
+2026-12-22), Yosys merged 65 of its 69 pairs, and the check reported every one.
+
+### Constraints
 
 The constraints are in flow/cam_ctrl.sdc, at 100 MHz with a 5% derate, early and late. Port budgets count from the
 mean clock arrival at the registers.
@@ -245,6 +276,7 @@ mean clock arrival at the registers.
 | match | settles 3.0 ns after pre_n, then 0.25 ns into the capture flip-flops, setup included | the slowest miss, through the ignore stacks alone, must be captured as a miss |
 | sl_in, slb_in | within 0.2 ns of pre_n (0.65 ns of the falling edge) | part of the one-bit-miss budget |
 | pre_n, sl_in, slb_in, match | the returns reach the macro no earlier than 0.2 ns after the rising edge, and match is held from then | the capture flip-flops' hold, with the macro's own delay taken as zero, so that precharge can't reach match before the capture edge (design review, R14) |
+| pre_n, sl_in, slb_in | fall within 2.5 ns of the rising edge | the matchline precharge budget of 2.5 ns before the next falling edge |
 | wl_en, csel, wd | within 2.0 ns of the falling edge | the wordline stays high at least 3 ns, against the 1.7 ns that a write takes to settle |
 | req, op, key, addr, mask | arrive 0.5 to 5.0 ns after the rising edge | half the cycle for the SoC |
 | ready, hit, hit_addr | needed 5.0 ns before the next rising edge | half the cycle for the SoC |
@@ -252,35 +284,47 @@ mean clock arrival at the registers.
 
 The least clock-low time is therefore 3.7 ns (pre_n, the miss and the capture). The macro pins are loaded with
 their gates and wire: 55 fF on pre_n, which reaches the precharge PMOS of all 16 ml_sense cells, 30 fF on each
-csel, 15 fF on wd, 10 fF on wl_en and 5 fF on each search line.
+csel, 15 fF on wd, 10 fF on wl_en and 5 fF on each search line. One exception is new: the hold check of the
+evaluate latches' D input against the drive latches' set is a false path, because at that moment each evaluate
+latch is held by its own set, or pre_n by the other latch of the pair.
 
-These figures come from `signoff sim signoff/ocotillo.toml flow` on 2026-12-22, with NUM_CORES=4, on the
-controller's routed and extracted layout. Three such runs gave the same figures.
+### Results
+
+These figures come from `make flow` (`signoff sim signoff/ocotillo.toml flow`) on 2026-12-22, on 2 cores, on the
+controller's routed and extracted layout.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
-| Worst setup slack (ns) | -2.130 | -0.281 | controller_setup_slack, at least 0: missed |
-| Worst hold slack (ns) | 0.384 | 0.130 | controller_hold_slack, at least 0: met |
+| Worst setup slack (ns) | -0.358 | 0.000 | controller_setup_slack, at least 0: missed |
+| Worst hold slack (ns) | 0.039 | 0.090 | controller_hold_slack, at least 0: met |
 | Routing violations (DRC errors, antenna nets) | 0 (0, 0) | | controller_route, 0: met |
-| Register pairs whole in the final netlist | 69 of 69 | | |
+| Register pairs whole in the final netlist | 68 of 68 | | |
 
-The controller has 1,400 cells, 263 of them flip-flops, in 13,199 um2 of a 25,784 um2 die. Every setup miss is on
-the array interface, and the SoC ports, the write outputs and every register-to-register path meet their budgets.
-The array paths below are read from build/flow/reports/sky130hd/cam_ctrl/base/final_array_slow.rpt and
-final_array_fast.rpt of the same run, from the clock at the registers.
+The controller has 261 flip-flops and latches in 11,014 um2 (45% of the core). The fast corner's worst setup path
+is a latch that borrows time, which OpenSTA reports at zero slack. Every setup miss is on the array interface. The
+array paths below are read from build/flow/reports/sky130hd/cam_ctrl/base/final_array_slow.rpt and
+final_array_fast.rpt of the same run, and from the same session's report of the returns, from the clock at the
+registers.
 
 | Path | Budget | slow | fast |
 |---|---|---|---|
-| pre_n rise after the falling edge (ns) | 0.45 | 2.14 | 0.73 |
-| last search line after the falling edge (ns) | 0.65 | 2.78 | 0.90 |
-| match pin into the capture flip-flops, setup included (ns) | 0.25 | 0.89 | 0.29 |
-| first fall of pre_n after the rising edge (ns) | at least 0.2 | 1.64 | 0.54 |
-| last search-line fall after the first fall of pre_n (ns) | at most 0 | 1.21 | 0.38 |
+| pre_n rise after the falling edge (ns) | at most 0.45 | -0.27 | -0.12 |
+| last search line rise after the falling edge (ns) | at most 0.65 | 0.38 | 0.10 |
+| match pin into the capture flip-flops, setup included (ns) | at most 0.25 | 0.38 | 0.12 |
+| hold slack of the capture flip-flops on match (ns) | at least 0 | 0.039 | 0.147 |
+| first fall of pre_n after the rising edge (ns) | at least 0.2 | 0.89 | 0.29 |
+| last fall of pre_n after the rising edge (ns) | at most 2.5 | 2.86 | 0.83 |
+| last search-line fall after the rising edge (ns) | at most 2.5 | 1.87 | 0.54 |
 
-At the slow corner pre_n and the capture take 3.04 ns against 0.7 ns, so a miss through the ignore stacks has only
-1.96 ns of a 5 ns low phase, and the least clock-low time for a 3.0 ns miss would be 6.0 ns. The search lines also
-fall after pre_n at the capture edge, although the architecture (section Controller) has them fall first. The
-design failures give the cause of both. Neither is fixed, and the setup row stays on the pending list.
+pre_n now reaches the macro before the falling edge reaches the registers, and the search lines meet their budget.
+Two budgets are still missed at the slow corner. The match capture misses setup by 0.13 ns: the 0.45 ns window
+that the budgets leave around the capture edge is narrower than the flip-flop's setup and hold with the 5% derate
+on the clock tree, so no capture clock delay meets both checks. pre_n falls 0.36 ns too late for the precharge
+budget, because the evaluate latches follow the search-line enable at the end of its heavily loaded net. The
+first change of the evaluate latches' D input comes 0.96 ns (slow) and 0.25 ns (fast) before the last search line
+falls. pre_n follows it through the latch, but OpenSTA does not trace the earliest path through a latch's D input,
+so the flow does not show that pre_n falls after the last search line. The design failures give the three closing
+attempts. The setup row stays on the pending list.
 
 ## Building and testing
 

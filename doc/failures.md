@@ -144,9 +144,10 @@ extracted cells, 2026-12-22.
 
 ## Controller flow
 
-Figures in this section come from `signoff sim signoff/ocotillo.toml flow`, 2026-12-22, on the routed and
-extracted controller. The slow corner is the kit's ss Liberty at 100 C and 1.60 V, the fast one ff at -40 C and
-1.95 V, both with the 5% derate.
+Figures in this section come from the flow (`signoff sim signoff/ocotillo.toml flow`, or `tclsh scripts/flow.tcl`
+on 2 cores for the three closing attempts), 2026-12-22, on the routed and extracted controller. The slow corner is
+the kit's ss Liberty at 100 C and 1.60 V, the fast one ff at -40 C and 1.95 V, both with the 5% derate. Times are
+counted from the clock at the registers, as the constraints count them.
 
 - **pre_n, the search lines and the match capture miss the array's 0.7 ns budget.** At the slow corner pre_n
   reaches the macro 2.14 ns after the falling edge (budget 0.45 ns), the last search line 2.78 ns after it
@@ -166,3 +167,38 @@ extracted controller. The slow corner is the kit's ss Liberty at 100 C and 1.60 
   so precharge fights any pull-down that is still on for that long. The capture itself is safe, because both are
   held at least 0.2 ns past the edge (hold slack 0.13 ns at the fast corner). Not fixed: the controller must delay
   the fall of pre_n by more than the search-line path, at every corner.
+- **Closing attempt 1: evaluate and drive latches set from the clock, but behind the clock tree.** pre_n and the
+  search-line enable became pairs of the kit's latch with reset (dlrtp), set through their reset pin by a gate
+  on clk while the clock is low in a search cycle, and opened through the tree at the rising edge. Match went
+  straight into the capture flip-flops, and each of them got one clkbuf_1 on its clock. OpenSTA leaves reset
+  arcs untimed by default, so the first look showed no rise path for pre_n at all; the SDC now enables them and
+  disables them again on the flip-flops. CTS then treated the two set gates as clock gates, balanced them
+  against the register tree and buffered the set nets, which put 1.0 ns of tree back into the rise: pre_n came
+  0.23 ns and the last search line 0.33 ns late at the slow corner, and the match capture missed by 0.13 ns. Fix:
+  CTS builds only the clk tree, and flow/post_cts.tcl moves the set gates' clock pins to the clk pin's own net.
+- **Closing attempt 2: set gates on the clock pin.** pre_n now rises 0.27 ns before the falling edge reaches the
+  registers at the slow corner (budget 0.45 ns after it), and the last search line 0.38 ns after it (budget 0.65).
+  The hold check of the evaluate latches' D input failed by 0.37 ns at the slow corner and 0.13 ns at the fast
+  one, because the drive latches now set long before the evaluate latches close. The evaluate latches are held
+  by their own set at that moment (or pre_n by the other latch of the pair), so that check is a false path and
+  the SDC says so. The match capture still missed setup by 0.13 ns at the slow corner, with 0.04 ns of hold.
+- **Closing attempt 3: the returns checked against the precharge.** pre_n now falls on the evaluate latches'
+  own chain instead of a register, so the SDC gained a budget for it: pre_n and every search line must fall
+  within 2.5 ns of the rising edge, which leaves the matchline precharge its 2.5 ns. The search lines meet it
+  (0.63 ns of slack at the slow corner). pre_n does not: it falls 2.86 ns after the edge at the slow corner
+  (slack -0.36 ns), because the evaluate latches follow the search-line enable at the end of its loaded net
+  (an and2_4 with 34 loads, 0.72 ns and a slow edge, then 1.11 ns through the latch). The post-CTS repair keeps
+  cell footprints and did not change that path. A lightly loaded copy of the enable for the evaluate latches
+  would meet the budget, but then pre_n could fall before the last search line, which has the same loaded net
+  in its path. Not fixed, and this was the last attempt.
+- **The match capture window is narrower than the flip-flop and the derate.** match may settle 0.25 ns before
+  the capture edge and must be held 0.2 ns after it, a window of 0.45 ns. The capture flip-flop needs 0.28 ns of
+  setup and has -0.09 ns of hold at the slow corner, and the 5% derate on about 1.1 ns of clock tree, taken on
+  the reference register and on the capture flip-flop for each check, costs about 0.22 ns across the two
+  checks. The rise and fall latencies of the tree also differ by 0.07 ns. Setup plus hold slack on one
+  flip-flop therefore comes to about -0.06 ns at the slow corner whatever the capture clock's delay, and the
+  spread of the capture flip-flops' clocks (0.15 ns) makes it -0.09 ns. The clkbuf_1 on each capture clock puts
+  the miss on setup (-0.13 ns) and leaves hold met (0.04 ns). None of the kit's flip-flops has a narrower
+  window (all near 0.19 ns), and a negative latch only gains 0.04 ns. Not fixed: closing it needs a clock tree of
+  about 0.6 ns at the slow corner or a wider window in the budget.
+
