@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(wildcard signoff/
 
 SWEEP_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
 
-.PHONY: all netlists cosim layout layout-png cam model test unit signoff strike-sweep clean
+.PHONY: all netlists cosim layout layout-png cam model flow test unit signoff strike-sweep clean
 
 all: netlists cam
 
@@ -82,7 +82,12 @@ build/model/word_miss.vvp: model/cam_model.sv model/word_miss_tb.sv
 	@mkdir -p build/model
 	iverilog -g2012 -s word_miss_tb -o $@ $^
 
+# controller through the stock OpenROAD flow, into build/flow
+flow:
+	$(SIGNOFF) sim signoff/ocotillo.toml flow
+
 test: unit signoff
+
 
 unit: netlists
 	$(TCLSH) tests/write_power_checks.tcl
@@ -91,6 +96,7 @@ unit: netlists
 	$(TCLSH) tests/cam_bench_checks.tcl
 	$(TCLSH) tests/ports_checks.tcl
 	$(TCLSH) tests/model_checks.tcl
+	$(TCLSH) tests/flow_checks.tcl
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout
