@@ -77,6 +77,10 @@ being sized; they describe the failing version, not the current design.
   three fails the sweep.
 - **ngspice's reset starts a new plot and hides earlier vectors,** so values carried between runs in one deck are
   kept in control variables.
+- **The standby bench of the whole array took 6 GB and 6.5 minutes for one operating point** (tt), and the OOM
+  killer stopped one of four corners run side by side. One row and one of each driver now stand for their 16
+  copies, on supplies of their own, which gives 0.2259 uA at tt against 0.2259 uA for the whole array
+  (`signoff sim signoff/ocotillo.toml standby --corner tt`, 2026-12-22, both decks).
 - **ngspice wrote bsim4v5.out into the project root.** The session driver runs its commands in the deck's folder.
 
 ## Co-simulation
