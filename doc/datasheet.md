@@ -174,8 +174,13 @@ the worse of the two stored values. It leaves out the current of the ignore stac
 against the precharge PMOS in every clock-high half. After reset the controller writes every entry once, which
 clears the disagreements that power-up leaves, so this current only flows in a word that an upset has hit.
 
-Standby current is not measured. No bench of the project reads the supply current of an idle array (clock stopped,
-PRE_N low, every driver idle), so no figure can be given yet.
+| Standby current of the core, idle after the reset sweep (uA) | 0.226 | 0.011 | 44.0 | 11.2 | 1.73 | extracted, run I |
+
+Standby is the core idle between operations, with PRE_N low, every wordline, search line and column select low,
+and every bit at 1 in both copies as the reset sweep leaves it. Run I takes one row and one of each driver on
+supplies of their own and scales them to 16 rows, 16 wordline drivers, 32 search-line drivers and 16 write drivers,
+plus the decap. At tt that gives the same 0.226 uA as an operating point of the whole array. Leakage of the rows
+is most of it (35.2 of the 44.0 uA at ff_hot), and it grows about 200 times from tt to ff_hot at 85 C.
 
 ## Soft-error hardening
 
@@ -289,6 +294,7 @@ schematic, because not every cell in it is drawn. No figure here comes from the 
 | S | `signoff sim signoff/ocotillo.toml strike_sweep --corner tt --samples 0 -j 1 --out build/plots/strike_sweep/tt` | 2026-12-22 | extracted dck_cell, ignore_pd |
 | B | `signoff sim signoff/ocotillo.toml bounce --corner fs_hot --samples 0 -j 1 --out build/plots/bounce/fs_hot` (at 1.62 V and 85 C, as the bounce rows set) | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
 | P | `signoff sim signoff/ocotillo.toml power --corner tt --samples 0 -j 1 --out build/plots/power/tt` | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
+| I | `signoff sim signoff/ocotillo.toml standby --corner CORNER -j 1 --out build/standby/CORNER`, at each of the five corners (tt without `--out`) | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
 | L | `make layout`, then Magic's `box` on each cell loaded from build/layout (`load CELL`, `select top cell`, `box`) | 2026-12-22 | drawn layout |
 
 `make plots` makes runs M, Q, S and B and then draws Figures 1, 2, 4 and 5 with scripts/plots.tcl, which needs
