@@ -99,6 +99,46 @@ differ by under 1 ps in every run.
 
 *Figure 1. One-bit miss of row 15 at the five corners, extracted cells, run M (`make plots`, 2026-12-22).*
 
+## Controller
+
+cam_ctrl (rtl/cam_ctrl.sv) drives the pins above from a 100 MHz clock and gives the SoC a request interface. It is
+synthesised with the macro's neighbours on sky130hd. We ship it as RTL with its constraints (flow/cam_ctrl.sdc),
+because the array's timing only holds when the controller is placed next to the macro.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 100 MHz clock. The array precharges while it is high and evaluates or writes while it is low |
+| rst_n | in | Reset, active low, asynchronous. Its release is synchronised by two rising edges |
+| req | in | Request, sampled at the rising edge when ready is high |
+| op | in | 0 for a search, 1 for a write |
+| key[15:0] | in | Search key, or the data of a write |
+| addr[3:0] | in | Entry of a write |
+| mask[15:0] | in | 1 leaves bit k out of a search, or leaves it unwritten |
+| ready | out | High when a request can be taken at the next rising edge |
+| hit, hit_addr[3:0] | out | Result of a search, for the cycle after its capture edge. The lowest matching valid entry wins |
+| pre_n, wl_en, sl_in, slb_in, wd, csel | out | To PRE_N, WL_IN, SL_IN, SLB_IN, WD and CSEL of the macro |
+| match[15:0] | in | From MATCH of the macro |
+
+A request taken at a rising edge is carried out in the clock-low half that follows and, for a search, captured at
+the next rising edge. hit and hit_addr then hold the result for one cycle. A write cycle never gives a hit,
+because only a search cycle's captured matches reach the encoder, and an entry only hits once it has been written
+(its valid bit is set).
+
+After reset the controller writes every entry with all ones in 16 cycles and clears every valid bit, with ready
+low. This removes the disagreements between copies that power-up leaves. ready rises in the cycle of the last
+sweep write, so the edge that ends that write takes the first request: the first request is taken at the 19th
+rising edge after rst_n is released.
+
+Every register whose single upset could turn a miss into a hit is a pair: the search flag, key, mask, valid bits,
+captured matches and the two latches that make pre_n and the search-line enable. A key bit drives
+sl_in = k_a OR k_b and slb_in = NOT (k_a AND k_b), so a disagreeing key pair drives both search lines and that bit
+misses. A bit is masked only when both mask registers say so, a valid bit and a captured match are the AND of
+their pair, and pre_n and the search lines stay on while either latch of their pair says so. The write path (row,
+column and data registers) is single, as the architecture plans it. An upset in one of them in the cycle that it
+holds a write puts the tag into the wrong entry, or a wrong tag into the right one, and marks that entry valid.
+The SoC cannot see this, and a later search of the written tag can then return the wrong entry. This is a limit of
+the hardening, and the specification's strike model covers the array only.
+
 ## Operating range
 
 | Parameter | Range |
