@@ -134,7 +134,7 @@ captured matches and the two latches that make pre_n and the search-line enable.
 sl_in = k_a OR k_b and slb_in = NOT (k_a AND k_b), so a disagreeing key pair drives both search lines and that bit
 misses. A bit is masked only when both mask registers say so, a valid bit and a captured match are the AND of
 their pair, and pre_n and the search lines stay on while either latch of their pair says so. The write path (row,
-column and data registers) is single, as the architecture plans it. An upset in one of them in the cycle that it
+column and data registers) is single, because the plan doubles only the registers above. An upset in one of them in the cycle that it
 holds a write puts the tag into the wrong entry, or a wrong tag into the right one, and marks that entry valid.
 The SoC cannot see this, and a later search of the written tag can then return the wrong entry. This is a limit of
 the hardening, and the specification's strike model covers the array only.
