@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(wildcard signoff/
 
 SWEEP_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
 
-.PHONY: all netlists layout layout-png cam model test unit signoff strike-sweep clean
+.PHONY: all netlists layout layout-png cam model ctrl test unit signoff strike-sweep clean
 
 all: netlists cam
 
@@ -69,6 +69,10 @@ build/model/word_miss.vvp: model/cam_model.sv model/word_miss_tb.sv
 	@mkdir -p build/model
 	iverilog -g2012 -s word_miss_tb -o $@ $^
 
+# controller bench and reset test, around the model at tt
+ctrl: netlists layout
+	$(SIGNOFF) sim signoff/ocotillo.toml ctrl
+
 test: unit signoff
 
 unit: netlists
@@ -77,6 +81,7 @@ unit: netlists
 	$(TCLSH) tests/unit_bench_checks.tcl
 	$(TCLSH) tests/ports_checks.tcl
 	$(TCLSH) tests/model_checks.tcl
+	$(TCLSH) tests/ctrl_checks.tcl
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout

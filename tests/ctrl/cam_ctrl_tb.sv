@@ -1,0 +1,611 @@
+// Self-checking testbench of cam_ctrl, with the array model as the macro
+
+`timescale 1ns/1ps
+
+// Controller flip-flops that the upset cases force, by their names inside cam_ctrl, with the role that says
+// which bit of each is forced. The RTL may rename its pairs for timing closure, and this is the only place
+// that names them.
+`define UPSET_FLOPS(F) \
+    F(0,  search_a,     ROLE_WHOLE) F(1,  search_b,     ROLE_WHOLE) \
+    F(2,  key_a,        ROLE_BIT)   F(3,  key_b,        ROLE_BIT)   \
+    F(4,  mask_a,       ROLE_BIT)   F(5,  mask_b,       ROLE_BIT)   \
+    F(6,  eval_fall_a,  ROLE_WHOLE) F(7,  eval_fall_b,  ROLE_WHOLE) \
+    F(8,  eval_rise_a,  ROLE_WHOLE) F(9,  eval_rise_b,  ROLE_WHOLE) \
+    F(10, drive_fall_a, ROLE_WHOLE) F(11, drive_fall_b, ROLE_WHOLE) \
+    F(12, drive_rise_a, ROLE_WHOLE) F(13, drive_rise_b, ROLE_WHOLE) \
+    F(14, match_a,      ROLE_ROW)   F(15, match_b,      ROLE_ROW)   \
+    F(16, valid_a,      ROLE_VALID) F(17, valid_b,      ROLE_VALID)
+
+`define FLOP_COUNT(n, name, role) + 1
+`define FLOP_NAME(n, name, role) n: return `"name`";
+`define FLOP_ROLE(n, name, role) n: return role;
+`define FLOP_FLIP(n, name, role) n: dut.name = dut.name ^ (32'd1 << index);
+`define FLOP_CLEAR(n, name, role) && (role != ROLE_VALID || dut.name === '0)
+
+module cam_ctrl_tb;
+
+    localparam integer SEED        = 20261222;
+    localparam integer TRAFFIC_OPS = 2000;
+
+    // A 10 ps step keeps the bench near four minutes and moves the model's one-bit miss at tt by under 1 ps.
+    localparam real STEP_PS = 10.0;
+
+    // what an upset flip-flop holds: the whole search flag, one key or mask bit, one row's match, one valid bit
+    localparam integer ROLE_WHOLE = 0, ROLE_BIT = 1, ROLE_ROW = 2, ROLE_VALID = 3;
+    localparam integer FLOPS = 0 `UPSET_FLOPS(`FLOP_COUNT);
+
+    // controller and array
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        req = 1'b0;
+    logic        op = 1'b0;
+    logic [15:0] key = 16'h0000;
+    logic [3:0]  addr = 4'd0;
+    logic [15:0] mask = 16'h0000;
+    logic        ready, hit;
+    logic [3:0]  hit_addr;
+    logic        pre_n;
+    logic [15:0] wl_en, sl_in, slb_in, wd, csel, match;
+
+    always #5 clk = ~clk;
+
+    cam_ctrl dut (.*);
+
+    cam_array_model #(.STEP_PS(STEP_PS)) array (.pre_n, .wl_en, .sl_in, .slb_in, .wd, .csel, .match);
+
+    integer seed = SEED;
+
+    function automatic integer pick(input integer count);
+        return $unsigned($random(seed)) % count;
+    endfunction
+
+    function automatic logic [15:0] random_word();
+        return $random(seed);
+    endfunction
+
+    // about one bit in eight set
+    function automatic logic [15:0] sparse_word();
+        return random_word() & random_word() & random_word();
+    endfunction
+
+    // reference tag store
+    logic [15:0] ref_word  [16];
+    logic [15:0] ref_split [16];   // bits whose two copies were made to disagree
+    logic        ref_valid [16];
+
+    task automatic ref_reset();
+        for (int row = 0; row < 16; row++) begin
+            ref_word[row]  = 16'hffff;
+            ref_split[row] = 16'h0000;
+            ref_valid[row] = 1'b0;
+        end
+    endtask
+
+    task automatic ref_write(input logic [3:0] row, input logic [15:0] data, input logic [15:0] data_mask);
+        ref_word[row]  = (ref_word[row] & data_mask) | (data & ~data_mask);
+        ref_split[row] = ref_split[row] & data_mask;
+        ref_valid[row] = 1'b1;
+    endtask
+
+    // A word with disagreeing copies misses whatever the mask, because its ignore stack pulls ML down.
+    function automatic logic [15:0] true_matches(input logic [15:0] search_key, input logic [15:0] search_mask);
+        logic [15:0] rows;
+        rows = 16'h0000;
+        for (int row = 0; row < 16; row++)
+            rows[row] = ref_valid[row] && ref_split[row] == 16'h0000
+                        && ((ref_word[row] ^ search_key) & ~search_mask) == 16'h0000;
+        return rows;
+    endfunction
+
+    // Icarus miscounts $countones of an expression that holds a ~, so the difference is stored first.
+    function automatic logic one_bit_away(input logic [15:0] search_key, input logic [15:0] search_mask);
+        logic [15:0] differing;
+        for (int row = 0; row < 16; row++) begin
+            differing = (ref_word[row] ^ search_key) & ~search_mask;
+            if (ref_valid[row] && $countones(differing) == 1)
+                return 1'b1;
+        end
+        return 1'b0;
+    endfunction
+
+    function automatic integer lowest(input logic [15:0] rows);
+        for (int row = 0; row < 16; row++)
+            if (rows[row]) return row;
+        return -1;
+    endfunction
+
+    // What the controller took at each rising edge, and what it shows after the next one. Only an
+    // accepted search may show a hit; legal holds the valid entries that truly match its key.
+    logic        taken_search = 1'b0, shown_search = 1'b0;
+    logic        taken_near = 1'b0, shown_near = 1'b0;
+    logic [15:0] taken_legal = 16'h0000, shown_legal = 16'h0000;
+    logic [15:0] taken_key = 16'h0000, shown_key = 16'h0000;
+    logic [15:0] taken_mask = 16'h0000, shown_mask = 16'h0000;
+
+    always @(posedge clk) begin
+        shown_search = taken_search;
+        shown_near   = taken_near;
+        shown_legal  = taken_legal;
+        shown_key    = taken_key;
+        shown_mask   = taken_mask;
+
+        taken_search = 1'b0;
+        taken_near   = 1'b0;
+        taken_legal  = 16'h0000;
+        if (rst_n === 1'b1 && ready === 1'b1 && req === 1'b1) begin
+            taken_key  = key;
+            taken_mask = mask;
+            if (op == 1'b0) begin
+                taken_search = 1'b1;
+                taken_legal  = true_matches(key, mask);
+                taken_near   = taken_legal == 16'h0000 && one_bit_away(key, mask);
+            end else
+                ref_write(addr, key, mask);
+        end
+    end
+
+    always @(negedge rst_n) begin
+        taken_search = 1'b0;
+        shown_search = 1'b0;
+        taken_legal  = 16'h0000;
+        shown_legal  = 16'h0000;
+        ref_reset();
+    end
+
+    // results
+    string  case_name = "power-up";
+    string  missed [$];
+    integer checks = 0;
+    integer failures = 0;
+    integer printed = 0;
+    integer hits_seen = 0;
+    integer near_misses_seen = 0;
+    logic   judging = 1'b0;
+    logic   upset_active = 1'b0;
+    logic   cycle_failed = 1'b0;
+
+    task automatic fail(input string what);
+        failures++;
+        if (missed.size() == 0 || missed[missed.size() - 1] != case_name)
+            missed.push_back(case_name);
+        if (printed < 40) begin
+            $display("FAIL %0s at %0t: %0s", case_name, $realtime, what);
+            printed++;
+        end
+    endtask
+
+    task automatic count(input logic ok, input string what);
+        checks++;
+        if (!ok) fail(what);
+    endtask
+
+    // While an upset is in play a hit may be lost, but a hit that is shown must still be a valid entry
+    // that truly matches the key.
+    function automatic logic display_ok();
+        integer expected;
+        expected = lowest(shown_legal);
+        if (upset_active)
+            return hit === 1'b0 || (hit === 1'b1 && !$isunknown(hit_addr) && shown_legal[hit_addr]);
+        if (expected < 0)
+            return hit === 1'b0;
+        return hit === 1'b1 && hit_addr === expected[3:0];
+    endfunction
+
+    function automatic string display_text();
+        if (!shown_search)
+            return $sformatf("no search shown, hit %b hit_addr %h", hit, hit_addr);
+        return $sformatf("key %h mask %h, legal rows %h, hit %b hit_addr %h",
+                         shown_key, shown_mask, shown_legal, hit, hit_addr);
+    endfunction
+
+    // One check of hit and hit_addr per cycle, sampled just after the rising edge and again just before the
+    // next one, after the latest upset of a cycle (9.9 ns) has had its effect.
+    always @(posedge clk) begin
+        #1;
+        if (judging && rst_n === 1'b1) begin
+            checks++;
+            cycle_failed = !display_ok();
+            if (cycle_failed)
+                fail(display_text());
+            else if (!upset_active && shown_search) begin
+                if (shown_legal != 16'h0000) hits_seen++;
+                if (shown_near)              near_misses_seen++;
+            end
+        end
+        #8.95;
+        if (judging && rst_n === 1'b1 && !cycle_failed && !display_ok())
+            fail({"late in the cycle, ", display_text()});
+    end
+
+    // requests, driven 2 ns after each rising edge
+    task automatic next_cycle();
+        @(posedge clk);
+        #2;
+    endtask
+
+    task automatic request(input logic write, input logic [3:0] row, input logic [15:0] data,
+                           input logic [15:0] data_mask);
+        req  = 1'b1;
+        op   = write;
+        addr = row;
+        key  = data;
+        mask = data_mask;
+        next_cycle();
+        req  = 1'b0;
+    endtask
+
+    task automatic write_word(input logic [3:0] row, input logic [15:0] data, input logic [15:0] data_mask);
+        request(1'b1, row, data, data_mask);
+    endtask
+
+    task automatic search(input logic [15:0] search_key, input logic [15:0] search_mask);
+        request(1'b0, pick(16), search_key, search_mask);
+    endtask
+
+    task automatic idle(input integer cycles);
+        req = 1'b0;
+        repeat (cycles) next_cycle();
+    endtask
+
+    task automatic random_request();
+        req  = 1'b1;
+        op   = pick(2);
+        addr = pick(16);
+        key  = random_word();
+        mask = sparse_word();
+    endtask
+
+    // Reset is asserted at any point of a cycle and released 2 ns after a rising edge.
+    task automatic reset_at(input real offset_ns, input integer edges);
+        #(offset_ns) rst_n = 1'b0;
+        repeat (edges) @(posedge clk);
+        #2 rst_n = 1'b1;
+    endtask
+
+    // reset sweep
+    integer sweep_rows;
+    integer sweep_rows_not_ready;
+    logic   sweep_order_ok;
+
+    // one cycle, with the wordline read in its low phase
+    task automatic sweep_cycle();
+        @(negedge clk);
+        #1;
+        if (wl_en != 16'h0000) begin
+            if (sweep_rows > 15 || wl_en !== 16'h0001 << sweep_rows || wd !== 16'hffff || csel !== 16'hffff)
+                sweep_order_ok = 1'b0;
+            if (ready === 1'b0)
+                sweep_rows_not_ready++;
+            sweep_rows++;
+        end
+        @(posedge clk);
+        #2;
+    endtask
+
+    // Called just after reset is released; with busy set, requests made while ready is low must be ignored.
+    // ready rises at the edge that issues the sweep's last write, so row 15 is written in the first ready
+    // cycle, and the first request that can be taken is an all-ones search at the end of that cycle.
+    task automatic check_sweep(input logic busy);
+        integer not_ready_cycles;
+        logic   copies_ok, valid_ok;
+
+        not_ready_cycles     = 0;
+        sweep_rows           = 0;
+        sweep_rows_not_ready = 0;
+        sweep_order_ok       = 1'b1;
+        while (ready !== 1'b1 && not_ready_cycles < 40) begin
+            if (busy) random_request();
+            not_ready_cycles++;
+            sweep_cycle();
+        end
+
+        req  = 1'b1;
+        op   = 1'b0;
+        key  = 16'hffff;
+        mask = 16'h0000;
+        sweep_cycle();
+        req  = 1'b0;
+
+        count(not_ready_cycles >= 16 && not_ready_cycles < 40,
+              $sformatf("ready was low for %0d cycles after reset", not_ready_cycles));
+        count(sweep_order_ok && sweep_rows == 16 && sweep_rows_not_ready >= 15,
+              $sformatf("the sweep wrote %0d rows (%0d with ready low), in order and all ones %b",
+                        sweep_rows, sweep_rows_not_ready, sweep_order_ok));
+        copies_ok = 1'b1;
+        for (int row = 0; row < 16; row++)
+            if (array.copy_a[row] !== 16'hffff || array.copy_b[row] !== 16'hffff)
+                copies_ok = 1'b0;
+        count(copies_ok, "an entry is not all ones in both copies after the sweep");
+        valid_ok = 1'b1 `UPSET_FLOPS(`FLOP_CLEAR);
+        count(valid_ok, "a valid bit is set after the sweep");
+
+        // every entry now matches all ones, but none is valid
+        search(16'hffff, 16'h0000);
+        idle(1);
+    endtask
+
+    // The cycle after a write captures an all-ones match vector, which must not show as a hit.
+    task automatic check_search_after_write();
+        logic [15:0] word;
+        logic [3:0]  row;
+
+        case_name = "search right after a write";
+        for (int n = 0; n < 4; n++)
+            write_word(pick(16), random_word(), 16'h0000);
+        for (int n = 0; n < 32; n++) begin
+            row  = pick(16);
+            word = random_word();
+            write_word(row, word, 16'h0000);
+            if (n % 2 == 0)
+                search(word, 16'h0000);
+            else
+                search(word ^ (16'h0001 << pick(16)), sparse_word() & ~word);
+        end
+        idle(1);
+    endtask
+
+    // back-to-back writes to neighbouring rows, both copies of both rows read back
+    task automatic check_neighbour_writes();
+        logic [15:0] first_word;
+        logic [3:0]  first_row, second_row;
+        logic        copies_ok;
+
+        for (int row = 0; row < 15; row++)
+            for (int order = 0; order < 2; order++) begin
+                case_name  = $sformatf("back-to-back writes to rows %0d and %0d, %0s", row, row + 1,
+                                       order == 0 ? "upward" : "downward");
+                first_row  = order == 0 ? row : row + 1;
+                second_row = order == 0 ? row + 1 : row;
+                first_word = random_word();
+                write_word(first_row, first_word, 16'h0000);
+                write_word(second_row, ~first_word, order == 0 ? 16'h0000 : sparse_word());
+                idle(1);
+                copies_ok = 1'b1;
+                foreach (ref_word[i])
+                    if (ref_valid[i] && (array.copy_a[i] !== ref_word[i] || array.copy_b[i] !== ref_word[i]))
+                        copies_ok = 1'b0;
+                count(copies_ok, $sformatf("rows %0d and %0d: copies %h %h and %h %h", first_row, second_row,
+                                           array.copy_a[first_row], array.copy_b[first_row],
+                                           array.copy_a[second_row], array.copy_b[second_row]));
+                search(first_word, 16'h0000);
+                search(~first_word, 16'h0000);
+            end
+        idle(1);
+    endtask
+
+    // upset stored bits: the word misses until the bit is written again
+    task automatic check_split_words();
+        logic [15:0] word;
+        logic [3:0]  row;
+        integer      position;
+
+        for (int n = 0; n < 32; n++) begin
+            row      = pick(15);
+            position = pick(16);
+            word     = random_word();
+            case_name = $sformatf("row %0d with copy %0s of bit %0d upset", row, n % 2 == 0 ? "A" : "B", position);
+            write_word(row, word, 16'h0000);
+            if (n % 4 == 1)
+                write_word(row + 1, word, 16'h0000);
+            idle(1);
+
+            if (n % 2 == 0)
+                array.copy_a[row][position] = ~array.copy_a[row][position];
+            else
+                array.copy_b[row][position] = ~array.copy_b[row][position];
+            ref_split[row][position] = 1'b1;
+
+            search(word, 16'h0000);
+            search(word, 16'h0001 << position);
+            search(word, sparse_word());
+            search(word, ~(16'h0001 << position));
+
+            // a write that leaves the bit out keeps the disagreement
+            write_word(row, word, 16'h0001 << position);
+            search(word, 16'h0000);
+            write_word(row, word, 16'h0000);
+            search(word, 16'h0000);
+        end
+        idle(1);
+    endtask
+
+    // random writes and masked searches near stored words, with resets in the middle of traffic
+    task automatic random_traffic();
+        logic [15:0] word;
+        integer      choice;
+        integer      next_reset;
+
+        next_reset = 200 + pick(300);
+        for (int n = 0; n < TRAFFIC_OPS; n++) begin
+            case_name = "random traffic";
+            if (n == next_reset) begin
+                case_name = "reset in the middle of traffic";
+                random_request();
+                reset_at(pick(1000) / 100.0, 1 + pick(3));
+                check_sweep(1'b1);
+                next_reset = n + 200 + pick(300);
+                continue;
+            end
+
+            choice = pick(100);
+            word   = ref_word[pick(16)];
+            if (choice < 35) begin
+                if (pick(2) == 0) word = random_word();
+                else              word = word ^ (16'h0001 << pick(16));
+                write_word(pick(16), word, pick(5) == 0 ? sparse_word() : 16'h0000);
+            end else if (choice < 90) begin
+                case (pick(5))
+                    0:       search(word, 16'h0000);
+                    1:       search(word ^ (16'h0001 << pick(16)), 16'h0000);
+                    2:       search(word ^ (16'h0001 << pick(16)), sparse_word());
+                    3:       search(word ^ (16'h0001 << pick(16)) ^ (16'h0001 << pick(16)), sparse_word());
+                    default: search(word ^ sparse_word(), sparse_word());
+                endcase
+            end else
+                idle(1 + pick(2));
+        end
+        idle(2);
+    endtask
+
+    // Upsets. One flip-flop of a pair is flipped by a hierarchical assignment, which its next clock edge
+    // may overwrite, in one phase of a cycle that is a search missing by one bit, a search that hits above
+    // a row one bit away, or a write.
+    function automatic string flop_name(input integer flop);
+        case (flop)
+            `UPSET_FLOPS(`FLOP_NAME)
+            default: return "no flip-flop";
+        endcase
+    endfunction
+
+    function automatic integer flop_role(input integer flop);
+        case (flop)
+            `UPSET_FLOPS(`FLOP_ROLE)
+            default: return -1;
+        endcase
+    endfunction
+
+    task automatic flip(input integer flop, input integer index);
+        case (flop)
+            `UPSET_FLOPS(`FLOP_FLIP)
+            default: $fatal(1, "no flip-flop %0d to upset", flop);
+        endcase
+    endtask
+
+    // from the rising edge that registers the cycle, in ns
+    function automatic real phase_time(input integer phase);
+        case (phase)
+            0:       return 2.5;
+            1:       return 5.2;
+            2:       return 8.0;
+            default: return 9.9;
+        endcase
+    endfunction
+
+    function automatic string phase_name(input integer phase);
+        case (phase)
+            0:       return "before the falling edge";
+            1:       return "early in evaluate";
+            2:       return "late in evaluate";
+            default: return "just before the capture edge";
+        endcase
+    endfunction
+
+    function automatic string variant_name(input integer variant);
+        case (variant)
+            0:       return "one-bit miss";
+            1:       return "hit above a one-bit neighbour";
+            default: return "write";
+        endcase
+    endfunction
+
+    integer upset_cases = 0;
+
+    task automatic upset_case(input integer flop, input integer phase, input integer variant, input logic polarity);
+        logic [15:0] search_key, search_mask;
+        integer      role, position, other, near_row, high_row, index;
+
+        role = flop_role(flop);
+        case_name = $sformatf("upset of %0s %0s, %0s, key bit %b", flop_name(flop), phase_name(phase),
+                              variant_name(variant), polarity);
+
+        // Row 0 stays invalid with all ones. For a valid bit, every bit of the key that is not masked is
+        // a one, so row 0 matches in the array and only its valid bits keep it from hitting.
+        if (role == ROLE_VALID) begin
+            search_key  = random_word() | random_word() | 16'h0003;
+            search_mask = ~search_key;
+        end else begin
+            search_key  = random_word();
+            search_mask = sparse_word();
+        end
+        do position = pick(16);
+        while (search_mask[position] || (role == ROLE_VALID && !search_key[position]));
+        do other = pick(16);
+        while (other == position || search_mask[other] || (role == ROLE_VALID && !search_key[other]));
+        if (role != ROLE_VALID)
+            search_key[position] = polarity;
+
+        near_row = 1 + pick(13);
+        high_row = near_row + 1 + pick(14 - near_row);
+        write_word(near_row, search_key ^ (16'h0001 << position), 16'h0000);
+        write_word(high_row, variant == 1 ? search_key : search_key ^ (16'h0001 << other), 16'h0000);
+
+        case (role)
+            ROLE_BIT: index = position;
+            ROLE_ROW: index = near_row;
+            default:  index = 0;
+        endcase
+
+        upset_active = 1'b1;
+        search(search_key, search_mask);
+        fork
+            #(8.0 + phase_time(phase)) flip(flop, index);
+        join_none
+        if (variant == 2)
+            write_word(15, search_key, 16'h0000);
+        else
+            search(search_key, search_mask);
+        search(search_key, search_mask);
+        idle(2);
+        upset_active = 1'b0;
+
+        // the next search is exact again
+        search(search_key, search_mask);
+        idle(1);
+        upset_cases++;
+    endtask
+
+    // Only a valid bit's upset outlives its cycle, so those cases each start from reset, and the others
+    // from one reset for each flip-flop. Both values of the searched key bit are tried where a key or mask
+    // bit is upset.
+    task automatic upsets();
+        integer role;
+        for (int flop = 0; flop < FLOPS; flop++) begin
+            role = flop_role(flop);
+            for (int phase = 0; phase < 4; phase++)
+                for (int variant = 0; variant < 3; variant++)
+                    for (int polarity = 0; polarity < (role == ROLE_BIT ? 2 : 1); polarity++) begin
+                        if (role == ROLE_VALID || phase + variant + polarity == 0) begin
+                            case_name = $sformatf("reset before the upsets of %0s", flop_name(flop));
+                            reset_at(0.0, 1);
+                            check_sweep(1'b0);
+                        end
+                        upset_case(flop, phase, variant, role == ROLE_BIT ? polarity[0] : pick(2));
+                    end
+        end
+    endtask
+
+    initial begin
+        $timeformat(-9, 2, " ns", 0);
+        ref_reset();
+
+        // power-up, with random contents in the array
+        case_name = "reset sweep from power-up";
+        reset_at(1.0, 3);
+        judging = 1'b1;
+        check_sweep(1'b0);
+
+        check_search_after_write();
+        check_neighbour_writes();
+        check_split_words();
+        random_traffic();
+        upsets();
+
+        case_name = "coverage of the random traffic";
+        count(hits_seen >= 200, $sformatf("only %0d searches hit", hits_seen));
+        count(near_misses_seen >= 200, $sformatf("only %0d searches missed by one bit", near_misses_seen));
+
+        $display("searches that hit: %0d, one-bit misses: %0d, upset cases: %0d",
+                 hits_seen, near_misses_seen, upset_cases);
+        foreach (missed[i])
+            $display("missed: %0s", missed[i]);
+        $display("ctrl.failures = %0d", failures);
+        $display("ctrl.checks = %0d", checks);
+        $finish;
+    end
+
+    initial begin
+        #1ms;
+        $fatal(1, "the controller bench did not finish in 1 ms of simulated time");
+    end
+
+endmodule
