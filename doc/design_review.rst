@@ -71,12 +71,14 @@ it is built.
      - One upset in a valid flip-flop re-validates a cleared line that still holds an old tag.
      - serious
      - Doubled, ANDed valid and match flip-flops; the controller writes every entry after reset.
-     - not yet: the controller and its bench.
+     - controller bench: each valid and match flip-flop forced in four phases of a search, and the reset
+       sweep checked after every reset (row controller_bench).
    * - R9
      - Words that power up with disagreeing copies draw static current until written.
      - serious
      - Reset sweep writes every entry once; the Qcrit bench reports the current of a held disagreement.
-     - qcrit bench prints held_ua; the reset sweep waits for the controller.
+     - qcrit bench prints held_ua; the controller bench checks that the sweep leaves both copies of every
+       entry at all ones.
    * - R10
      - A fresh ngspice for every bisection step makes the strike bench far longer than a CI run may take.
      - serious
@@ -92,7 +94,7 @@ it is built.
      - Match reads all ones after a write, which would give a hit in the next cycle.
      - minor
      - The operation is registered with the match vector; only a search can hit.
-     - not yet: the controller bench.
+     - controller bench: 32 searches right after a write, and no hit in any write's cycle.
    * - R13
      - A kind-analog configuration cannot include the models-kind limits.
      - minor
@@ -143,7 +145,9 @@ it is built.
      - serious
      - pre_n, the search-line enable, the key and the mask each in two flip-flops, combined so that a
        disagreeing pair can only force a miss.
-     - not yet: the controller and its bench (listed as controller_doubled_registers).
+     - controller bench: each flip-flop of every pair forced at four points of a search that misses by
+       one bit, of one that hits beside a one-bit neighbour, and of a write; that synthesis keeps both
+       flip-flops waits for the flow (listed as controller_doubled_registers).
    * - R16
      - The reference cell is never checked by DRC or LVS, so a slip in its sizes or wiring moves the Qcrit
        ratio silently.

@@ -14,7 +14,7 @@ matchline whenever the two copies disagree, so a struck bit makes its word miss 
  clk rst_n req op key[15:0] addr[3:0] mask[15:0]
         |
  +------v-------------------+
- | cam_ctrl (SystemVerilog) |--> hit, hit_addr[3:0], ready        (not built yet)
+ | cam_ctrl (SystemVerilog) |--> hit, hit_addr[3:0], ready
  | sequencer, valid bits,   |
  | priority encoder         |<------------------------------------+ match[15:0]
  +--+-------------+--------------+-------------------+            |
@@ -96,7 +96,8 @@ only on the model and controller rows.
 | Bits flipped by supply steps | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt and at fs_hot |
 | Average power, random searches (mW) | <= 1.2 | 1.104 | | | | | |
 | Model resolve error (%) | <= 15 | not in this run, see Real-number model | | | | | |
-| Controller bench, reset, slack, routing | | not built | | | | | |
+| Controller bench and reset test | | not in this run, see Search controller | | | | | |
+| Controller slack and routing | | not built | | | | | |
 
 In the bounce row the columns name the process corner, each at 1.62 V and 85 C. Power misses the project's own
 budget of 1.1 mW by 0.3% (see the design failures). The rows below are the project's own, from the design
@@ -243,6 +244,118 @@ PMOS at the input stage's 0.55 um. On a patched copy of the project, the same co
 2.21 ns at tt and 4.20 ns at ss_cold (transistors 2.12 and 4.04 ns), so the project row model_resolve (model
 resolve at most 3.0 ns) misses at ss_cold.
 
+## Search controller
+
+cam_ctrl (rtl/cam_ctrl.sv) sequences the macro on the 100 MHz clock. A request is taken at a rising edge while
+ready is high. A search evaluates while the clock is low and its match vector is captured at the next rising
+edge, where only a search cycle's matches, masked by the valid bits, reach the priority encoder (lowest index
+first). The result is shown on hit and hit_addr for the cycle that follows the capture. After reset the
+controller writes all ones into every entry and holds ready low, which clears stale tags and the disagreements
+left by power-up.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | in | clock, and asynchronous reset (active low), released through a two-stage synchronizer |
+| req, op | in | request; op 0 searches, op 1 writes |
+| key[15:0], addr[3:0], mask[15:0] | in | search key or write data, the row written, and the bits that a search ignores and a write leaves alone |
+| ready | out | low during the reset sweep; requests are ignored while it is low |
+| hit, hit_addr[3:0] | out | a search's result, from the rising edge that captures its match vector until the next one |
+| pre_n, wl_en[15:0], sl_in[15:0], slb_in[15:0], wd[15:0], csel[15:0] | out | to the macro |
+| match[15:0] | in | from the macro |
+
+Every register whose single upset could turn a miss into a hit is a pair, and the pair is combined so that a
+disagreement can only stop a hit:
+
+| Pair | Holds | Combined as |
+|---|---|---|
+| search_a, search_b | the request taken is a search | each starts its own evaluate and drive toggles and gates its own match capture |
+| key_a, key_b | the search key | sl_in = a OR b, slb_in = NOT (a AND b), so a disagreeing bit drives both lines and misses |
+| mask_a, mask_b | the search mask | a bit is masked only when both say so |
+| eval_fall_a/b, eval_rise_a/b | evaluate, as a flip-flop toggled at the falling edge and its copy taken at the rising edge | evaluate while a or b says so |
+| drive_fall_a/b, drive_rise_a/b | the search-line enable, the same way | drive while a or b says so; PRE_N is evaluate OR drive and the search lines are on for evaluate AND drive, so they rise after PRE_N and fall before it |
+| match_a, match_b | the captured match vector | ANDed |
+| valid_a, valid_b | the valid bits | ANDed |
+
+### Controller bench
+
+tests/ctrl/cam_ctrl_tb.sv puts cam_ctrl in front of cam_array_model and compares hit and hit_addr in every cycle
+with a reference tag store kept in the bench. The reference holds each entry's word, its valid bit and the bits
+whose two copies were made to disagree. The expected answer of a search is the lowest valid entry that matches
+the key outside the mask and has no disagreeing bit. Each cycle is checked 1 ns after the rising edge and again
+just before the next one. All requests come from one fixed seed (20261222), and the model steps every 10 ps,
+which moves its one-bit miss at tt by under 1 ps.
+
+| Case | What must hold |
+|---|---|
+| Reset sweep, from power-up and after every reset | ready stays low from reset until the sweep's last write is issued; 16 writes of all ones to every column, rows 0 to 15 in order; afterwards both copies of every entry read all ones in the model and every valid flip-flop is clear; a search for all ones, taken at the first edge with ready high, does not hit |
+| Search right after a write | 32 writes, each followed at once by a search for the word written or a near word; the write's own cycle, whose match vector reads all ones, never shows a hit |
+| Back-to-back writes to neighbouring rows | rows 0 to 15 in pairs, upward and downward; both copies of every valid entry equal the reference |
+| Upset stored bits | one copy of one bit flipped in the model, 32 times; the word misses under any mask and after a write that leaves that bit out, and hits again once the bit is rewritten |
+| Random traffic | 2,000 operations: writes (a fifth of them masked), masked searches for stored words and for words one or two bits away, idle cycles, and a reset at a random point of a cycle every 200 to 500 operations while requests keep coming |
+| Upsets of the controller's pairs | each of the 18 flip-flops above, flipped 2.5, 5.2, 8.0 and 9.9 ns after the edge that takes a search missing by one bit, a search that hits above an entry one bit away, or a write, with both values of the searched key bit for the key and mask flip-flops (264 cases) |
+| Coverage | at least 200 searches of the random traffic hit and at least 200 miss by one bit |
+
+An upset is a hierarchical assignment to one flip-flop, which its next clock edge may overwrite as it would
+overwrite a real upset. While an upset is in play a hit may be lost, but a hit that is shown must still be a
+valid entry that truly matches, and the next search after it must be exact. An upset valid bit stays until the
+next reset, so each of those cases starts from reset. The flip-flops are named only in the UPSET_FLOPS list at
+the top of the bench, with the part of each that is flipped (the whole flag, the searched key or mask bit, the
+row one bit away, or an invalid row's valid bit). If the RTL's pairs are renamed or split for timing closure,
+that list is the one place to change.
+
+Note that ready rises at the edge that issues the sweep's last write, so row 15 is written in the first cycle with
+ready high, and its valid bit is cleared at the end of that cycle. A request can only be taken at that same edge,
+after the write, and every valid bit is already clear from reset, so the bench accepts this and checks that the
+first request cannot hit. The Controller section of the architecture asks for ready low while every entry
+is written, and against that wording ready rises one cycle early.
+
+The reset test (tests/ctrl/cam_ctrl_reset_tb.sv) starts with every flip-flop unknown, holds reset for three
+rising edges and releases it. It then samples all 87 output bits 1 ns after each rising and each falling edge for
+48 cycles (the sweep, 16 writes and searches, and idle cycles) and counts every bit that is X or Z. A run that
+does not take exactly 96 samples stops with an error.
+
+scripts/ctrl_bench.tcl is the bench ctrl of signoff/ocotillo.toml. It writes the model's parameter file with
+scripts/model_params.tcl from the extracted cells at tt, runs both testbenches in Icarus, copies each FAIL and
+missed line to its output, and prints failures, checks and reset_unknowns, which signoff reads as ctrl.failures,
+ctrl.checks and ctrl.reset_unknowns. A tool that fails, or a figure that is missing, repeated or not a count,
+ends it with exit status 1. It runs with `make ctrl` or `signoff sim signoff/ocotillo.toml ctrl`, and outside
+signoff with `tclsh scripts/ctrl_bench.tcl --params FILE` (also `--rtl FILE` and `--work DIR`).
+tests/ctrl_checks.tcl, part of `make test`, checks the figure reading on known logs (missing, repeated, garbled
+and negative figures must fail), and the reset test against known answers: 0 on the RTL, 1536 with the reset taken
+off the wordline toggle (16 wordlines in 96 samples) and 96 with hit left undriven.
+
+`signoff sim signoff/ocotillo.toml ctrl -j 1` on 2026-12-22, with the model's parameters from the extracted
+dck_cell, ignore_pd and ml_sense and the schematic drivers at tt, gave:
+
+| Row | Figure | Limit | Result |
+|---|---|---|---|
+| controller_bench | ctrl.failures | 0 | 0 |
+| controller_checks | ctrl.checks | at least 1000 | 6197 |
+| controller_reset | ctrl.reset_unknowns | 0 | 0 |
+
+Of the random traffic's searches, 630 hit and 624 missed by one bit. The run took 213 s: 74 s for the
+parameters, 134 s for the bench and 1 s for the reset test. No case fails, so the bench lists no misses.
+
+The planted fault slb_key_or (tests/faults/slb_key_or.patch) drives slb_in as NOT (key_a OR key_b), the wrong
+gate of the key pair. A pair that agrees searches as before, so only an upset key flip-flop shows it: the
+disagreeing bit then searches for a one instead of missing. `signoff run --only faults -j 2` on 2026-12-22, on a
+scratch copy of signoff/ocotillo.toml that keeps only this fault, gave ctrl.failures = 8 on the patched copy, so
+the row controller_bench fails. The eight are the upsets of key_a and key_b before the falling edge and early in
+evaluate, in both kinds of search, with the searched key bit at 0. An upset late in evaluate finds the matchline
+already discharged, and nothing brings it back before the capture.
+
+On the same day the bench was also run by hand (iverilog and vvp on the parameter file of the run above) on
+copies of cam_ctrl with one other slip each:
+
+| Slip in the copy | ctrl.failures | Cases that failed |
+|---|---|---|
+| hit from match_a OR match_b | 32 | upsets of either match flip-flop, and of search_a or search_b during a write |
+| hit from valid_a OR valid_b | 88 | upsets of either valid flip-flop |
+| a bit masked when mask_a OR mask_b says so | 16 | upsets of either mask flip-flop before the falling edge and early in evaluate |
+| PRE_N from eval_fall_a and eval_rise_a alone | 8 | upsets of those two before the falling edge and early in evaluate |
+| search lines from drive_fall_a and drive_rise_a alone | 4 | upsets of those two early in evaluate |
+| match captured in every cycle, not only in a search | 2627 | nearly every case, the search right after a write among them |
+
 ## Crossings of the corners
 
 Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, on
@@ -318,7 +431,8 @@ doc/cam_unit_layout.png from it (KLayout through $PYTHON_EXE). `make test` runs 
 draws the layout and then runs `signoff run` on every configuration in signoff/: ocotillo.toml (kind models, every
 row of the specification) and cam_unit.toml (kind analog, the drawn unit). CI (.ci/run) installs what it needs and
 runs `make test` from a clean build. `make strike-sweep` runs the strike sweep at the five corners, which is too
-long for CI. `make model` compiles the real-number model with its one-bit-miss testbench.
+long for CI. `make model` compiles the real-number model with its one-bit-miss testbench, and `make ctrl` runs
+the controller bench and reset test.
 
 The tools it needs are ngspice, xschem, Magic with the SKY130 kit, Icarus Verilog, Tcl, Python 3 with NumPy and
 pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
@@ -332,8 +446,9 @@ While any row in signoff/pending is open, the run ends SIGNOFF OPEN.
 | netlist/ | cam_row, crit_bitrow, row15, crit_array, cam_array, cam_unit and unit_array, written by scripts/gen_netlist.tcl |
 | benches/ | ngspice decks (cam.sp, unit.sp and power.sp are generated by scripts/) and the reference cell with copy A's sizes |
 | sim/ | the Qcrit bisection, the strike search and the strike sweep (Python, one ngspice session each) |
+| rtl/ | cam_ctrl.sv, the search controller |
 | model/ | the real-number model (cam_word_model, cam_array_model) and its one-bit-miss testbench |
-| tests/ | unit tests of the measurements, their inputs in tests/cases, planted faults in tests/faults |
+| tests/ | unit tests of the measurements, their inputs in tests/cases, planted faults in tests/faults, and the controller's testbenches in tests/ctrl |
 | signoff/ | the locked limits, both configurations and the pending list |
 | doc/ | the design review, the design failures met and the unit's picture |
 
@@ -358,7 +473,8 @@ tt and at the slowest corner. The longest single run is the strike bench at 165 
 | unit | the drawn 4x4 unit, 14 cycles (signoff/cam_unit.toml) | 10 | 12 |
 
 The model bench came after that run. Its runs under Real-number model took 73 s at tt and 112 s at ff_hot, in
-four ngspice processes and one Icarus run.
+four ngspice processes and one Icarus run. The controller bench took 213 s at tt (three ngspice processes for the
+model's parameters, then two Icarus runs).
 
 The mismatch rows add 20 runs of miss at tt and at ss_cold, of bounce at tt and at fs_hot, of hold at tt, and of
 miss at fs_hot for the keeper ratio. `make strike-sweep` (eight isolated cells, their Qcrit, then 32 strikes) took
