@@ -342,7 +342,9 @@ disagreeing bit then searches for a one instead of missing. `signoff run --only 
 scratch copy of signoff/ocotillo.toml that keeps only this fault, gave ctrl.failures = 8 on the patched copy, so
 the row controller_bench fails. The eight are the upsets of key_a and key_b before the falling edge and early in
 evaluate, in both kinds of search, with the searched key bit at 0. An upset late in evaluate finds the matchline
-already discharged, and nothing brings it back before the capture.
+already discharged, and nothing brings it back before the capture. The faults check of that run still ended in an
+error, because its clean copy runs the whole specification first and that had not finished after the 60 minutes
+allowed on 2 cores, so the check's full verdict is left to CI.
 
 On the same day the bench was also run by hand (iverilog and vvp on the parameter file of the run above) on
 copies of cam_ctrl with one other slip each:
