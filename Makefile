@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(wildcard signoff/
 
 SWEEP_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
 
-.PHONY: all netlists cosim layout layout-png cam model flow test unit signoff strike-sweep clean
+.PHONY: all netlists cosim layout layout-png cam model flow ctrl test unit signoff strike-sweep clean
 
 all: netlists cam
 
@@ -86,6 +86,10 @@ build/model/word_miss.vvp: model/cam_model.sv model/word_miss_tb.sv
 flow:
 	$(SIGNOFF) sim signoff/ocotillo.toml flow
 
+# controller bench and reset test, around the model at tt
+ctrl: netlists layout
+	$(SIGNOFF) sim signoff/ocotillo.toml ctrl
+
 test: unit signoff
 
 
@@ -97,6 +101,7 @@ unit: netlists
 	$(TCLSH) tests/ports_checks.tcl
 	$(TCLSH) tests/model_checks.tcl
 	$(TCLSH) tests/flow_checks.tcl
+	$(TCLSH) tests/ctrl_checks.tcl
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout
