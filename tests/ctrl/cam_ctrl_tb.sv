@@ -2,19 +2,18 @@
 
 `timescale 1ns/1ps
 
-// Controller flip-flops that the upset cases force, by their names inside cam_ctrl, with the role that says
+// Controller registers (flip-flops and latches) that the upset cases force, by their names inside cam_ctrl, with the role that says
 // which bit of each is forced. The RTL may rename its pairs for timing closure, and this is the only place
 // that names them.
 `define UPSET_FLOPS(F) \
     F(0,  search_a,     ROLE_WHOLE) F(1,  search_b,     ROLE_WHOLE) \
     F(2,  key_a,        ROLE_BIT)   F(3,  key_b,        ROLE_BIT)   \
     F(4,  mask_a,       ROLE_BIT)   F(5,  mask_b,       ROLE_BIT)   \
-    F(6,  eval_fall_a,  ROLE_WHOLE) F(7,  eval_fall_b,  ROLE_WHOLE) \
-    F(8,  eval_rise_a,  ROLE_WHOLE) F(9,  eval_rise_b,  ROLE_WHOLE) \
-    F(10, drive_fall_a, ROLE_WHOLE) F(11, drive_fall_b, ROLE_WHOLE) \
-    F(12, drive_rise_a, ROLE_WHOLE) F(13, drive_rise_b, ROLE_WHOLE) \
-    F(14, match_a,      ROLE_ROW)   F(15, match_b,      ROLE_ROW)   \
-    F(16, valid_a,      ROLE_VALID) F(17, valid_b,      ROLE_VALID)
+    F(6,  evaluate_a,   ROLE_WHOLE) F(7,  evaluate_b,   ROLE_WHOLE) \
+    F(8,  drive_a,      ROLE_WHOLE) F(9,  drive_b,      ROLE_WHOLE) \
+    F(10, searched_a,   ROLE_WHOLE) F(11, searched_b,   ROLE_WHOLE) \
+    F(12, match_a,      ROLE_ROW)   F(13, match_b,      ROLE_ROW)   \
+    F(14, valid_a,      ROLE_VALID) F(15, valid_b,      ROLE_VALID)
 
 `define FLOP_COUNT(n, name, role) + 1
 `define FLOP_NAME(n, name, role) n: return `"name`";
