@@ -268,12 +268,13 @@ disagreement can only stop a hit:
 
 | Pair | Holds | Combined as |
 |---|---|---|
-| search_a, search_b | the request taken is a search | each starts its own evaluate and drive toggles and gates its own match capture |
+| search_a, search_b | the request taken is a search | each sets its own evaluate and drive latch |
 | key_a, key_b | the search key | sl_in = a OR b, slb_in = NOT (a AND b), so a disagreeing bit drives both lines and misses |
 | mask_a, mask_b | the search mask | a bit is masked only when both say so |
-| eval_fall_a/b, eval_rise_a/b | evaluate, as a flip-flop toggled at the falling edge and its copy taken at the rising edge | evaluate while a or b says so |
-| drive_fall_a/b, drive_rise_a/b | the search-line enable, the same way | drive while a or b says so; PRE_N is evaluate OR drive and the search lines are on for evaluate AND drive, so they rise after PRE_N and fall before it |
-| match_a, match_b | the captured match vector | ANDed |
+| evaluate_a, evaluate_b | evaluate (pre_n), latches set from the clock pin in a search cycle's low half | pre_n is high while a or b says so |
+| drive_a, drive_b | the search-line enable, latches set the same way | the search lines are on while a or b says so; at the capture edge the drive latches clear and the evaluate latches follow them, so pre_n falls after the enable |
+| match_a, match_b | the raw match vector, captured at the rising edge | ANDed |
+| searched_a, searched_b | the captured cycle was a search | ANDed with the captured matches |
 | valid_a, valid_b | the valid bits | ANDed |
 
 ### Controller bench
@@ -292,10 +293,10 @@ which moves its one-bit miss at tt by under 1 ps.
 | Back-to-back writes to neighbouring rows | rows 0 to 15 in pairs, upward and downward; both copies of every valid entry equal the reference |
 | Upset stored bits | one copy of one bit flipped in the model, 32 times; the word misses under any mask and after a write that leaves that bit out, and hits again once the bit is rewritten |
 | Random traffic | 2,000 operations: writes (a fifth of them masked), masked searches for stored words and for words one or two bits away, idle cycles, and a reset at a random point of a cycle every 200 to 500 operations while requests keep coming |
-| Upsets of the controller's pairs | each of the 18 flip-flops above, flipped 2.5, 5.2, 8.0 and 9.9 ns after the edge that takes a search missing by one bit, a search that hits above an entry one bit away, or a write, with both values of the searched key bit for the key and mask flip-flops (264 cases) |
+| Upsets of the controller's pairs | each of the 16 registers above (flip-flops and latches), flipped 2.5, 5.2, 8.0 and 9.9 ns after the edge that takes a search missing by one bit, a search that hits above an entry one bit away, or a write, with both values of the searched key bit for the key and mask flip-flops (240 cases) |
 | Coverage | at least 200 searches of the random traffic hit and at least 200 miss by one bit |
 
-An upset is a hierarchical assignment to one flip-flop, which its next clock edge may overwrite as it would
+An upset is a hierarchical assignment to one register, which its next clock edge (or an open latch) may overwrite as it would
 overwrite a real upset. While an upset is in play a hit may be lost, but a hit that is shown must still be a
 valid entry that truly matches, and the next search after it must be exact. An upset valid bit stays until the
 next reset, so each of those cases starts from reset. The flip-flops are named only in the UPSET_FLOPS list at
@@ -324,30 +325,30 @@ tests/ctrl_checks.tcl, part of `make test`, checks the figure reading on known l
 and negative figures must fail), and the reset test against known answers: 0 on the RTL, 1536 with the reset taken
 off the wordline toggle (16 wordlines in 96 samples) and 96 with hit left undriven.
 
-`signoff sim signoff/ocotillo.toml ctrl -j 1` on 2026-12-22, with the model's parameters from the extracted
+`signoff sim signoff/ocotillo.toml ctrl` on 2026-12-22, with the model's parameters from the extracted
 dck_cell, ignore_pd and ml_sense and the schematic drivers at tt, gave:
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
 | controller_bench | ctrl.failures | 0 | 0 |
-| controller_checks | ctrl.checks | at least 1000 | 6197 |
+| controller_checks | ctrl.checks | at least 1000 | 5931 |
 | controller_reset | ctrl.reset_unknowns | 0 | 0 |
 
-Of the random traffic's searches, 630 hit and 624 missed by one bit. The run took 213 s: 74 s for the
-parameters, 134 s for the bench and 1 s for the reset test. No case fails, so the bench lists no misses.
+Of the random traffic's searches, 614 hit and 616 missed by one bit. The run took 216 s. No case fails, so the
+bench lists no misses.
 
 The planted fault slb_key_or (tests/faults/slb_key_or.patch) drives slb_in as NOT (key_a OR key_b), the wrong
 gate of the key pair. A pair that agrees searches as before, so only an upset key flip-flop shows it: the
-disagreeing bit then searches for a one instead of missing. `signoff run --only faults -j 2` on 2026-12-22, on a
-scratch copy of signoff/ocotillo.toml that keeps only this fault, gave ctrl.failures = 8 on the patched copy, so
-the row controller_bench fails. The eight are the upsets of key_a and key_b before the falling edge and early in
-evaluate, in both kinds of search, with the searched key bit at 0. An upset late in evaluate finds the matchline
-already discharged, and nothing brings it back before the capture. The faults check of that run still ended in an
-error, because its clean copy runs the whole specification first and that had not finished after the 60 minutes
-allowed on 2 cores, so the check's full verdict is left to CI.
+disagreeing bit then searches for a one instead of missing. `signoff sim signoff/ocotillo.toml ctrl` on a copy
+of the project with the patch applied, on 2026-12-22, gave ctrl.failures = 8, so the row controller_bench fails.
+The eight are the upsets of key_a and key_b before the falling edge and early in evaluate, in both kinds of search,
+with the searched key bit at 0. An upset late in evaluate finds the matchline already discharged, and nothing
+brings it back before the capture. signoff's own faults check runs the whole specification on a clean copy first;
+an earlier attempt of it on 2 cores did not finish within its 60 minutes, so its verdict comes from the CI run.
 
-On the same day the bench was also run by hand (iverilog and vvp on the parameter file of the run above) on
-copies of cam_ctrl with one other slip each:
+On the same day the bench was also run by hand (iverilog and vvp on the parameter file of that day's first run) on
+copies of the earlier cam_ctrl, whose evaluate and drive were flip-flops toggled at the falling edge with copies
+taken at the rising edge (eval_fall, eval_rise, drive_fall, drive_rise), with one other slip each:
 
 | Slip in the copy | ctrl.failures | Cases that failed |
 |---|---|---|
