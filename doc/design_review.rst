@@ -107,7 +107,9 @@ it is built.
      - The controller's flow gets the array's figures as constraints: pre_n delay plus capture setup within
        0.7 ns, every sl_in within 0.2 ns of pre_n, match's input delay from the slowest miss, and a stated
        least clock-low time.
-     - not yet: the controller and its flow (listed as pending).
+     - flow/cam_ctrl.sdc carries these budgets and the flow bench times them at the slow and fast corners;
+       the match capture misses its budget by 0.13 ns at the slow corner (listed as controller_setup_slack
+       and controller_array_timing).
    * - S2
      - A late strike flips both copies after the matchline has tripped: the search is a correct miss, but
        every later search with that key is a false hit, and no row limits double flips.
@@ -120,7 +122,8 @@ it is built.
        upset protection.
      - serious
      - Keep attributes on both flip-flops of each pair, and a flow check that the final netlist holds both.
-     - not yet: the controller and its flow (listed as pending).
+     - keep attributes on both registers of all 68 pairs, and the flow bench fails unless the final
+       netlist holds both registers of each with separate outputs (68 of 68 in the flow run of 2026-12-22).
    * - S4
      - A masked write to a word holding a disagreement lifts copy A's low node through its access
        transistor while the coupling and keeper push the same way, and copy A flips to copy B's wrong value.
@@ -137,17 +140,20 @@ it is built.
      - The search lines return from the capture edge and pre_n falls only after them; the flow checks the
        least delay from the rising edge through pre_n to match against the capture flip-flop's hold at the
        fast corner.
-     - not yet: the controller, its flow and the cam bench through d_cosim (listed as
-       controller_array_timing).
+     - the flow's constraints time the rise and the return of pre_n and the search lines and the least delay
+       through pre_n to match at the fast corner; the cam bench runs the controller through d_cosim at every
+       corner with the search lines returning 0.2 ns before pre_n. The flow does not prove that pre_n falls
+       after the last search line, and pre_n's return misses its precharge budget at the slow corner (listed
+       as controller_array_timing).
    * - R15
      - One upset in the single flip-flop that holds pre_n, the search-line enable, a key bit or a mask bit
        gives a false hit.
      - serious
      - pre_n, the search-line enable, the key and the mask each in two flip-flops, combined so that a
        disagreeing pair can only force a miss.
-     - controller bench: each flip-flop of every pair forced at four points of a search that misses by
+     - controller bench: each register of every pair forced at four points of a search that misses by
        one bit, of one that hits beside a one-bit neighbour, and of a write; that synthesis keeps both
-       flip-flops waits for the flow (listed as controller_doubled_registers).
+       registers is checked by the flow bench (68 of 68 pairs kept).
    * - R16
      - The reference cell is never checked by DRC or LVS, so a slip in its sizes or wiring moves the Qcrit
        ratio silently.
