@@ -139,6 +139,33 @@ holds a write puts the tag into the wrong entry, or a wrong tag into the right o
 The SoC cannot see this, and a later search of the written tag can then return the wrong entry. This is a limit of
 the hardening, and the specification's strike model covers the array only.
 
+### Controller timing
+
+The controller's timing comes from its routed and extracted layout in the kit's stock OpenROAD flow on sky130hd
+(run F), at the slow Liberty (ss, 100 C, 1.60 V) and the fast one (ff, -40 C, 1.95 V), each with a 5% derate.
+Times are counted from the clock at the registers.
+
+| Path | Budget | slow | fast |
+|---|---|---|---|
+| pre_n rise after the falling edge (ns) | at most 0.45 | -0.27 | -0.12 |
+| Last search line rise after the falling edge (ns) | at most 0.65 | 0.38 | 0.10 |
+| match pin into the capture flip-flops, setup included (ns) | at most 0.25 | 0.38 | 0.12 |
+| Hold slack of the capture flip-flops on match (ns) | at least 0 | 0.039 | 0.147 |
+| First fall of pre_n after the rising edge (ns) | at least 0.2 | 0.89 | 0.29 |
+| Last fall of pre_n after the rising edge (ns) | at most 2.5 | 2.86 | 0.83 |
+| Last search-line fall after the rising edge (ns) | at most 2.5 | 1.87 | 0.54 |
+| Worst setup slack (ns) | at least 0 | -0.358 | 0.000 |
+| Routing violations | 0 | 0 | |
+
+Two budgets are missed at the slow corner, and the controller is not signed off until they are met. The match
+capture misses by 0.13 ns, because the 0.45 ns window around the capture edge is narrower than a kit flip-flop's
+setup and hold with the derate on the clock tree. pre_n returns 0.36 ns later than the precharge allows. The flow
+also cannot show that pre_n falls after the last search line at the capture edge: the first fall of pre_n comes
+before the last search line's fall in the table, and static timing does not trace the earliest path through the
+evaluate latches. The whole-circuit bench (run C) drives the transistor array from the controller's RTL through
+ngspice's co-simulation with the pins' budgets as fixed delays, so it checks the function at every corner, not
+these paths.
+
 ## Operating range
 
 | Parameter | Range |
@@ -335,6 +362,7 @@ schematic, because not every cell in it is drawn. No figure here comes from the 
 | B | `signoff sim signoff/ocotillo.toml bounce --corner fs_hot --samples 0 -j 1 --out build/plots/bounce/fs_hot` (at 1.62 V and 85 C, as the bounce rows set) | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
 | P | `signoff sim signoff/ocotillo.toml power --corner tt --samples 0 -j 1 --out build/plots/power/tt` | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
 | I | `signoff sim signoff/ocotillo.toml standby --corner CORNER -j 1 --out build/standby/CORNER`, at each of the five corners (tt without `--out`) | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
+| F | `make flow` (`signoff sim signoff/ocotillo.toml flow`), 2 cores | 2026-12-22 | routed controller, OpenROAD parasitics |
 | L | `make layout`, then Magic's `box` on each cell loaded from build/layout (`load CELL`, `select top cell`, `box`) | 2026-12-22 | drawn layout |
 
 `make plots` makes runs M, Q, S and B and then draws Figures 1, 2, 4 and 5 with scripts/plots.tcl, which needs
