@@ -77,12 +77,14 @@ catches it.
 
 ## Results
 
-All figures of the next three tables come from one run, `signoff run signoff/ocotillo.toml` on 2026-12-22. The
-drawn cells (dck_cell, ignore_pd, ml_sense and nor11t_cell) are simulated from their capacitance-only extraction,
-while the drivers (sl_driver, write_driver, wl_driver) and decap stay schematic with estimated wire loads, and the
-cells that the critical netlists leave out are kit capacitors of the extracted tile's port capacitance
-(scripts/tile_ports.tcl, from benches/ports.sp). The run took 12 minutes on 8 cores and ended SIGNOFF OPEN, open
-only on the model and controller rows.
+All figures of the next three tables come from one run, `signoff run signoff/ocotillo.toml` in the CI run of
+2026-12-22 (`.ci/run` on a fresh clone, 8 cores). The drawn cells (dck_cell, ignore_pd, ml_sense and nor11t_cell)
+are simulated from their capacitance-only extraction, while the drivers (sl_driver, write_driver, wl_driver) and
+decap stay schematic with estimated wire loads, and the cells that the critical netlists leave out are kit
+capacitors of the extracted tile's port capacitance (scripts/tile_ports.tcl, from benches/ports.sp). The cam bench
+runs the controller's RTL through d_cosim. The model rows come from the real-number model, the controller bench
+from its RTL around the model, and the slack and routing from the routed controller. The whole CI run took 41
+minutes, and the sign-off run ended SIGNOFF OPEN, open only on the controller's setup slack.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_hot | Mismatch, 20 samples |
 |---|---|---|---|---|---|---|---|
@@ -95,9 +97,11 @@ only on the model and controller rows.
 | Bounce margin at 1.62 V, 85 C (mV) | >= 250 | 597 | 597 | 591 | 501 | 694 | 564 to 636 at tt, 468 to 541 at fs_hot |
 | Bits flipped by supply steps | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt and at fs_hot |
 | Average power, random searches (mW) | <= 1.2 | 1.104 | | | | | |
-| Model resolve error (%) | <= 15 | not in this run, see Real-number model | | | | | |
-| Controller bench and reset test | | not in this run, see Search controller | | | | | |
-| Controller slack and routing | | not in this run, see Controller flow | | | | | |
+| Model resolve (ns), model | <= 3.0 | 1.073 | 1.688 | 0.802 | 1.236 | 0.921 | |
+| Model resolve error against the transistors (%) | <= 15 | 2.17 | 1.36 | 4.31 | 2.21 | 5.58 | |
+| Controller bench failures, checks, unknown outputs after reset | 0, >= 1000, 0 | 0, 5931, 0 | | | | | |
+| Controller setup slack, slow and fast (ns) | >= 0 | -0.358 and 0.000 (missed) | | | | | |
+| Controller hold slack, slow and fast (ns), routing violations | >= 0, 0 | 0.039 and 0.090, 0 | | | | | |
 
 In the bounce row the columns name the process corner, each at 1.62 V and 85 C. Power misses the project's own
 budget of 1.1 mW by 0.3% (see the design failures). The rows below are the project's own, from the design
@@ -568,30 +572,28 @@ sign-off. While any row in signoff/pending is open, the run ends SIGNOFF OPEN.
 
 ## Bench times
 
-Each bench runs one ngspice process. The times below are wall-clock seconds from the CI run of 2026-12-22
-(`.ci/run` on a fresh clone, 8 cores, 12 minutes 50 s in all), taken from the time stamps of each run's files, at
-tt and at the slowest corner. The longest single run is the strike bench at 165 s.
+The times below are wall-clock seconds from the CI run of 2026-12-22 (`.ci/run` on a fresh clone, 8 cores, 41
+minutes in all), taken from the time stamps of each run's files, at tt and at the slowest corner. All eight cores
+were busy for most of the run, so a bench alone runs faster. The longest single run is the strike bench at 503 s.
 
 | Bench | What it simulates | Seconds at tt | Slowest corner (s) |
 |---|---|---|---|
-| cam | critical row and column, 35 cycles | 95 | 107 (ss_cold, ff_hot) |
-| miss | row 15, both polarities, and the keeper sweep | 26 | 27 (ss_cold) |
-| write | row 15, a word and its complement | 17 | 21 (ss_cold) |
-| hold | dck_cell pairs | 6 | 6 |
-| bounce | row 15 behind the package, at 1.62 V and 85 C | 13 | 15 (fs_hot) |
-| power | row 15, 33 random searches | 53 | |
-| qcrit | both cells and the reference with copy A's sizes, one session each | 37 | 39 (fs_hot) |
-| strike | DCK Qcrit, then 40 struck searches on row 15 | 151 | 165 (sf_hot) |
-| strike_a | Qcrit of copy A's nodes, then 20 struck searches on row 15 | 96 | 100 (ff_hot) |
-| strike_b | Qcrit of copy B's nodes, then 20 struck searches on row 15 | 98 | 101 (ff_hot) |
-| unit | the drawn 4x4 unit, 14 cycles (signoff/cam_unit.toml) | 10 | 12 |
+| cam | critical row and column, the controller's RTL through d_cosim: reset sweep, then 35 cycles | 321 | 329 (ff_hot) |
+| miss | row 15, both polarities, and the keeper sweep | 45 | 53 (fs_hot) |
+| write | row 15, a word and its complement | 58 | 65 (ss_cold) |
+| hold | dck_cell pairs | 15 | 15 |
+| bounce | row 15 behind the package, at 1.62 V and 85 C | 35 | 44 (ss_cold) |
+| power | row 15, 33 random searches | 164 | |
+| qcrit | both cells and the reference with copy A's sizes, one session each | 91 | 119 (sf_hot) |
+| strike | DCK Qcrit, then 40 struck searches on row 15 | 438 | 503 (sf_hot) |
+| strike_a | Qcrit of copy A's nodes, then 20 struck searches on row 15 | 199 | 207 (ff_hot, sf_hot) |
+| strike_b | Qcrit of copy B's nodes, then 20 struck searches on row 15 | 205 | 216 (ff_hot) |
+| model | the model's parameters (four ngspice runs), the model and row 15's miss | 157 | 190 (ss_cold) |
+| ctrl | the model's parameters at tt, then the controller bench and reset test in Icarus | 236 | |
+| flow | the controller through OpenROAD on 2 cores, slow and fast | 295 | |
+| unit | the drawn 4x4 unit, 14 cycles (signoff/cam_unit.toml) | 26 | 29 (fs_hot) |
 
-The model bench came after that run. Its runs under Real-number model took 73 s at tt and 112 s at ff_hot, in
-four ngspice processes and one Icarus run. The controller bench took 213 s at tt (three ngspice processes for the
-model's parameters, then two Icarus runs).
-
-The flow bench came after that run. It took 137 to 157 s on 4 cores in three runs of
-`signoff sim signoff/ocotillo.toml flow` on 2026-12-22, most of it in global and detailed routing.
+The faults check of the same run took 485 s for the three planted faults.
 
 The mismatch rows add 20 runs of miss at tt and at ss_cold, of bounce at tt and at fs_hot, of hold at tt, and of
 miss at fs_hot for the keeper ratio. `make strike-sweep` (eight isolated cells, their Qcrit, then 32 strikes) took

@@ -346,12 +346,55 @@ outside it.
   2026-12-22, for the reason given in the design failures (section "Bit cell"), but its margin above 20 times is
   not known.
 
+## Every row at every corner
+
+All rows of the specification and the project's own rows from the design review, from one sign-off run (run C).
+The bounce rows are taken at 1.62 V and 85 C for each process, as the specification sets them. "Extracted" has
+the meaning given below, "model" is the real-number model of a word's search in Icarus with its parameters taken
+from the extracted cells at that corner, and the controller's rows come from its RTL around the model and from its
+routed layout. The run ended SIGNOFF OPEN: every row is met except the controller's setup slack.
+
+| Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_hot | Mismatch, 20 samples | From |
+|---|---|---|---|---|---|---|---|---|
+| Wrong hit or miss decisions, typical | <= 0 | 0 |  |  |  |  |  | extracted, run C |
+| Wrong hit or miss decisions | <= 0 | 0 | 0 | 0 | 0 | 0 |  | extracted, run C |
+| Hit or miss decisions checked | >= 256 | 288 | 288 | 288 | 288 | 288 |  | extracted, run C |
+| One-bit-miss resolve after evaluate (ns) | <= 3 | 1.097 | 1.711 | 0.838 | 1.264 | 0.975 | 1.053 to 1.170 at tt; 1.623 to 1.830 at ss_cold | extracted, run C |
+| One-bit-miss resolve, stretch (ns) | <= 2 | 1.097 | 1.711 | 0.838 | 1.264 | 0.975 |  | extracted, run C |
+| Write settled in both copies (ns) | <= 4 | 1.230 | 1.587 | 1.088 | 1.567 | 1.213 |  | extracted, run C |
+| DCK Qcrit over 11T-NOR Qcrit | >= 2.5 | 4.389 | 4.266 | 4.507 | 4.280 | 4.623 |  | extracted, run C |
+| DCK Qcrit over 11T-NOR Qcrit, stretch | >= 3.5 | 4.389 | 4.266 | 4.507 | 4.280 | 4.623 |  | extracted, run C |
+| False hits under strike | <= 0 | 0 | 0 | 0 | 0 | 0 |  | extracted, run C |
+| Struck Hamming-distance-one searches | >= 40 | 40 | 40 | 40 | 40 | 40 |  | extracted, run C |
+| Full-match matchline above sense trip under supply steps (mV) | >= 250 | 597.4 | 597.5 | 590.6 | 501.1 | 694.5 | 564.3 to 635.7 at tt; 467.6 to 540.9 at fs_hot | extracted, run C |
+| Stored bits flipped by supply steps | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 to 0 at tt; 0 to 0 at fs_hot | extracted, run C |
+| Average power, random searches at 100 MHz (mW) | <= 1.2 | 1.103 |  |  |  |  |  | extracted, run C |
+| Model one-bit-miss resolve error against transistors (%) | <= 15 | 2.170 | 1.360 | 4.310 | 2.210 | 5.580 |  | model and extracted, run C |
+| Controller bench failures | <= 0 | 0 |  |  |  |  |  | RTL around the model, run C |
+| Controller bench checks made | >= 1000 | 5931 |  |  |  |  |  | RTL around the model, run C |
+| Unknown controller outputs after reset | <= 0 | 0 |  |  |  |  |  | RTL around the model, run C |
+| Controller worst setup slack, slow and fast (ns) | >= 0 | slow -0.358, fast 0.000 (missed) |  |  |  |  |  | routed controller, run C |
+| Controller worst hold slack, slow and fast (ns) | >= 0 | slow 0.039, fast 0.090 |  |  |  |  |  | routed controller, run C |
+| Controller routing violations | <= 0 | 0 |  |  |  |  |  | routed controller, run C |
+| Worst storage node from its rail: held disagreement, clamped strike, masked write (%) | <= 10 | 5.154 | 6.277 | 4.397 | 3.780 | 4.882 |  | extracted, run C |
+| Copies flipped: held disagreement, clamped strike, masked write | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 to 0 at tt | extracted, run C |
+| Half-selected bits changed by a write | <= 0 | 0 | 0 | 0 | 0 | 0 |  | extracted, run C |
+| Matchline keeper current (uA) | >= 20 |  |  |  |  | 33.68 |  | extracted, run C |
+| Keeper over the weaker of one compare pull-down and one ignore stack | <= 0.5 | 0.259 | 0.238 | 0.252 | 0.339 | 0.216 | 0.310 to 0.398 at fs_hot | extracted, run C |
+| Model one-bit-miss resolve after evaluate (ns) | <= 3 | 1.073 | 1.688 | 0.802 | 1.236 | 0.921 |  | model, run C |
+| False hits, copy A struck at 1.5 times each node's own Qcrit | <= 0 | 0 | 0 | 0 | 0 | 0 |  | extracted, run C |
+| Copy A strikes at 1.5 times the node's own Qcrit that flipped nothing | <= 0 | 0 | 0 | 0 | 0 | 0 |  | extracted, run C |
+| Struck searches on copy A | >= 20 | 20 | 20 | 20 | 20 | 20 |  | extracted, run C |
+| False hits, copy B struck at 1.5 times each node's own Qcrit | <= 0 | 0 | 0 | 0 | 0 | 0 |  | extracted, run C |
+| Copy B strikes at 1.5 times the node's own Qcrit that flipped nothing | <= 0 | 0 | 0 | 0 | 0 | 0 |  | extracted, run C |
+| Struck searches on copy B | >= 20 | 20 | 20 | 20 | 20 | 20 |  | extracted, run C |
+
 ## Runs behind the figures
 
 Every figure above names one of these runs. "Extracted" means that the drawn leaf cells (dck_cell, ignore_pd,
 ml_sense, nor11t_cell) are simulated from their capacitance-only extraction, while the search-line, wordline and
 write drivers and the decap stay schematic with estimated wire loads. signoff's own table marks such a run
-schematic, because not every cell in it is drawn. No figure here comes from the model, which is not built yet.
+schematic, because not every cell in it is drawn. The model's figures are marked model.
 
 | Run | Command | Date | Netlist |
 |---|---|---|---|
@@ -362,6 +405,7 @@ schematic, because not every cell in it is drawn. No figure here comes from the 
 | B | `signoff sim signoff/ocotillo.toml bounce --corner fs_hot --samples 0 -j 1 --out build/plots/bounce/fs_hot` (at 1.62 V and 85 C, as the bounce rows set) | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
 | P | `signoff sim signoff/ocotillo.toml power --corner tt --samples 0 -j 1 --out build/plots/power/tt` | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
 | I | `signoff sim signoff/ocotillo.toml standby --corner CORNER -j 1 --out build/standby/CORNER`, at each of the five corners (tt without `--out`) | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
+| C | `signoff run signoff/ocotillo.toml`, from `.ci/run` on a fresh clone on 8 cores | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense, nor11t_cell; model; controller RTL and routed layout |
 | F | `make flow` (`signoff sim signoff/ocotillo.toml flow`), 2 cores | 2026-12-22 | routed controller, OpenROAD parasitics |
 | L | `make layout`, then Magic's `box` on each cell loaded from build/layout (`load CELL`, `select top cell`, `box`) | 2026-12-22 | drawn layout |
 
