@@ -363,6 +363,27 @@ taken at the rising edge (eval_fall, eval_rise, drive_fall, drive_rise), with on
 | search lines from drive_fall_a and drive_rise_a alone | 4 | upsets of those two early in evaluate |
 | match captured in every cycle, not only in a search | 2627 | nearly every case, the search right after a write among them |
 
+### Whole-circuit bench
+
+The cam bench (benches/cam.sp, written by `tclsh scripts/gen_cam_bench.tcl cam` from tests/cases/cam_sequence.txt)
+runs cam_ctrl's RTL in Icarus through ngspice's d_cosim against the transistor array of the critical row and
+column. The host (benches/cam_cosim.sv, written by the same script) holds the clock, a reset pulse that ends at
+3 ns and the operation list, and it plays the complement of each macro pin into the bench's single-inverter
+fixtures, so the pins see a real source impedance. The pins take the controller's output budgets as fixed
+delays: pre_n 0.5 ns after either clock edge, the search lines 0.7 ns after the falling edge and 0.3 ns after the
+rising one, and every other pin 0.3 ns. Every stored bit of row 15 and bit 0 of every other row starts from a
+seeded power-up state in which some copies disagree, so the reset sweep has real work to do. The bench counts, in
+cam.errors, the wrong matchline decisions at each capture edge, any held bit not at 1 in both copies after the
+sweep, both copies of every written bit at the end, ready 1 ns before each rising edge (low at every edge of the
+sweep, high at the edge that takes the first operation), and hit and hit_addr in the middle of every cycle. Only a
+search can hit, and a write's cycle is checked for no hit too. tests/cam_bench_checks.tcl runs the bench's checks on
+a stand-in array and stand-in host pins with known answers: one wrong address bit, a hit in a write's cycle, ready
+early, a bit that the sweep missed, host pins a cycle late and a missing hit pin must each be counted.
+
+ngspice's Icarus bridge carries at most 32 bits a port, so the 87 output pins leave the host in three ports that
+d_cosim joins into one output vector. The bridge adds 0.3 ns to every output, and the bench's largest time step is
+0.2 ns, so no output is reported after ngspice has stepped past it.
+
 ## Crossings of the corners
 
 Each block's shortest bench was run once, outside CI, at the crossings that the specification's ranges allow, on
