@@ -8,35 +8,13 @@ file mkdir $work
 set failures 0
 
 source [file join $root scripts ctrl_bench.tcl]
-
-proc pass {name detail} {
-    puts "ok   $name: $detail"
-}
-
-proc fail {name detail} {
-    global failures
-    puts "FAIL $name: $detail"
-    incr failures
-}
+source [file join $root tests verdicts.tcl]
 
 proc expect_equal {name got want} {
     if {$got ne $want} {
         fail $name "$got, expected $want"
     } else {
         pass $name $got
-    }
-}
-
-# The script must raise an error whose message holds the given words
-proc expect_error {name script words} {
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string first $words $message] >= 0} {
-            pass $name "refused ($message)"
-        } else {
-            fail $name "refused for another reason: $message"
-        }
-    } else {
-        fail $name "accepted"
     }
 }
 
