@@ -1,11 +1,22 @@
 // Search controller of the ocotillo-match macro. It takes one search or write per clock, precharges while
 // the clock is high and evaluates or writes while it is low, and captures the matchlines at the next rising
 // edge, where only a search cycle's matches, masked by the valid bits, reach the priority encoder. After
-// reset it writes every entry with all ones and holds ready low until that sweep is done. Every register
-// whose single upset could turn a miss into a hit is a pair, combined so that a disagreeing pair can only
-// stop a hit.
+// reset it writes every entry with all ones and holds ready low until that sweep is done. One upset in any
+// register or latch can only turn a hit into a miss: the registers that reach the array are pairs whose
+// disagreement forces a miss there, and every other register is a triple behind a majority vote.
 
 `timescale 1ns/1ps
+
+// bitwise majority of three copies
+`define MAJORITY(a, b, c) (((a) & (b)) | ((a) & (c)) | ((b) & (c)))
+
+// One copy of a voted register. Each copy has its own always block with a keep attribute, so that
+// synthesis can't merge the copies, and each takes the next value worked out from the vote.
+`define VOTED_COPY(copy, edge_kind, reset_n, start, next) \
+    (* keep *) \
+    always_ff @(edge_kind clk or negedge reset_n) \
+        if (!reset_n) copy <= start; \
+        else          copy <= next;
 
 module cam_ctrl (
     input  logic        clk,
@@ -32,52 +43,53 @@ module cam_ctrl (
     localparam logic OP_WRITE = 1'b1;
 
     // reset release
-    logic [1:0] rst_sync;
+    logic [1:0] rst_sync_a, rst_sync_b, rst_sync_c, rst_sync;
     logic       rst_q_n;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) rst_sync <= 2'b00;
-        else        rst_sync <= {rst_sync[0], 1'b1};
+    assign rst_sync = `MAJORITY(rst_sync_a, rst_sync_b, rst_sync_c);
+    assign rst_q_n  = rst_sync[1];
 
-    assign rst_q_n = rst_sync[1];
+    `VOTED_COPY(rst_sync_a, posedge, rst_n, 2'b00, {rst_sync[0], 1'b1})
+    `VOTED_COPY(rst_sync_b, posedge, rst_n, 2'b00, {rst_sync[0], 1'b1})
+    `VOTED_COPY(rst_sync_c, posedge, rst_n, 2'b00, {rst_sync[0], 1'b1})
 
     // reset sweep
-    logic       sweeping;
-    logic [3:0] sweep_addr;
+    logic       sweeping_a, sweeping_b, sweeping_c, sweeping, sweeping_next;
+    logic [3:0] sweep_addr_a, sweep_addr_b, sweep_addr_c, sweep_addr, sweep_addr_next;
 
-    always_ff @(posedge clk or negedge rst_q_n)
-        if (!rst_q_n) begin
-            sweeping   <= 1'b1;
-            sweep_addr <= 4'd0;
-        end else if (sweeping) begin
-            sweep_addr <= sweep_addr + 4'd1;
-            if (sweep_addr == 4'd15) sweeping <= 1'b0;
-        end
+    assign sweeping        = `MAJORITY(sweeping_a, sweeping_b, sweeping_c);
+    assign sweep_addr      = `MAJORITY(sweep_addr_a, sweep_addr_b, sweep_addr_c);
+    assign sweeping_next   = sweeping && sweep_addr != 4'd15;
+    assign sweep_addr_next = sweeping ? sweep_addr + 4'd1 : sweep_addr;
+
+    `VOTED_COPY(sweeping_a, posedge, rst_q_n, 1'b1, sweeping_next)
+    `VOTED_COPY(sweeping_b, posedge, rst_q_n, 1'b1, sweeping_next)
+    `VOTED_COPY(sweeping_c, posedge, rst_q_n, 1'b1, sweeping_next)
+    `VOTED_COPY(sweep_addr_a, posedge, rst_q_n, 4'd0, sweep_addr_next)
+    `VOTED_COPY(sweep_addr_b, posedge, rst_q_n, 4'd0, sweep_addr_next)
+    `VOTED_COPY(sweep_addr_c, posedge, rst_q_n, 4'd0, sweep_addr_next)
 
     assign ready = !sweeping;
 
-    // request, registered at the rising edge
-    logic        accept;
+    // search request, registered at the rising edge as pairs
+    logic        accept, accept_search, accept_write;
     logic        search_a, search_b;
     logic [15:0] key_a, key_b;
     logic [15:0] mask_a, mask_b;
-    logic        write_q, sweep_write_q;
-    logic [3:0]  write_addr_q;
-    logic [15:0] write_data_q, write_cols_q;
 
-    assign accept = ready && req;
+    assign accept        = ready && req;
+    assign accept_search = accept && op != OP_WRITE;
+    assign accept_write  = accept && op == OP_WRITE;
 
-    // Each register of a pair has its own always block with a keep attribute, so that synthesis can't
-    // merge the two into one flip-flop.
     (* keep *)
     always_ff @(posedge clk or negedge rst_q_n)
         if (!rst_q_n) search_a <= 1'b0;
-        else          search_a <= accept && op != OP_WRITE;
+        else          search_a <= accept_search;
 
     (* keep *)
     always_ff @(posedge clk or negedge rst_q_n)
         if (!rst_q_n) search_b <= 1'b0;
-        else          search_b <= accept && op != OP_WRITE;
+        else          search_b <= accept_search;
 
     (* keep *)
     always_ff @(posedge clk or negedge rst_q_n)
@@ -99,51 +111,85 @@ module cam_ctrl (
         if (!rst_q_n)    mask_b <= 16'h0000;
         else if (accept) mask_b <= mask;
 
-    // write request
-    always_ff @(posedge clk or negedge rst_q_n)
-        if (!rst_q_n) begin
-            write_q       <= 1'b0;
-            sweep_write_q <= 1'b0;
-            write_addr_q  <= 4'd0;
-            write_data_q  <= 16'h0000;
-            write_cols_q  <= 16'h0000;
-        end else begin
-            write_q       <= sweeping || (accept && op == OP_WRITE);
-            sweep_write_q <= sweeping;
-            if (sweeping) begin
-                write_addr_q <= sweep_addr;
-                write_data_q <= 16'hffff;
-                write_cols_q <= 16'hffff;
-            end else if (accept && op == OP_WRITE) begin
-                write_addr_q <= addr;
-                write_data_q <= key;
-                write_cols_q <= ~mask;
-            end
+    // write request, voted
+    logic        write_a, write_b, write_c, write, write_next;
+    logic        sweep_write_a, sweep_write_b, sweep_write_c, sweep_write;
+    logic [3:0]  write_addr_a, write_addr_b, write_addr_c, write_addr, write_addr_next;
+    logic [15:0] write_data_a, write_data_b, write_data_c, write_data, write_data_next;
+    logic [15:0] write_cols_a, write_cols_b, write_cols_c, write_cols, write_cols_next;
+
+    assign write       = `MAJORITY(write_a, write_b, write_c);
+    assign sweep_write = `MAJORITY(sweep_write_a, sweep_write_b, sweep_write_c);
+    assign write_addr  = `MAJORITY(write_addr_a, write_addr_b, write_addr_c);
+    assign write_data  = `MAJORITY(write_data_a, write_data_b, write_data_c);
+    assign write_cols  = `MAJORITY(write_cols_a, write_cols_b, write_cols_c);
+
+    always_comb begin
+        write_next      = sweeping || accept_write;
+        write_addr_next = write_addr;
+        write_data_next = write_data;
+        write_cols_next = write_cols;
+        if (sweeping) begin
+            write_addr_next = sweep_addr;
+            write_data_next = 16'hffff;
+            write_cols_next = 16'hffff;
+        end else if (accept_write) begin
+            write_addr_next = addr;
+            write_data_next = key;
+            write_cols_next = ~mask;
         end
+    end
+
+    `VOTED_COPY(write_a, posedge, rst_q_n, 1'b0, write_next)
+    `VOTED_COPY(write_b, posedge, rst_q_n, 1'b0, write_next)
+    `VOTED_COPY(write_c, posedge, rst_q_n, 1'b0, write_next)
+    `VOTED_COPY(sweep_write_a, posedge, rst_q_n, 1'b0, sweeping)
+    `VOTED_COPY(sweep_write_b, posedge, rst_q_n, 1'b0, sweeping)
+    `VOTED_COPY(sweep_write_c, posedge, rst_q_n, 1'b0, sweeping)
+    `VOTED_COPY(write_addr_a, posedge, rst_q_n, 4'd0, write_addr_next)
+    `VOTED_COPY(write_addr_b, posedge, rst_q_n, 4'd0, write_addr_next)
+    `VOTED_COPY(write_addr_c, posedge, rst_q_n, 4'd0, write_addr_next)
+    `VOTED_COPY(write_data_a, posedge, rst_q_n, 16'h0000, write_data_next)
+    `VOTED_COPY(write_data_b, posedge, rst_q_n, 16'h0000, write_data_next)
+    `VOTED_COPY(write_data_c, posedge, rst_q_n, 16'h0000, write_data_next)
+    `VOTED_COPY(write_cols_a, posedge, rst_q_n, 16'h0000, write_cols_next)
+    `VOTED_COPY(write_cols_b, posedge, rst_q_n, 16'h0000, write_cols_next)
+    `VOTED_COPY(write_cols_c, posedge, rst_q_n, 16'h0000, write_cols_next)
 
     // Data reaches the bitlines at the falling edge with the wordline, and stays until the next write's
-    // falling edge, so a falling wordline meets only its own data or the no-write state.
-    logic [15:0] row_fall, row_rise, col_fall, col_rise;
+    // falling edge, so a falling wordline meets only its own data or the no-write state. The wordline and
+    // column selects toggle at the falling edge and are undone by the copy taken at the rising edge.
+    logic [15:0] row_fall_a, row_fall_b, row_fall_c, row_fall, row_fall_next;
+    logic [15:0] col_fall_a, col_fall_b, col_fall_c, col_fall, col_fall_next;
+    logic [15:0] wd_a, wd_b, wd_c, wd_next;
+    logic [15:0] row_rise_a, row_rise_b, row_rise_c, row_rise;
+    logic [15:0] col_rise_a, col_rise_b, col_rise_c, col_rise;
 
-    always_ff @(negedge clk or negedge rst_q_n)
-        if (!rst_q_n) begin
-            row_fall <= 16'h0000;
-            col_fall <= 16'h0000;
-            wd       <= 16'h0000;
-        end else if (write_q) begin
-            row_fall <= row_fall ^ (16'h0001 << write_addr_q);
-            col_fall <= col_fall ^ write_cols_q;
-            wd       <= write_data_q;
-        end
+    assign row_fall = `MAJORITY(row_fall_a, row_fall_b, row_fall_c);
+    assign col_fall = `MAJORITY(col_fall_a, col_fall_b, col_fall_c);
+    assign wd       = `MAJORITY(wd_a, wd_b, wd_c);
+    assign row_rise = `MAJORITY(row_rise_a, row_rise_b, row_rise_c);
+    assign col_rise = `MAJORITY(col_rise_a, col_rise_b, col_rise_c);
 
-    always_ff @(posedge clk or negedge rst_q_n)
-        if (!rst_q_n) begin
-            row_rise <= 16'h0000;
-            col_rise <= 16'h0000;
-        end else begin
-            row_rise <= row_fall;
-            col_rise <= col_fall;
-        end
+    assign row_fall_next = write ? row_fall ^ (16'h0001 << write_addr) : row_fall;
+    assign col_fall_next = write ? col_fall ^ write_cols : col_fall;
+    assign wd_next       = write ? write_data : wd;
+
+    `VOTED_COPY(row_fall_a, negedge, rst_q_n, 16'h0000, row_fall_next)
+    `VOTED_COPY(row_fall_b, negedge, rst_q_n, 16'h0000, row_fall_next)
+    `VOTED_COPY(row_fall_c, negedge, rst_q_n, 16'h0000, row_fall_next)
+    `VOTED_COPY(col_fall_a, negedge, rst_q_n, 16'h0000, col_fall_next)
+    `VOTED_COPY(col_fall_b, negedge, rst_q_n, 16'h0000, col_fall_next)
+    `VOTED_COPY(col_fall_c, negedge, rst_q_n, 16'h0000, col_fall_next)
+    `VOTED_COPY(wd_a, negedge, rst_q_n, 16'h0000, wd_next)
+    `VOTED_COPY(wd_b, negedge, rst_q_n, 16'h0000, wd_next)
+    `VOTED_COPY(wd_c, negedge, rst_q_n, 16'h0000, wd_next)
+    `VOTED_COPY(row_rise_a, posedge, rst_q_n, 16'h0000, row_fall)
+    `VOTED_COPY(row_rise_b, posedge, rst_q_n, 16'h0000, row_fall)
+    `VOTED_COPY(row_rise_c, posedge, rst_q_n, 16'h0000, row_fall)
+    `VOTED_COPY(col_rise_a, posedge, rst_q_n, 16'h0000, col_fall)
+    `VOTED_COPY(col_rise_b, posedge, rst_q_n, 16'h0000, col_fall)
+    `VOTED_COPY(col_rise_c, posedge, rst_q_n, 16'h0000, col_fall)
 
     assign wl_en = row_fall ^ row_rise;
     assign csel  = col_fall ^ col_rise;
@@ -151,26 +197,28 @@ module cam_ctrl (
     // Evaluate and drive latches. Each is set straight from the clock pin while the clock is low in a search
     // cycle, so no clock tree and no clock-to-output delay sit before the rise of pre_n or the search lines.
     // They open at the rising edge through the tree: the drive latches clear at once, and the evaluate
-    // latches follow the search-line enable, so pre_n falls only after that enable. Reset holds them
-    // open, so that pre_n and the search lines are known without a clock.
+    // latches hold pre_n high until the enable and every search line at the pins are low, so precharge
+    // never meets a compare pull-down that is still on. Reset holds them open, so that pre_n and the search
+    // lines are known without a clock.
     logic latch_gate;
     logic latch_set_n_a, latch_set_n_b;
     logic evaluate_a_n, evaluate_b_n, drive_a_n, drive_b_n;
-    logic drive;
+    logic drive, lines_up;
 
     assign latch_gate    = clk | !rst_q_n;
     assign latch_set_n_a = clk | !search_a;
     assign latch_set_n_b = clk | !search_b;
+    assign lines_up      = |{sl_in, slb_in};
 
 `ifdef SYNTHESIS
     // Yosys maps no latch with a reset, so the kit's latch is placed by hand. It stores the complement, so
     // its reset sets the bit and its D input is the inverted next value.
     (* keep *)
     sky130_fd_sc_hd__dlrtp_4 evaluate_a (
-        .GATE(latch_gate), .RESET_B(latch_set_n_a), .D(!drive), .Q(evaluate_a_n));
+        .GATE(latch_gate), .RESET_B(latch_set_n_a), .D(!(drive | lines_up)), .Q(evaluate_a_n));
     (* keep *)
     sky130_fd_sc_hd__dlrtp_4 evaluate_b (
-        .GATE(latch_gate), .RESET_B(latch_set_n_b), .D(!drive), .Q(evaluate_b_n));
+        .GATE(latch_gate), .RESET_B(latch_set_n_b), .D(!(drive | lines_up)), .Q(evaluate_b_n));
     (* keep *)
     sky130_fd_sc_hd__dlrtp_4 drive_a (
         .GATE(latch_gate), .RESET_B(latch_set_n_a), .D(1'b1), .Q(drive_a_n));
@@ -182,11 +230,11 @@ module cam_ctrl (
 
     always_latch
         if (!latch_set_n_a)  evaluate_a <= 1'b1;
-        else if (latch_gate) evaluate_a <= drive;
+        else if (latch_gate) evaluate_a <= drive | lines_up;
 
     always_latch
         if (!latch_set_n_b)  evaluate_b <= 1'b1;
-        else if (latch_gate) evaluate_b <= drive;
+        else if (latch_gate) evaluate_b <= drive | lines_up;
 
     always_latch
         if (!latch_set_n_a)  drive_a <= 1'b1;
@@ -205,57 +253,62 @@ module cam_ctrl (
     assign drive = !(drive_a_n & drive_b_n);
     assign pre_n = !(evaluate_a_n & evaluate_b_n);
 
+    // Search-line selects. The key and mask pairs take the next request at the same rising edge at which
+    // drive starts to fall, so the selects are held in latches that open only once drive is low and close
+    // at the falling edge. A line whose select changes can then never pulse after the capture edge.
+    logic        hold_open;
+    logic [15:0] key_hold_a, key_hold_b, mask_hold_a, mask_hold_b;
+
+    assign hold_open = clk & !drive;
+
+    (* keep *) always_latch if (hold_open) key_hold_a  <= key_a;
+    (* keep *) always_latch if (hold_open) key_hold_b  <= key_b;
+    (* keep *) always_latch if (hold_open) mask_hold_a <= mask_a;
+    (* keep *) always_latch if (hold_open) mask_hold_b <= mask_b;
+
     // A disagreeing key pair drives both lines, so the bit misses; a bit is masked only if both masks say so.
-    // The line selects settle in the high phase and are kept apart, so that drive meets each line in one gate.
     logic [15:0] masked;
     (* keep *) logic [15:0] sl_select, slb_select;
 
-    assign masked     = mask_a & mask_b;
-    assign sl_select  = ~masked & (key_a | key_b);
-    assign slb_select = ~masked & ~(key_a & key_b);
+    assign masked     = mask_hold_a & mask_hold_b;
+    assign sl_select  = ~masked & (key_hold_a | key_hold_b);
+    assign slb_select = ~masked & ~(key_hold_a & key_hold_b);
     assign sl_in      = {16{drive}} & sl_select;
     assign slb_in     = {16{drive}} & slb_select;
 
-    // match capture, and the operation it belongs to
-    logic [15:0] match_a, match_b;
-    logic        searched_a, searched_b;
-    logic [15:0] valid_a, valid_b;
+    // match capture and the operation it belongs to. The third searched copy is set only when both search
+    // flags agree, so one upset search flag can't report a search in a write or idle cycle.
+    logic [15:0] match_a, match_b, match_c, match_q;
+    logic        searched_a, searched_b, searched_c, searched;
 
-    (* keep *)
-    always_ff @(posedge clk or negedge rst_q_n)
-        if (!rst_q_n) match_a <= 16'h0000;
-        else          match_a <= match;
+    assign match_q  = `MAJORITY(match_a, match_b, match_c);
+    assign searched = `MAJORITY(searched_a, searched_b, searched_c);
 
-    (* keep *)
-    always_ff @(posedge clk or negedge rst_q_n)
-        if (!rst_q_n) match_b <= 16'h0000;
-        else          match_b <= match;
-
-    (* keep *)
-    always_ff @(posedge clk or negedge rst_q_n)
-        if (!rst_q_n) searched_a <= 1'b0;
-        else          searched_a <= search_a;
-
-    (* keep *)
-    always_ff @(posedge clk or negedge rst_q_n)
-        if (!rst_q_n) searched_b <= 1'b0;
-        else          searched_b <= search_b;
+    `VOTED_COPY(match_a, posedge, rst_q_n, 16'h0000, match)
+    `VOTED_COPY(match_b, posedge, rst_q_n, 16'h0000, match)
+    `VOTED_COPY(match_c, posedge, rst_q_n, 16'h0000, match)
+    `VOTED_COPY(searched_a, posedge, rst_q_n, 1'b0, search_a)
+    `VOTED_COPY(searched_b, posedge, rst_q_n, 1'b0, search_b)
+    `VOTED_COPY(searched_c, posedge, rst_q_n, 1'b0, search_a & search_b)
 
     // valid bits: set by a write, cleared by the sweep
-    (* keep *)
-    always_ff @(posedge clk or negedge rst_q_n)
-        if (!rst_q_n)     valid_a <= 16'h0000;
-        else if (write_q) valid_a[write_addr_q] <= !sweep_write_q;
+    logic [15:0] valid_a, valid_b, valid_c, valid, valid_next;
 
-    (* keep *)
-    always_ff @(posedge clk or negedge rst_q_n)
-        if (!rst_q_n)     valid_b <= 16'h0000;
-        else if (write_q) valid_b[write_addr_q] <= !sweep_write_q;
+    assign valid = `MAJORITY(valid_a, valid_b, valid_c);
+
+    always_comb begin
+        valid_next = valid;
+        if (write) valid_next[write_addr] = !sweep_write;
+    end
+
+    `VOTED_COPY(valid_a, posedge, rst_q_n, 16'h0000, valid_next)
+    `VOTED_COPY(valid_b, posedge, rst_q_n, 16'h0000, valid_next)
+    `VOTED_COPY(valid_c, posedge, rst_q_n, 16'h0000, valid_next)
 
     // priority encoder, lowest index first
     logic [15:0] hits;
 
-    assign hits = match_a & match_b & valid_a & valid_b & {16{searched_a & searched_b}};
+    assign hits = match_q & valid & {16{searched}};
     assign hit  = |hits;
 
     always_comb begin
@@ -265,3 +318,6 @@ module cam_ctrl (
     end
 
 endmodule
+
+`undef VOTED_COPY
+`undef MAJORITY
