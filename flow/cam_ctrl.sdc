@@ -25,13 +25,18 @@ foreach {cells from} {dfrtp RESET_B dfrtn RESET_B dfrbp RESET_B dfstp SET_B dfsb
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# array budgets (ns)
+# Array figures, each the limit of a row that the miss bench checks at every corner
+source [file join [file dirname $::env(CAM_CTRL_SDC)] .. scripts limits.tcl]
+set rows [file join [file dirname $::env(CAM_CTRL_SDC)] .. signoff ocotillo.toml]
+set miss         [row_limit $rows resolve max]        ;# slowest miss, also through the ignore stacks alone
+set precharge    [row_limit $rows precharge max]      ;# pre_n falling to the matchline back at 95% of VDD
+set pre_to_match [row_limit $rows pre_to_match min]   ;# pre_n falling to match rising, the macro's least delay
+
+# controller budgets (ns)
 set pre_n_late 0.45    ;# pre_n at the macro, after the falling edge
 set capture    0.25    ;# match pin to the capture flip-flops, setup included
-set sl_lag     0.2     ;# search lines after pre_n, part of the resolve budget
-set miss       3.0     ;# miss through the ignore stacks alone, from pre_n, slowest array corner
+set sl_lag     0.2     ;# search lines after pre_n, as the miss bench drives them
 set release    0.2     ;# pre_n and search lines held after the capture edge
-set precharge  2.5     ;# matchline precharge, pre_n and search lines low before the falling edge
 set write_late 2.0     ;# wordline, data and column select, after the falling edge
 
 # Least clock-low time, 3.7 ns: pre_n, the slowest miss and the capture. The macro works at any duty cycle
@@ -78,12 +83,14 @@ set_output_delay {*}$outside -max [expr {$half - $pre_n_late - $sl_lag}] $search
 
 # pre_n and the search lines return from the rising edge that captures match, and either can move match.
 # The negative minimum delay keeps them at the macro until release after that edge, and the minimum input
-# delay on match below holds the capture flip-flops' hold against it, with the macro's own delay taken as zero.
+# delay on match below holds the capture flip-flops' hold against it, with the macro's least delay from
+# pre_n falling to match rising added.
 set_output_delay {*}$outside -min [expr {-$release}] [list [get_ports pre_n] $search_lines]
 
 # The returns are timed by the latches' own chain rather than by a register, so they get a budget of their
-# own: pre_n and every search line fall early enough to leave the precharge its time before the falling edge.
-set_output_delay {*}$outside -clock_fall -fall -max [expr {$half - $precharge}] -add_delay \
+# own: pre_n and every search line fall at least the precharge time before the falling edge. The output
+# delay is the budget itself, counted back from that edge.
+set_output_delay {*}$outside -clock_fall -fall -max $precharge -add_delay \
     [list [get_ports pre_n] $search_lines]
 
 # When only the drive latches' set moves the evaluate latches' D input (at the falling edge), the evaluate
@@ -96,7 +103,7 @@ set_false_path -hold -through [get_pins {drive_a/RESET_B drive_b/RESET_B}] \
 # the capture budget between it and the rising edge.
 set match_late [expr {$half - $low_least + $pre_n_late + $miss}]
 set_input_delay {*}$outside -clock_fall -max $match_late [get_ports {match[*]}]
-set_input_delay {*}$outside -min $release -add_delay [get_ports {match[*]}]
+set_input_delay {*}$outside -min [expr {$release + $pre_to_match}] -add_delay [get_ports {match[*]}]
 
 # The wordline falls from the rising edge, so it stays high for at least 3 ns of the 5 ns low phase, against
 # the 1.7 ns that a write takes to settle. Data and column select come with it.
