@@ -24,7 +24,7 @@ estimate_parasitics -placement
 
 # insert_buffer crashes when it has to name the buffer itself.
 set count 0
-foreach pin [get_pins {match_a*/CLK match_b*/CLK}] {
+foreach pin [get_pins {match_a*/CLK match_b*/CLK match_c*/CLK}] {
     insert_buffer -buffer_cell sky130_fd_sc_hd__clkbuf_1 -load_pins [get_full_name $pin] \
         -buffer_name capture_clock_$count
     incr count

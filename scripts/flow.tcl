@@ -19,8 +19,13 @@ proc fail {message {log {}}} {
     exit 1
 }
 
-# Registers held twice, as name_a and name_b, with their widths
-set pairs {search 1 key 16 mask 16 evaluate 1 drive 1 match 16 searched 1 valid 16}
+# Registers held in copies name_a, name_b (and name_c), with their widths and number of copies
+set held {
+    search 1 2  key 16 2  mask 16 2  evaluate 1 2  drive 1 2  key_hold 16 2  mask_hold 16 2
+    rst_sync 2 3  sweeping 1 3  sweep_addr 4 3  write 1 3  sweep_write 1 3  write_addr 4 3
+    write_data 16 3  write_cols 16 3  row_fall 16 3  col_fall 16 3  wd 16 3  row_rise 16 3
+    col_rise 16 3  match 16 3  searched 1 3  valid 16 3
+}
 
 foreach variable {FLOW_HOME PDK_ROOT} {
     if {![info exists ::env($variable)] || ![file isdirectory $::env($variable)]} {
@@ -76,16 +81,20 @@ if {[catch {
     fail $message
 }
 
-set problems [flow_check_pairs $flops $pairs]
+set problems [flow_check_copies $flops $held]
 foreach problem $problems {
     puts "flow: $problem"
 }
 if {[llength $problems]} {
-    fail "a register pair is not whole in the final netlist"
+    fail "a held register has lost a copy in the final netlist"
 }
 
-set pair_count [expr {[tcl::mathop::+ {*}[dict values $pairs]]}]
-puts "flow: $pair_count register pairs whole in the final netlist, [dict size $flops] flip-flops in all"
+set pair_count 0
+set triple_count 0
+foreach {name width copies} $held {
+    if {$copies == 2} { incr pair_count $width } else { incr triple_count $width }
+}
+puts "flow: $pair_count pairs and $triple_count triples whole in the final netlist, [dict size $flops] flip-flops and latches in all"
 puts "flow: finished in $seconds s on $cores cores"
 foreach check {setup hold} {
     foreach corner {slow fast} {
@@ -97,3 +106,4 @@ puts "route_drc_violations = [dict get $route drc]"
 puts "route_antenna_violations = [dict get $route antenna]"
 puts "route_violations = [dict get $route total]"
 puts "register_pairs = $pair_count"
+puts "register_triples = $triple_count"

@@ -100,31 +100,45 @@ proc flow_bit_flops {flops bit} {
     return $found
 }
 
-# Checks both flip-flops of every pair, given as {name width ...} for registers name_a and name_b.
-# Returns the problems found, one a line; an empty list means every pair is whole.
-proc flow_check_pairs {flops pairs} {
+# Checks every copy of every held register, given as {name width copies ...} for registers name_a, name_b
+# and, for a triple, name_c. Returns the problems found, one a line; an empty list means every copy stands
+# on its own flip-flop with its own output net.
+proc flow_check_copies {flops registers} {
     set problems {}
-    foreach {name width} $pairs {
+    foreach {name width copies} $registers {
+        set suffixes [lrange {a b c} 0 [expr {$copies - 1}]]
         for {set bit 0} {$bit < $width} {incr bit} {
             set index [expr {$width > 1 ? "\[$bit\]" : ""}]
-            set a [flow_bit_flops $flops ${name}_a$index]
-            set b [flow_bit_flops $flops ${name}_b$index]
-            if {![llength $a] || ![llength $b]} {
-                lappend problems "${name}_a$index or ${name}_b$index has no flip-flop"
+            set missing {}
+            set instances [dict create]
+            set nets [dict create]
+            foreach suffix $suffixes {
+                set found [flow_bit_flops $flops ${name}_$suffix$index]
+                if {![llength $found]} {
+                    lappend missing ${name}_$suffix$index
+                    continue
+                }
+                dict set instances $suffix $found
+                set outputs {}
+                foreach instance $found { lappend outputs {*}[dict get $flops $instance outputs] }
+                dict set nets $suffix [lsort -unique $outputs]
+            }
+            if {[llength $missing]} {
+                lappend problems "[join $missing { and }] [expr {[llength $missing] > 1 ? {have} : {has}}] no flip-flop"
                 continue
             }
-            set nets_a {}
-            set nets_b {}
-            foreach instance $a { lappend nets_a {*}[dict get $flops $instance outputs] }
-            foreach instance $b { lappend nets_b {*}[dict get $flops $instance outputs] }
-            foreach instance $a {
-                if {$instance in $b} {
-                    lappend problems "${name}_a$index and ${name}_b$index share flip-flop $instance"
-                }
-            }
-            foreach net [lsort -unique $nets_a] {
-                if {$net in $nets_b} {
-                    lappend problems "${name}_a$index and ${name}_b$index share output net $net"
+            foreach first $suffixes {
+                foreach second [lrange $suffixes [expr {[lsearch $suffixes $first] + 1}] end] {
+                    foreach instance [dict get $instances $first] {
+                        if {$instance in [dict get $instances $second]} {
+                            lappend problems "${name}_$first$index and ${name}_$second$index share flip-flop $instance"
+                        }
+                    }
+                    foreach net [dict get $nets $first] {
+                        if {$net in [dict get $nets $second]} {
+                            lappend problems "${name}_$first$index and ${name}_$second$index share output net $net"
+                        }
+                    }
                 }
             }
         }

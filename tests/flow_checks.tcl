@@ -55,16 +55,22 @@ expect_error route_no_drc {flow_route_violations [case flow_route_no_drc.json]}
 expect_error route_garbled {flow_route_violations [case flow_route_garbled.json]}
 expect_error route_missing {flow_route_violations [case flow_route_absent.json]}
 
-# register pairs
-set pairs {search 1 key 2}
-expect pairs_whole {flow_check_pairs [flow_read_flops [case flow_flops_whole.rpt]] $pairs} {}
-expect pairs_merged {flow_check_pairs [flow_read_flops [case flow_flops_merged.rpt]] $pairs} \
-    {{key_a[1] or key_b[1] has no flip-flop}}
-expect pairs_shared {flow_check_pairs [flow_read_flops [case flow_flops_shared.rpt]] $pairs} \
+# held registers: pairs and triples
+set pairs {search 1 2 key 2 2}
+expect pairs_whole {flow_check_copies [flow_read_flops [case flow_flops_whole.rpt]] $pairs} {}
+expect pairs_merged {flow_check_copies [flow_read_flops [case flow_flops_merged.rpt]] $pairs} \
+    {{key_b[1] has no flip-flop}}
+expect pairs_shared {flow_check_copies [flow_read_flops [case flow_flops_shared.rpt]] $pairs} \
     {{search_a and search_b share flip-flop search_b$_DFF_PN0_} {search_a and search_b share output net search_a}}
 expect pairs_prefix {flow_bit_flops [flow_read_flops [case flow_flops_prefix.rpt]] {key_a[1]}} {}
 expect pairs_net_name {flow_bit_flops [flow_read_flops [case flow_flops_whole.rpt]] {key_b[1]}} \
     {{key_b[1]$_DFFE_PN0P_}}
+set triples {valid 2 3 sweeping 1 3}
+expect triples_whole {flow_check_copies [flow_read_flops [case flow_flops_triple_whole.rpt]] $triples} {}
+expect triples_third_merged {flow_check_copies [flow_read_flops [case flow_flops_triple_merged.rpt]] $triples} \
+    {{valid_c[1] has no flip-flop} {sweeping_b and sweeping_c have no flip-flop}}
+expect triples_third_shared {flow_check_copies [flow_read_flops [case flow_flops_triple_shared.rpt]] $triples} \
+    {{valid_a[0] and valid_c[0] share flip-flop valid_c[0]$_DFF_PN0_} {valid_a[0] and valid_c[0] share output net valid_a[0]}}
 expect_error pairs_garbled {flow_read_flops [case flow_flops_garbled.rpt]}
 expect_error pairs_empty {flow_read_flops [case flow_flops_empty.rpt]}
 expect_error pairs_missing {flow_read_flops [case flow_flops_absent.rpt]}
