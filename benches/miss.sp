@@ -11,7 +11,7 @@
 VDD vdd 0 {vdd}
 
 * controller pins
-VPRE pre_src 0 pwl(0 0 4.95n 0 5.05n {vdd})
+VPRE pre_src 0 pwl(0 0 4.95n 0 5.05n {vdd} 11.05n {vdd} 11.15n 0)
 XDPRE pre_src pre_n vdd 0 bench_drv
 VWL wl_src 0 0
 XDWL wl_src wl_in vdd 0 bench_drv
@@ -49,68 +49,69 @@ XDCS14 wr_src csel14 vdd 0 bench_drv
 XDWD15 wr_src wd15 vdd 0 bench_drv
 XDCS15 wr_src csel15 vdd 0 bench_drv
 
-* search key, return to zero, 0.2 ns after PRE_N
-VSL0 sl0_src 0 pwl(0 0 5.15n 0 5.25n {(1-stored0)*vdd})
+* search key, return to zero: 0.2 ns after PRE_N rises, and 0.8 ns ahead of its fall so that
+* every compare pull-down is off before precharge starts
+VSL0 sl0_src 0 pwl(0 0 5.15n 0 5.25n {(1-stored0)*vdd} 10.25n {(1-stored0)*vdd} 10.35n 0)
 XDSL0 sl0_src sl0_in vdd 0 bench_drv
-VSLB0 slb0_src 0 pwl(0 0 5.15n 0 5.25n {stored0*vdd})
+VSLB0 slb0_src 0 pwl(0 0 5.15n 0 5.25n {stored0*vdd} 10.25n {stored0*vdd} 10.35n 0)
 XDSLB0 slb0_src slb0_in vdd 0 bench_drv
-VSL1 sl1_src 0 pwl(0 0 5.15n 0 5.25n {vdd})
+VSL1 sl1_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 10.25n {vdd} 10.35n 0)
 XDSL1 sl1_src sl1_in vdd 0 bench_drv
 VSLB1 slb1_src 0 0
 XDSLB1 slb1_src slb1_in vdd 0 bench_drv
 VSL2 sl2_src 0 0
 XDSL2 sl2_src sl2_in vdd 0 bench_drv
-VSLB2 slb2_src 0 pwl(0 0 5.15n 0 5.25n {vdd})
+VSLB2 slb2_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 10.25n {vdd} 10.35n 0)
 XDSLB2 slb2_src slb2_in vdd 0 bench_drv
-VSL3 sl3_src 0 pwl(0 0 5.15n 0 5.25n {vdd})
+VSL3 sl3_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 10.25n {vdd} 10.35n 0)
 XDSL3 sl3_src sl3_in vdd 0 bench_drv
 VSLB3 slb3_src 0 0
 XDSLB3 slb3_src slb3_in vdd 0 bench_drv
 VSL4 sl4_src 0 0
 XDSL4 sl4_src sl4_in vdd 0 bench_drv
-VSLB4 slb4_src 0 pwl(0 0 5.15n 0 5.25n {vdd})
+VSLB4 slb4_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 10.25n {vdd} 10.35n 0)
 XDSLB4 slb4_src slb4_in vdd 0 bench_drv
-VSL5 sl5_src 0 pwl(0 0 5.15n 0 5.25n {vdd})
+VSL5 sl5_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 10.25n {vdd} 10.35n 0)
 XDSL5 sl5_src sl5_in vdd 0 bench_drv
 VSLB5 slb5_src 0 0
 XDSLB5 slb5_src slb5_in vdd 0 bench_drv
-VSL6 sl6_src 0 pwl(0 0 5.15n 0 5.25n {vdd})
+VSL6 sl6_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 10.25n {vdd} 10.35n 0)
 XDSL6 sl6_src sl6_in vdd 0 bench_drv
 VSLB6 slb6_src 0 0
 XDSLB6 slb6_src slb6_in vdd 0 bench_drv
 VSL7 sl7_src 0 0
 XDSL7 sl7_src sl7_in vdd 0 bench_drv
-VSLB7 slb7_src 0 pwl(0 0 5.15n 0 5.25n {vdd})
+VSLB7 slb7_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 10.25n {vdd} 10.35n 0)
 XDSLB7 slb7_src slb7_in vdd 0 bench_drv
-VSL8 sl8_src 0 pwl(0 0 5.15n 0 5.25n {vdd})
+VSL8 sl8_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 10.25n {vdd} 10.35n 0)
 XDSL8 sl8_src sl8_in vdd 0 bench_drv
 VSLB8 slb8_src 0 0
 XDSLB8 slb8_src slb8_in vdd 0 bench_drv
-VSL9 sl9_src 0 pwl(0 0 5.15n 0 5.25n {vdd})
+VSL9 sl9_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 10.25n {vdd} 10.35n 0)
 XDSL9 sl9_src sl9_in vdd 0 bench_drv
 VSLB9 slb9_src 0 0
 XDSLB9 slb9_src slb9_in vdd 0 bench_drv
 VSL10 sl10_src 0 0
 XDSL10 sl10_src sl10_in vdd 0 bench_drv
-VSLB10 slb10_src 0 pwl(0 0 5.15n 0 5.25n {vdd})
+VSLB10 slb10_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 10.25n {vdd} 10.35n 0)
 XDSLB10 slb10_src slb10_in vdd 0 bench_drv
 VSL11 sl11_src 0 0
 XDSL11 sl11_src sl11_in vdd 0 bench_drv
-VSLB11 slb11_src 0 pwl(0 0 5.15n 0 5.25n {vdd})
+VSLB11 slb11_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 10.25n {vdd} 10.35n 0)
 XDSLB11 slb11_src slb11_in vdd 0 bench_drv
-VSL12 sl12_src 0 pwl(0 0 5.15n 0 5.25n {vdd})
+VSL12 sl12_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 10.25n {vdd} 10.35n 0)
 XDSL12 sl12_src sl12_in vdd 0 bench_drv
 VSLB12 slb12_src 0 0
 XDSLB12 slb12_src slb12_in vdd 0 bench_drv
-VSL13 sl13_src 0 pwl(0 0 5.15n 0 5.25n {vdd})
+VSL13 sl13_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 10.25n {vdd} 10.35n 0)
 XDSL13 sl13_src sl13_in vdd 0 bench_drv
 VSLB13 slb13_src 0 0
 XDSLB13 slb13_src slb13_in vdd 0 bench_drv
 VSL14 sl14_src 0 0
 XDSL14 sl14_src sl14_in vdd 0 bench_drv
-VSLB14 slb14_src 0 pwl(0 0 5.15n 0 5.25n {vdd})
+VSLB14 slb14_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 10.25n {vdd} 10.35n 0)
 XDSLB14 slb14_src slb14_in vdd 0 bench_drv
-VSL15 sl15_src 0 pwl(0 0 5.15n 0 5.25n {vdd})
+VSL15 sl15_src 0 pwl(0 0 5.15n 0 5.25n {vdd} 10.25n {vdd} 10.35n 0)
 XDSL15 sl15_src sl15_in vdd 0 bench_drv
 VSLB15 slb15_src 0 0
 XDSLB15 slb15_src slb15_in vdd 0 bench_drv
@@ -165,7 +166,9 @@ let vd = v(vdd)
 let lo = vd - 1.2
 let kat = vd - 0.3
 let vhalf = vd/2
-set vd = $&vd lo = $&lo kat = $&kat vh = $&vhalf
+let ml95 = 0.95*vd
+let mmlow = 0.25*vd
+set vd = $&vd lo = $&lo kat = $&kat vh = $&vhalf ml95 = $&ml95 mmlow = $&mmlow
 dc VKML $lo $vd 0.01
 let ikeep = i(VKML)
 let ipd = -i(EPD)
@@ -178,23 +181,53 @@ meas dc kratio max ratio from=$&ktrip to=$vd
 let keeper_ua = 1e6*ik300
 set keeper_ua = $&keeper_ua keeper_ratio = $&kratio
 
-* stored 1 searched with 0
+* Each polarity gets its own measure names, because a failed measure keeps an old value.
+* The return is timed from the pins: PRE_N's fall to ML at 95% and to MATCH back up, and the
+* fall of bit 0's driven search line to its compare node under 25%.
+
+* stored 1 searched with 0, on SLB
 alterparam stored0=1
 reset
-tran 20p 10n
+tran 20p 14n
 meas tran tres1 trig v(pre_n) val=$vh rise=1 targ v(match) val=$vh fall=1
+meas tran pfall1 when v(pre_n)=$vh fall=1
+meas tran mlup1 when v(x15.xrow.ml)=$ml95 rise=1 td=$&pfall1
+meas tran mrise1 when v(match)=$vh rise=1 td=$&pfall1
+meas tran sfall1 when v(slb0_in)=$vh fall=1
+meas tran mmoff1 when v(x15.xrow.xb0.mm)=$mmlow fall=1 td=$&sfall1
+let precharge1 = mlup1 - pfall1
+let return1 = mrise1 - pfall1
+let lag1 = mmoff1 - sfall1
 set tres1 = $&tres1
+set precharge1 = $&precharge1
+set return1 = $&return1
+set lag1 = $&lag1
 
-* stored 0 searched with 1
+* stored 0 searched with 1, on SL
 alterparam stored0=0
 reset
-tran 20p 10n
+tran 20p 14n
 meas tran tres0 trig v(pre_n) val=$vh rise=1 targ v(match) val=$vh fall=1
+meas tran pfall0 when v(pre_n)=$vh fall=1
+meas tran mlup0 when v(x15.xrow.ml)=$ml95 rise=1 td=$&pfall0
+meas tran mrise0 when v(match)=$vh rise=1 td=$&pfall0
+meas tran sfall0 when v(sl0_in)=$vh fall=1
+meas tran mmoff0 when v(x15.xrow.xb0.mm)=$mmlow fall=1 td=$&sfall0
+let precharge0 = mlup0 - pfall0
+let return0 = mrise0 - pfall0
+let lag0 = mmoff0 - sfall0
 
+* the slower polarity, but the earlier return of MATCH
 let resolve_ns = 1e9*($tres1 + tres0 + abs($tres1 - tres0))/2
+let precharge_ns = 1e9*($precharge1 + precharge0 + abs($precharge1 - precharge0))/2
+let pre_to_match_ns = 1e9*($return1 + return0 - abs($return1 - return0))/2
+let off_lag_ns = 1e9*($lag1 + lag0 + abs($lag1 - lag0))/2
 echo "resolve_ns = $&resolve_ns"
 echo "keeper_ua = $keeper_ua"
 echo "keeper_ratio = $keeper_ratio"
+echo "precharge_ns = $&precharge_ns"
+echo "pre_to_match_ns = $&pre_to_match_ns"
+echo "off_lag_ns = $&off_lag_ns"
 wrdata miss_wave.txt v(pre_n) v(x15.xrow.ml) v(match)
 .endc
 

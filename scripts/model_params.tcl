@@ -13,8 +13,9 @@ namespace eval model {
     # matchline falling in a few hundred picoseconds never sees.
     variable probe_hz 1e10
 
-    # end of the window in which the compare current must settle; the miss bench's search starts at 5 ns
-    variable search_end_ns 15.0
+    # end of the window in which the compare current must settle. The miss bench's search starts at
+    # 5 ns and its search lines return from 10.25 ns, so the window closes before they fall.
+    variable search_end_ns 10.0
 }
 
 # Files

@@ -14,19 +14,40 @@ R1 IN OUT 1
 R1 IN VSS 1e9
 .ends bench_load
 
-* MATCH falls a set time after PRE_N, by stored polarity
+* By stored polarity: MATCH falls a set time after PRE_N rises, ML and MATCH return a set time after
+* it falls, and bit 0's compare node follows its driven search line a set time late
 .subckt row15 PRE_N WL_IN SL_IN0 SL_IN1 SL_IN2 SL_IN3 SL_IN4 SL_IN5 SL_IN6 SL_IN7 SL_IN8
 + SL_IN9 SL_IN10 SL_IN11 SL_IN12 SL_IN13 SL_IN14 SL_IN15 SLB_IN0 SLB_IN1 SLB_IN2 SLB_IN3
 + SLB_IN4 SLB_IN5 SLB_IN6 SLB_IN7 SLB_IN8 SLB_IN9 SLB_IN10 SLB_IN11 SLB_IN12 SLB_IN13
 + SLB_IN14 SLB_IN15 WD0 WD1 WD2 WD3 WD4 WD5 WD6 WD7 WD8 WD9 WD10 WD11 WD12 WD13 WD14 WD15
 + CSEL0 CSEL1 CSEL2 CSEL3 CSEL4 CSEL5 CSEL6 CSEL7 CSEL8 CSEL9 CSEL10 CSEL11 CSEL12 CSEL13
 + CSEL14 CSEL15 MATCH VDDA VDDD VSS
-Xrow MATCH VDDA VSS standin_row
+Xrow PRE_N SL_IN0 SLB_IN0 MATCH VDDA VSS standin_row
 .ends row15
 
-.subckt standin_row MATCH VDD VSS
+.subckt standin_row PRE_N SL_IN0 SLB_IN0 MATCH VDD VSS
 .param delay = {stored0*delay1 + (1 - stored0)*delay0}
-VMATCH MATCH VSS pwl(0 {vdd} {5n + delay - 0.05n} {vdd} {5n + delay + 0.05n} {vdd*(1 - falls)})
+.param precharge = {stored0*precharge1 + (1 - stored0)*precharge0}
+.param rematch = {stored0*rematch1 + (1 - stored0)*rematch0}
+.param ml_top = {stored0*ml_top1 + (1 - stored0)*ml_top0}
+.param returns = {stored0*returns1 + (1 - stored0)*returns0}
+VMATCH fell VSS pwl(0 {vdd} {5n + delay - 0.05n} {vdd} {5n + delay + 0.05n} {vdd*(1 - falls)})
+
+* PRE_N delayed on matched lines, one for ML and one for MATCH
+EPRE pre VSS PRE_N VSS 1
+TML pre VSS pre_ml VSS Z0=50 TD={precharge}
+RML pre_ml VSS 50
+TMATCH pre VSS pre_match VSS Z0=50 TD={rematch}
+RMATCH pre_match VSS 50
+
+* ML dips to 90% while the delayed PRE_N is high, so it passes 95% as PRE_N passes 50%; ml_top
+* scales it down. MATCH comes back up with its own delayed PRE_N.
+EML ml dip VDD VSS {ml_top}
+EDIP dip VSS pre_ml VSS {-0.1*ml_top}
+VRETURNS returns VSS {returns}
+BMATCH MATCH VSS v = v(fell) + (v(VDD) - v(fell))*v(returns)*(1 - v(pre_match)/v(VDD))
+Xb0 SL_IN0 SLB_IN0 VSS standin_bit
+
 * storage nodes, held by the bench's .ic
 Cq0 q0 VSS 1p
 Cqb0 qb0 VSS 1p
@@ -92,7 +113,6 @@ Cq15 q15 VSS 1p
 Cqb15 qb15 VSS 1p
 Cq2_15 q2_15 VSS 1p
 Cq2b15 q2b15 VSS 1p
-CML ml VSS 1p
 .ends standin_row
 
 * keeper as a resistor, first inverter tripping at 1.0 V
@@ -109,3 +129,15 @@ RPD ML VSS {rpulldown}
 .subckt ignore_pd ML Q QB Q2 Q2B VSS
 RIG ML VSS {rignore}
 .ends ignore_pd
+
+* bit 0's compare node: the driven search line, delayed, falling no lower than mm_floor of VDD
+.subckt standin_bit SL SLB VSS
+.param lag = {stored0*lag1 + (1 - stored0)*lag0}
+.param mm_floor = {stored0*mm_floor1 + (1 - stored0)*mm_floor0}
+ESLB line sl_part SLB VSS {stored0}
+ESL sl_part VSS SL VSS {1 - stored0}
+TLAG line VSS late VSS Z0=50 TD={lag}
+RLAG late VSS 50
+EMM mm floor late VSS {1 - mm_floor}
+VFLOOR floor VSS {mm_floor*vdd}
+.ends standin_bit
