@@ -32,15 +32,28 @@ proc level {bit} {
     return [expr {$bit ? "{vdd}" : "0"}]
 }
 
-# One PWL per search-line input: low in precharge, the key bit 0.2 ns after PRE_N rises.
+# Edges of a cycle, ns, as the controller delivers them. PRE_N rises at 5 ns and the key follows it
+# by 0.2 ns. After the capture edge at 10 ns the search lines fall first, and PRE_N 0.8 ns later,
+# so that every compare pull-down is off before precharge starts.
+set pre_rise 5.0
+set search_rise 5.2
+set search_fall 10.3
+set pre_fall 11.1
+
+proc nanoseconds {value} {
+    return [format %.2fn $value]
+}
+
+# One PWL per search-line input: low in precharge, the key bit while evaluate lasts.
 proc search_pwl {keys bit polarity} {
+    global search_rise search_fall
     set points [list 0 0]
     set cycle 0
     foreach key $keys {
         if {[lindex $key $bit] == $polarity} {
             set start [expr {10 * $cycle}]
-            lappend points "[expr {$start + 5.2}]n" 0 "[expr {$start + 5.3}]n" "{vdd}"
-            lappend points "[expr {$start + 10.0}]n" "{vdd}" "[expr {$start + 10.1}]n" 0
+            lappend points [nanoseconds [expr {$start + $search_rise}]] 0 [nanoseconds [expr {$start + $search_rise + 0.1}]] "{vdd}"
+            lappend points [nanoseconds [expr {$start + $search_fall}]] "{vdd}" [nanoseconds [expr {$start + $search_fall + 0.1}]] 0
         }
         incr cycle
     }
@@ -101,7 +114,7 @@ emit ""
 emit "* controller outputs"
 emit "Vidle idle_src 0 0"
 emit "Xdidle idle_src idle vbench 0 bench_drv"
-emit "Vpre pre_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)"
+emit "Vpre pre_src 0 pulse(0 {vdd} [nanoseconds $pre_rise] 100p 100p [nanoseconds [expr {$pre_fall - $pre_rise - 0.1}]] 10n)"
 emit "Xdpre pre_src pre_n vbench 0 bench_drv"
 for {set bit 0} {$bit < 16} {incr bit} {
     emit [wrap [concat Vsl$bit sl_src$bit 0 [search_pwl $keys $bit 1]]]

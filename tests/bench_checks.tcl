@@ -85,3 +85,130 @@ proc expect_none {case figures figure} {
         puts "ok   $case: no $figure"
     }
 }
+
+# Runs a bench's circuit with the stand-in text after its title line and our own transient in place of
+# its control block, and returns the times at which each named pin crosses half of vdd, as a dict of
+# pin to a list of {rise|fall time}, time in ns.
+proc pin_crossings {name bench inserted work pins stop vdd} {
+    set deck {}
+    set control 0
+    foreach line [split [slurp $bench] "\n"] {
+        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        if {$word eq ".control"} {
+            set control 1
+        }
+        if {$control} {
+            if {$word eq ".endc"} {
+                set control 0
+            }
+            continue
+        }
+        if {$word in {.include .tran .end}} {
+            continue
+        }
+        lappend deck $line
+        if {[llength $deck] == 1} {
+            lappend deck $inserted
+        }
+    }
+    set vectors [lmap pin $pins {string cat "v(" $pin ")"}]
+    lappend deck ".control" "set num_threads=1" "tran 10p ${stop}n" "wrdata $name.txt $vectors" ".endc" ".end"
+    set path [file join $work $name.sp]
+    set channel [open $path w]
+    puts $channel [join $deck "\n"]
+    close $channel
+    file delete [file join $work $name.txt]
+    set caller [pwd]
+    cd $work
+    catch {exec ngspice -b $path 2>@1} log
+    cd $caller
+    set channel [open [file join $work $name.log] w]
+    puts $channel $log
+    close $channel
+
+    set table [file join $work $name.txt]
+    if {![file isfile $table]} {
+        error "$name: ngspice wrote no pin table"
+    }
+    set half [expr {$vdd / 2.0}]
+    set crossings [dict create]
+    set previous {}
+    foreach line [split [slurp $table] "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {$fields eq {}} {
+            continue
+        }
+        if {[llength $fields] != 2 * [llength $pins]} {
+            error "$name: a row of the pin table holds [llength $fields] fields"
+        }
+        set time [expr {1e9 * [lindex $fields 0]}]
+        set values [lmap {scale value} $fields {set value}]
+        if {$previous ne {}} {
+            lassign $previous last_time last_values
+            foreach pin $pins before $last_values after $values {
+                if {($before - $half) * ($after - $half) < 0 || ($after == $half && $before != $half)} {
+                    set when [expr {$last_time + ($time - $last_time) * ($half - $before) / ($after - $before)}]
+                    dict lappend crossings $pin [list [expr {$after > $before ? "rise" : "fall"}] $when]
+                }
+            }
+        }
+        set previous [list $time $values]
+    }
+    foreach pin $pins {
+        if {![dict exists $crossings $pin]} {
+            dict set crossings $pin {}
+        }
+    }
+    return $crossings
+}
+
+# The return order in pin crossings: for every fall of the precharge pin, the least time by which the
+# search lines that fell since its rise fell ahead of it (negative when one fell after it), and the
+# least time that precharge lasts before the next rise. Returns {returns lead precharge}, where
+# returns counts the falls that had a search line fall before the next rise.
+proc return_order {crossings pre lines} {
+    set lead {}
+    set precharge {}
+    set returns 0
+    set events [dict get $crossings $pre]
+    for {set index 0} {$index < [llength $events]} {incr index} {
+        lassign [lindex $events $index] kind fall
+        if {$kind ne "fall" || $index == 0} {
+            continue
+        }
+        set rise [lindex $events [expr {$index - 1}] 1]
+        set next [lindex $events [expr {$index + 1}] 1]
+        if {$next ne {}} {
+            lappend precharge [expr {$next - $fall}]
+        }
+        set counted 0
+        foreach line $lines {
+            foreach event [dict get $crossings $line] {
+                lassign $event line_kind time
+                if {$line_kind eq "fall" && $time > $rise && ($next eq {} || $time < $next)} {
+                    lappend lead [expr {$fall - $time}]
+                    set counted 1
+                }
+            }
+        }
+        incr returns $counted
+    }
+    if {$lead eq {} || $precharge eq {}} {
+        return [list $returns {} {}]
+    }
+    return [list $returns [tcl::mathfunc::min {*}$lead] [tcl::mathfunc::min {*}$precharge]]
+}
+
+proc expect_order {case order returns lead precharge} {
+    global failures
+    lassign $order got_returns got_lead got_precharge
+    if {$got_returns != $returns || $got_lead eq {} || abs($got_lead - $lead) > 0.005 ||
+        abs($got_precharge - $precharge) > 0.005} {
+        puts "FAIL $case: $got_returns returns, search lines $got_lead ns ahead of PRE_N, precharge\
+            $got_precharge ns; expected $returns, $lead and $precharge"
+        incr failures
+    } else {
+        puts [format "ok   %s: %d returns, search lines %.3f ns ahead of PRE_N, precharge %.3f ns" \
+            $case $got_returns $got_lead $got_precharge]
+    }
+}

@@ -162,6 +162,26 @@ expect_within power_swapped $figures avg_mw 1.61 1.63
 set figures [run_bench power_stuck_match benches/power.sp [power_row 100 50 {{vdd}}]]
 expect_none power_stuck_match $figures avg_mw
 
+# power bench return order at the pins: every search line falls 0.8 ns ahead of PRE_N, and precharge
+# lasts 3.9 ns before the next evaluate. The same deck with PRE_N falling 0.8 ns earlier must show the
+# search lines falling with it.
+set search_pins {}
+for {set bit 0} {$bit < 16} {incr bit} {
+    lappend search_pins sl_in$bit slb_in$bit
+}
+set power_deck [file join $root benches power.sp]
+set inserted [join [list ".param vdd=$vdd" $fixture [power_row 100 50 0]] "\n"]
+set crossings [pin_crossings power_order $power_deck $inserted $work [concat pre_n $search_pins] 40 $vdd]
+expect_order power_order [return_order $crossings pre_n $search_pins] 3 0.8 3.9
+
+set early [regsub {(Vpre pre_src 0 pulse\(0 \{vdd\} 5\.00n 100p 100p )6\.00n} [slurp $power_deck] {\15.20n}]
+set early_deck [file join $work power_early.sp]
+set channel [open $early_deck w]
+puts $channel $early
+close $channel
+set crossings [pin_crossings power_early $early_deck $inserted $work [concat pre_n $search_pins] 40 $vdd]
+expect_order power_early [return_order $crossings pre_n $search_pins] 3 0.0 4.7
+
 if {$failures} {
     puts "$failures bench check(s) failed"
     exit 1
