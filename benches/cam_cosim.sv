@@ -85,12 +85,12 @@ module cam_cosim (
     );
 
     // The RTL has no delays, so the pins take the output budgets of the controller's constraints: pre_n
-    // leads the search lines by 0.2 ns at the falling edge and trails them by 0.2 ns at the rising edge.
+    // leads the search lines by 0.2 ns at the falling edge and trails them by 0.8 ns at the rising edge.
     // The co-simulation bridge adds the common part of the delays, so only the excess is given here.
     logic        pre_n_pin;
     logic [15:0] wl_en_pin, sl_in_pin, slb_in_pin, wd_pin, csel_pin;
 
-    assign #(0.20, 0.20) pre_n_pin = pre_n;
+    assign #(0.20, 0.80) pre_n_pin = pre_n;
 
     for (genvar i = 0; i < 16; i++) begin : delivery
         assign #(0.40, 0.00) sl_in_pin[i]  = sl_in[i];

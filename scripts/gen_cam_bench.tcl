@@ -123,8 +123,11 @@ foreach input $inputs { set changes($input) {} }
 set reset_release 3.0
 set sweep_first_edge [expr {3 * $period}]
 set offset [expr {$controller ? $sweep_first_edge + $rows * $period : 0.0}]
-# controller output delays at the pins, rising and falling, ns
-set delivered [dict create pre_n {0.5 0.5} sl {0.7 0.3} other {0.3 0.3}]
+# controller output delays at the pins, rising and falling, ns. After the capture edge the search
+# lines fall 0.8 ns ahead of pre_n, more than the 0.7 ns that a compare node may take to turn off,
+# so precharge never fights a pull-down that is still on.
+set delivered [dict create pre_n {0.5 1.1} sl {0.7 0.3} other {0.3 0.3}]
+set pre_n_lag [expr {[lindex [dict get $delivered pre_n] 1] - [lindex [dict get $delivered sl] 1]}]
 
 set checks {}
 set hit_checks {}
@@ -165,7 +168,7 @@ foreach operation $operations {
         }
         search {
             set key [lindex $operation 1]
-            lappend changes(pre_n) $low 1 $next 0
+            lappend changes(pre_n) $low 1 [expr {$next + $pre_n_lag}] 0
             for {set b 0} {$b < $bits} {incr b} {
                 set bit [expr {($key >> $b) & 1}]
                 set line [expr {$bit ? "sl_in$b" : "slb_in$b"}]
@@ -191,7 +194,7 @@ if {!$controller} {
 
 # the host side of the co-simulation: the operation list, one a cycle once ready
 proc write_host {path} {
-    global operations sequence_file target rows all_bits reset_release delivered
+    global operations sequence_file target rows all_bits reset_release delivered pre_n_lag
     set pins {pre_n}
     foreach bus {wl_en sl_in slb_in wd csel} { lappend pins "${bus}_pin" }
     set out {}
@@ -258,7 +261,7 @@ proc write_host {path} {
     lappend out "    );"
     lappend out ""
     lappend out "    // The RTL has no delays, so the pins take the output budgets of the controller's constraints: pre_n"
-    lappend out "    // leads the search lines by 0.2 ns at the falling edge and trails them by 0.2 ns at the rising edge."
+    lappend out "    // leads the search lines by 0.2 ns at the falling edge and trails them by [format %.1f $pre_n_lag] ns at the rising edge."
     lappend out "    // The co-simulation bridge adds the common part of the delays, so only the excess is given here."
     lappend out "    logic        pre_n_pin;"
     lappend out "    logic \[15:0\] wl_en_pin, sl_in_pin, slb_in_pin, wd_pin, csel_pin;"

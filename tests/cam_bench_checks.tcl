@@ -199,6 +199,47 @@ if {[dict exists $figures errors] && [dict get $figures errors] == 0} {
     puts "ok   cam_missing_hit: errors = [expr {[dict exists $figures errors] ? [dict get $figures errors] : {none}}]"
 }
 
+# Return order at the host's pins, in Icarus: in each of the 18 searches every search line falls 0.8 ns
+# ahead of pre_n, and precharge lasts 4.4 ns between searches. A host that drops pre_n 0.5 ns after
+# the edge must show the search lines only 0.2 ns ahead of it.
+proc host_returns {name host} {
+    global root work failures
+    set image [file join $work $name.vvp]
+    if {[catch {exec iverilog -g2012 -s cam_host_returns -o $image [file join $root rtl cam_ctrl.sv] $host \
+            [file join $root tests cases cam_host_returns.sv] 2>@1} message]} {
+        puts "FAIL $name: iverilog: $message"
+        incr failures
+        return {}
+    }
+    if {[catch {exec vvp -n $image 2>@1} log]} {
+        puts "FAIL $name: vvp: $log"
+        incr failures
+        return {}
+    }
+    set figures [dict create]
+    foreach line [split $log "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
+            dict set figures $figure $value
+        }
+    }
+    return $figures
+}
+
+set host [file join $root benches cam_cosim.sv]
+set figures [host_returns cam_host_returns $host]
+expect_near cam_host_returns $figures returns 18 0
+expect_near cam_host_returns $figures lead_ns 0.8 0.005
+expect_near cam_host_returns $figures precharge_ns 4.4 0.005
+
+set early [regsub {assign #\(0\.20, 0\.80\) pre_n_pin} [slurp $host] {assign #(0.20, 0.20) pre_n_pin}]
+set early_host [file join $work cam_cosim_early.sv]
+set channel [open $early_host w]
+puts $channel $early
+close $channel
+set figures [host_returns cam_host_early $early_host]
+expect_near cam_host_early $figures returns 18 0
+expect_near cam_host_early $figures lead_ns 0.2 0.005
+
 if {$failures} {
     puts "$failures cam bench check(s) failed"
     exit 1

@@ -108,6 +108,17 @@ if {[dict exists $figures errors] && [dict get $figures errors] == 0} {
     puts "ok   unit_missing_node: errors = [expr {[dict exists $figures errors] ? [dict get $figures errors] : {none}}]"
 }
 
+# Return order at the pins, through stand-in output stages that turn the bench's sources over: in each
+# of the ten searches every search line falls 0.8 ns ahead of PRE_N, and precharge lasts at least 4.2 ns.
+set search_pins {}
+for {set bit 0} {$bit < 4} {incr bit} {
+    lappend search_pins sl_in$bit slb_in$bit
+}
+set inserted [regsub {R1 INB OUT 1k} [standin {} {}] {B1 OUT VSS v = vdd - v(INB)}]
+set crossings [pin_crossings unit_order [file join $root benches unit.sp] \
+    [join [list ".param vdd=1.8" $inserted] "\n"] $work [concat pre_n $search_pins] 155 1.8]
+expect_order unit_order [return_order $crossings pre_n $search_pins] 10 0.8 4.2
+
 # a garbled operation list must stop the generator
 foreach {case text} {
     unit_bad_row "write 4 0x1 0xf"
