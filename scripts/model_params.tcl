@@ -13,9 +13,8 @@ namespace eval model {
     # matchline falling in a few hundred picoseconds never sees.
     variable probe_hz 1e10
 
-    # end of the window in which the compare current must settle. The miss bench's search starts at
-    # 5 ns and its search lines return from 10.25 ns, so the window closes before they fall.
-    variable search_end_ns 10.0
+    # end of the window in which the compare current must settle; the miss bench's search starts at 5 ns
+    variable search_end_ns 15.0
 }
 
 # Files
@@ -151,6 +150,50 @@ proc model::miss_circuit {text} {
         lappend out $line
     }
     error "the miss bench has no control block"
+}
+
+# Every PWL source held at the level of its first edge. The miss bench returns its search lines and
+# PRE_N after 10 ns, and a slow search line (a weak driver at ss_cold) has not settled by then.
+proc model::first_edge_only {text} {
+    set out {}
+    foreach line [logical_lines $text] {
+        set start [string first "pwl(" [string tolower $line]]
+        if {$start < 0} {
+            lappend out $line
+            continue
+        }
+        set open [expr {$start + 3}]
+        set depth 0
+        set close -1
+        for {set i $open} {$i < [string length $line]} {incr i} {
+            switch -- [string index $line $i] {
+                ( - \{ { incr depth }
+                ) - \} {
+                    incr depth -1
+                    if {$depth == 0} {
+                        set close $i
+                        break
+                    }
+                }
+            }
+        }
+        if {$close < 0} {
+            error "unbalanced pwl: $line"
+        }
+        set points [regexp -all -inline {\S+} [string range $line [expr {$open + 1}] [expr {$close - 1}]]]
+        if {[llength $points] % 2 || [llength $points] < 2} {
+            error "pwl with an odd number of values: $line"
+        }
+        set kept [lrange $points 0 1]
+        foreach {time value} [lrange $points 2 end] {
+            lappend kept $time $value
+            if {$value ne [lindex $kept end-2]} {
+                break
+            }
+        }
+        lappend out "[string range $line 0 $open][join $kept " "][string range $line $close end]"
+    }
+    return [join $out \n]
 }
 
 # ngspice
@@ -462,7 +505,7 @@ proc model::search_deck {files vdd trip} {
     set row [rewire $row Xb0 ml ML0]
     set critical [derive [slurp [dict get $files critical_row]] row15 row15_split ML0]
     set critical [retarget $critical Xrow cam_row_split ML0]
-    set circuit [miss_circuit [slurp [dict get $files miss]]]
+    set circuit [first_edge_only [miss_circuit [slurp [dict get $files miss]]]]
     set circuit [retarget $circuit X15 row15_split hold]
 
     set half [expr {$vdd / 2.0}]

@@ -222,6 +222,26 @@ if {[string first .include $circuit] >= 0 || [string first .control $circuit] >=
 }
 expect_error miss_no_control {model::miss_circuit "* title\nR1 a 0 1\n.end\n"} "no control block"
 
+# the search deck's sources stop at their first edge, continued lines and nested braces included
+set held [model::first_edge_only [join [list \
+    "VSL0 sl0_src 0 pwl(0 0 5.15n 0 5.25n {(1-stored0)*vdd} 10.25n {(1-stored0)*vdd} 10.35n 0)" \
+    "VPRE pre_src 0 PWL(0 0 4.95n 0 5.05n {vdd}" "+ 11.05n {vdd} 11.15n 0)" "VSLB1 slb1_src 0 0"] \n]]
+set want [join [list "VSL0 sl0_src 0 pwl(0 0 5.15n 0 5.25n {(1-stored0)*vdd})" \
+    "VPRE pre_src 0 PWL(0 0 4.95n 0 5.05n {vdd})" "VSLB1 slb1_src 0 0"] \n]
+if {$held ne $want} {
+    fail first_edge_only $held
+} else {
+    pass first_edge_only "three sources, two of them cut after their rise"
+}
+set returned [model::first_edge_only $circuit]
+if {[regexp {10\.35n|11\.15n} $returned] || ![regexp {5\.25n \{vdd\}\)} $returned]} {
+    fail first_edge_miss "the miss bench's returns are left in, or its rises cut"
+} else {
+    pass first_edge_miss "the miss bench's search lines and PRE_N stay up"
+}
+expect_error first_edge_unbalanced {model::first_edge_only "V1 a 0 pwl(0 0 1n \{vdd 2n 0"} "unbalanced"
+expect_error first_edge_odd {model::first_edge_only "V1 a 0 pwl(0 0 1n)"} "odd number"
+
 set files [model::files /corner/header.spice /corner/cells.spice]
 set deck [split [model::transistor_deck $files] \n]
 if {[lrange $deck 1 2] ne {{.include /corner/header.spice} {.include /corner/cells.spice}} ||
