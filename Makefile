@@ -71,8 +71,8 @@ benches/power.sp: scripts/gen_power_stimulus.tcl scripts/tile_ports.tcl
 benches/standby.sp: scripts/gen_standby.tcl scripts/spice_text.tcl
 	$(TCLSH) scripts/gen_standby.tcl
 
-# whole CAM at typical
-cam: netlists
+# whole CAM at typical, on the drawn cells
+cam: netlists layout
 	$(SIGNOFF) sim signoff/ocotillo.toml cam --corner tt
 
 # real-number model with its one-bit-miss testbench
