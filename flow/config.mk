@@ -17,9 +17,10 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# The four-input OR and NOR take 0.9 ns or more at the slow corner, so synthesis builds from smaller gates
-WIDE_OR = or4 or4b or4bb nor4 nor4b nor4bb
-export DONT_USE_CELLS += $(foreach cell,$(WIDE_OR),$(foreach size,1 2 4,sky130_fd_sc_hd__$(cell)_$(size)))
+# The four-input OR and NOR take 0.9 ns or more at the slow corner, and the majority gate 0.75 to 1.2 ns in
+# the voters of the write outputs, so synthesis builds them from smaller gates
+SLOW_GATES = or4 or4b or4bb nor4 nor4b nor4bb maj3
+export DONT_USE_CELLS += $(foreach cell,$(SLOW_GATES),$(foreach size,1 2 4,sky130_fd_sc_hd__$(cell)_$(size)))
 
 # floorplan and placement. The ports are not buffered, because match has 0.25 ns from its pin into the
 # capture flip-flops and an input buffer takes about 0.2 ns of it at the slow corner.
@@ -29,6 +30,9 @@ export PLACE_DENSITY = 0.60
 
 # Timing is repaired once the clock tree is built, against the port budgets that follow it
 export HOLD_SLACK_MARGIN = 0.05
+# Routing costs the write outputs up to 0.2 ns against their placed timing at the slow corner, so timing is
+# repaired with that much in hand
+export SETUP_SLACK_MARGIN = 0.3
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_DIR)/flow/post_cts.tcl
 

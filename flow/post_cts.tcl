@@ -17,15 +17,15 @@ foreach net_name {latch_set_n_a latch_set_n_b} {
 }
 estimate_parasitics -placement
 
-# The match capture flip-flops each take their clock through one more buffer. The array's match settles
-# only 0.25 ns before the mean clock at the registers, which is less than the flip-flops' own setup at the
-# slow corner, so the capture is moved later by about a buffer (0.25 ns slow, 0.08 ns fast). The hold check
-# on match keeps the fast corner's share of it in bounds.
+# The match capture flip-flops each take their clock through a clock delay buffer. The array's match
+# settles only 0.25 ns before the mean clock at the registers, which is less than the flip-flops' own setup
+# at the slow corner, so the capture is moved later (about 0.3 ns slow, 0.11 ns fast). The hold check on
+# match, which counts the macro's least delay from pre_n to match, keeps the fast corner's share in bounds.
 
 # insert_buffer crashes when it has to name the buffer itself.
 set count 0
 foreach pin [get_pins {match_a*/CLK match_b*/CLK match_c*/CLK}] {
-    insert_buffer -buffer_cell sky130_fd_sc_hd__clkbuf_1 -load_pins [get_full_name $pin] \
+    insert_buffer -buffer_cell sky130_fd_sc_hd__clkdlybuf4s18_1 -load_pins [get_full_name $pin] \
         -buffer_name capture_clock_$count
     incr count
 }

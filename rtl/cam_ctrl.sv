@@ -156,43 +156,36 @@ module cam_ctrl (
     `VOTED_COPY(write_cols_b, posedge, rst_q_n, 16'h0000, write_cols_next)
     `VOTED_COPY(write_cols_c, posedge, rst_q_n, 16'h0000, write_cols_next)
 
-    // Data reaches the bitlines at the falling edge with the wordline, and stays until the next write's
-    // falling edge, so a falling wordline meets only its own data or the no-write state. The wordline and
-    // column selects toggle at the falling edge and are undone by the copy taken at the rising edge.
-    logic [15:0] row_fall_a, row_fall_b, row_fall_c, row_fall, row_fall_next;
-    logic [15:0] col_fall_a, col_fall_b, col_fall_c, col_fall, col_fall_next;
+    // Write data reaches the bitlines at the falling edge and stays until the next write's falling edge, so
+    // a falling wordline meets only its own data or the no-write state.
     logic [15:0] wd_a, wd_b, wd_c, wd_next;
-    logic [15:0] row_rise_a, row_rise_b, row_rise_c, row_rise;
-    logic [15:0] col_rise_a, col_rise_b, col_rise_c, col_rise;
 
-    assign row_fall = `MAJORITY(row_fall_a, row_fall_b, row_fall_c);
-    assign col_fall = `MAJORITY(col_fall_a, col_fall_b, col_fall_c);
-    assign wd       = `MAJORITY(wd_a, wd_b, wd_c);
-    assign row_rise = `MAJORITY(row_rise_a, row_rise_b, row_rise_c);
-    assign col_rise = `MAJORITY(col_rise_a, col_rise_b, col_rise_c);
+    assign wd      = `MAJORITY(wd_a, wd_b, wd_c);
+    assign wd_next = write ? write_data : wd;
 
-    assign row_fall_next = write ? row_fall ^ (16'h0001 << write_addr) : row_fall;
-    assign col_fall_next = write ? col_fall ^ write_cols : col_fall;
-    assign wd_next       = write ? write_data : wd;
-
-    `VOTED_COPY(row_fall_a, negedge, rst_q_n, 16'h0000, row_fall_next)
-    `VOTED_COPY(row_fall_b, negedge, rst_q_n, 16'h0000, row_fall_next)
-    `VOTED_COPY(row_fall_c, negedge, rst_q_n, 16'h0000, row_fall_next)
-    `VOTED_COPY(col_fall_a, negedge, rst_q_n, 16'h0000, col_fall_next)
-    `VOTED_COPY(col_fall_b, negedge, rst_q_n, 16'h0000, col_fall_next)
-    `VOTED_COPY(col_fall_c, negedge, rst_q_n, 16'h0000, col_fall_next)
     `VOTED_COPY(wd_a, negedge, rst_q_n, 16'h0000, wd_next)
     `VOTED_COPY(wd_b, negedge, rst_q_n, 16'h0000, wd_next)
     `VOTED_COPY(wd_c, negedge, rst_q_n, 16'h0000, wd_next)
-    `VOTED_COPY(row_rise_a, posedge, rst_q_n, 16'h0000, row_fall)
-    `VOTED_COPY(row_rise_b, posedge, rst_q_n, 16'h0000, row_fall)
-    `VOTED_COPY(row_rise_c, posedge, rst_q_n, 16'h0000, row_fall)
-    `VOTED_COPY(col_rise_a, posedge, rst_q_n, 16'h0000, col_fall)
-    `VOTED_COPY(col_rise_b, posedge, rst_q_n, 16'h0000, col_fall)
-    `VOTED_COPY(col_rise_c, posedge, rst_q_n, 16'h0000, col_fall)
 
-    assign wl_en = row_fall ^ row_rise;
-    assign csel  = col_fall ^ col_rise;
+    // Wordline and column selects. The row and columns of the write are latched while the clock is high,
+    // and the vote of the three latches is gated by the low clock, so the wordline and column selects rise
+    // and fall with the clock itself and no register or vote sits between the falling edge and the pins.
+    // The latches close at the falling edge, so the selects can't move while the gate is open.
+    logic [15:0] row_next, col_next;
+    logic [15:0] row_hold_a, row_hold_b, row_hold_c, col_hold_a, col_hold_b, col_hold_c;
+
+    assign row_next = write ? 16'h0001 << write_addr : 16'h0000;
+    assign col_next = write ? write_cols : 16'h0000;
+
+    (* keep *) always_latch if (clk) row_hold_a <= row_next;
+    (* keep *) always_latch if (clk) row_hold_b <= row_next;
+    (* keep *) always_latch if (clk) row_hold_c <= row_next;
+    (* keep *) always_latch if (clk) col_hold_a <= col_next;
+    (* keep *) always_latch if (clk) col_hold_b <= col_next;
+    (* keep *) always_latch if (clk) col_hold_c <= col_next;
+
+    assign wl_en = `MAJORITY(row_hold_a, row_hold_b, row_hold_c) & {16{!clk}};
+    assign csel  = `MAJORITY(col_hold_a, col_hold_b, col_hold_c) & {16{!clk}};
 
     // Evaluate and drive latches. Each is set straight from the clock pin while the clock is low in a search
     // cycle, so no clock tree and no clock-to-output delay sit before the rise of pre_n or the search lines.
@@ -254,17 +247,16 @@ module cam_ctrl (
     assign pre_n = !(evaluate_a_n & evaluate_b_n);
 
     // Search-line selects. The key and mask pairs take the next request at the same rising edge at which
-    // drive starts to fall, so the selects are held in latches that open only once drive is low and close
-    // at the falling edge. A line whose select changes can then never pulse after the capture edge.
-    logic        hold_open;
+    // drive starts to fall, so the selects are held in latches that are open only while drive is low. A
+    // line whose select changes can then never pulse after the capture edge. The latches are enabled by
+    // drive rather than by a gated clock, because clock-tree synthesis would balance the whole register
+    // tree against such a gate.
     logic [15:0] key_hold_a, key_hold_b, mask_hold_a, mask_hold_b;
 
-    assign hold_open = clk & !drive;
-
-    (* keep *) always_latch if (hold_open) key_hold_a  <= key_a;
-    (* keep *) always_latch if (hold_open) key_hold_b  <= key_b;
-    (* keep *) always_latch if (hold_open) mask_hold_a <= mask_a;
-    (* keep *) always_latch if (hold_open) mask_hold_b <= mask_b;
+    (* keep *) always_latch if (!drive) key_hold_a  <= key_a;
+    (* keep *) always_latch if (!drive) key_hold_b  <= key_b;
+    (* keep *) always_latch if (!drive) mask_hold_a <= mask_a;
+    (* keep *) always_latch if (!drive) mask_hold_b <= mask_b;
 
     // A disagreeing key pair drives both lines, so the bit misses; a bit is masked only if both masks say so.
     logic [15:0] masked;

@@ -23,8 +23,8 @@ proc fail {message {log {}}} {
 set held {
     search 1 2  key 16 2  mask 16 2  evaluate 1 2  drive 1 2  key_hold 16 2  mask_hold 16 2
     rst_sync 2 3  sweeping 1 3  sweep_addr 4 3  write 1 3  sweep_write 1 3  write_addr 4 3
-    write_data 16 3  write_cols 16 3  row_fall 16 3  col_fall 16 3  wd 16 3  row_rise 16 3
-    col_rise 16 3  match 16 3  searched 1 3  valid 16 3
+    write_data 16 3  write_cols 16 3  wd 16 3  row_hold 16 3  col_hold 16 3  match 16 3
+    searched 1 3  valid 16 3
 }
 
 foreach variable {FLOW_HOME PDK_ROOT} {
@@ -75,6 +75,9 @@ if {[catch {
         }
         dict set slack $check worst [flow_worst_slack $paths]
     }
+    foreach corner {slow fast} {
+        dict set required $corner [flow_required_time [file join $reports final_precharge_$corner.rpt]]
+    }
     set route [flow_route_violations [file join $logs 5_2_route.json]]
     set flops [flow_read_flops [file join $reports final_flops.rpt]]
 } message]} {
@@ -101,6 +104,10 @@ foreach check {setup hold} {
         puts "${check}_slack_${corner}_ns = [dict get $slack $check $corner]"
     }
     puts "${check}_slack_ns = [dict get $slack $check worst]"
+}
+# The precharge check's required time, from the clock source, so that a change of budget shows
+foreach corner {slow fast} {
+    puts "precharge_required_${corner}_ns = [dict get $required $corner]"
 }
 puts "route_drc_violations = [dict get $route drc]"
 puts "route_antenna_violations = [dict get $route antenna]"

@@ -50,6 +50,13 @@ foreach corner {slow fast} {
     report_checks -path_delay min -scenes $corner -digits 3 -from $drive_latches -to $evaluate_inputs >> $file
 }
 
+# The precharge check alone: the last fall of pre_n or a search line, against the falling edge less the
+# precharge budget
+foreach corner {slow fast} {
+    report_checks -path_delay max -scenes $corner -digits 3 -fall_to [list [get_ports pre_n] $search_lines] \
+        > $reports/final_precharge_$corner.rpt
+}
+
 # every flip-flop with the nets on its outputs
 set channel [open $reports/final_flops.rpt w]
 foreach inst [[ord::get_db_block] getInsts] {

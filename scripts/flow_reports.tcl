@@ -145,3 +145,18 @@ proc flow_check_copies {flops registers} {
     }
     return $problems
 }
+
+# Data required time of the first path in a path report, in ns
+proc flow_required_time {path} {
+    set text [flow_read $path]
+    if {![regexp -line {^Startpoint: } $text]} {
+        error "no path in $path"
+    }
+    if {![regexp -line {^\s*(\S+)\s+data required time\s*$} $text -> required]} {
+        error "no required time in $path"
+    }
+    if {![string is double -strict $required]} {
+        error "unreadable required time '$required' in $path"
+    }
+    return $required
+}

@@ -1,10 +1,11 @@
 # Limits of the specification's rows, read from a signoff configuration and the files it includes
 
 # The value of key (min or max) of the [[spec]] row called name. A row that is missing, given twice or
-# without that key, or a value that is not a number, raises an error.
-proc row_limit {config name key} {
+# without that key, or a value that is not a number, raises an error. Included files are found from the
+# project's root, by default the folder above the configuration's own.
+proc row_limit {config name key {root {}}} {
     set found {}
-    foreach path [limits_files $config] {
+    foreach path [limits_files $config $root] {
         set channel [open $path]
         set lines [split [read $channel] \n]
         close $channel
@@ -39,8 +40,10 @@ proc row_limit {config name key} {
 }
 
 # The configuration and every file that it includes, by paths relative to the project's root
-proc limits_files {config} {
-    set root [file dirname [file dirname [file normalize $config]]]
+proc limits_files {config root} {
+    if {$root eq {}} {
+        set root [file dirname [file dirname [file normalize $config]]]
+    }
     set channel [open $config]
     set text [read $channel]
     close $channel

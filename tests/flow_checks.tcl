@@ -4,6 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 source [file join $root scripts flow_reports.tcl]
+source [file join $root scripts limits.tcl]
 
 set passed 0
 set failed 0
@@ -46,6 +47,27 @@ expect_error slack_no_path {flow_worst_slack [list [case flow_slack_none.rpt]]}
 expect_error slack_garbled {flow_worst_slack [list [case flow_slack_garbled.rpt]]}
 expect_error slack_cut {flow_worst_slack [list [case flow_slack_cut.rpt]]}
 expect_error slack_nothing_given {flow_worst_slack {}}
+
+# limits of the rows that the constraints take, from a configuration and the file it includes
+set limits [case limits_project.toml]
+expect limit_own_row {row_limit $limits precharge max $root} 1.5
+expect limit_min {row_limit $limits pre_to_match min $root} 0.35
+expect limit_max_beside_min {row_limit $limits pre_to_match max $root} 4
+expect limit_included_row {row_limit $limits resolve max $root} 3.0
+expect_error limit_missing_row {row_limit $limits off_lag max $root}
+expect_error limit_missing_key {row_limit $limits precharge min $root}
+expect_error limit_twice {row_limit $limits twice max $root}
+expect_error limit_garbled {row_limit $limits garbled max $root}
+expect_error limit_missing_file {row_limit [case limits_absent.toml] precharge max $root}
+expect limit_project_rows {list [row_limit [file join $root signoff ocotillo.toml] precharge max] \
+    [row_limit [file join $root signoff ocotillo.toml] resolve max]} {1.5 3.0}
+
+# required time of the precharge check: the first path's, which the arrival does not replace
+expect required_time {flow_required_time [case flow_precharge.rpt]} 4.774
+expect_error required_garbled {flow_required_time [case flow_precharge_garbled.rpt]}
+expect_error required_missing_line {flow_required_time [case flow_precharge_no_required.rpt]}
+expect_error required_no_path {flow_required_time [case flow_slack_none.rpt]}
+expect_error required_missing {flow_required_time [case flow_precharge_absent.rpt]}
 
 # routing: the final value of each metric, not an iteration's or an earlier check's
 expect route_drc {dict get [flow_route_violations [case flow_route.json]] drc} 2
