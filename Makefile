@@ -101,6 +101,7 @@ unit: netlists
 	$(TCLSH) tests/ports_checks.tcl
 	$(TCLSH) tests/model_checks.tcl
 	$(TCLSH) tests/flow_checks.tcl
+	$(TCLSH) tests/cone_checks.tcl
 	$(TCLSH) tests/ctrl_checks.tcl
 	$(PYTHON) -m pytest -q tests
 
