@@ -3,6 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts flow_reports.tcl]
+source [file join $root scripts cone_bench.tcl]
 
 proc fail {message {log {}}} {
     puts "flow: $message"
@@ -27,7 +28,7 @@ foreach variable {FLOW_HOME PDK_ROOT} {
         fail "$variable does not name a folder"
     }
 }
-foreach tool {make openroad yosys} {
+foreach tool {make openroad yosys ngspice} {
     if {[auto_execok $tool] eq ""} {
         fail "$tool is not on the path"
     }
@@ -84,9 +85,16 @@ if {[llength $problems]} {
     fail "a register pair is not whole in the final netlist"
 }
 
+# Return order at transistor level, both corners side by side on one core each
+set start [clock seconds]
+if {[catch {cone::flow_bench $root $make} cone_figures]} {
+    fail "the return cone failed: $cone_figures"
+}
+set cone_seconds [expr {[clock seconds] - $start}]
+
 set pair_count [expr {[tcl::mathop::+ {*}[dict values $pairs]]}]
 puts "flow: $pair_count register pairs whole in the final netlist, [dict size $flops] flip-flops in all"
-puts "flow: finished in $seconds s on $cores cores"
+puts "flow: finished in $seconds s on $cores cores, and the return cone in $cone_seconds s"
 foreach check {setup hold} {
     foreach corner {slow fast} {
         puts "${check}_slack_${corner}_ns = [dict get $slack $check $corner]"
@@ -97,3 +105,4 @@ puts "route_drc_violations = [dict get $route drc]"
 puts "route_antenna_violations = [dict get $route antenna]"
 puts "route_violations = [dict get $route total]"
 puts "register_pairs = $pair_count"
+cone::report $cone_figures
