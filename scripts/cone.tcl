@@ -1198,6 +1198,7 @@ proc cone::device_sizes {kit cells} {
 proc cone::trim_fet_models {path sizes} {
     set out {}
     set found [dict create]
+    set present [dict create]
     set inside 0
     set card {}
     foreach line [concat [split [slurp $path] \n] {{}}] {
@@ -1214,6 +1215,9 @@ proc cone::trim_fet_models {path sizes} {
         }
         if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> model]} {
             set inside [dict exists $sizes $model]
+            if {$inside} {
+                dict set present $model 1
+            }
         }
         if {!$inside} continue
         if {[regexp -nocase {^\.model\s} $line]} {
@@ -1225,7 +1229,12 @@ proc cone::trim_fet_models {path sizes} {
             set inside 0
         }
     }
-    return [list [join $out \n] [dict keys $found]]
+    foreach model [dict keys $present] {
+        if {![dict exists $found $model]} {
+            error "no bin of $model in $path fits its sizes"
+        }
+    }
+    return [join $out \n]
 }
 
 # Whether any of the sizes falls in a model card's bin
@@ -1276,7 +1285,7 @@ proc cone::write_models {library section sizes path} {
         if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> file]} {
             set file [file join $directory $file]
             if {[file tail $file] eq "models_fet.spice"} {
-                lassign [trim_fet_models $file $sizes] text found
+                set text [trim_fet_models $file $sizes]
                 set copy [file rootname $path]_fet.spice
                 spill $copy $text\n
                 set line ".include \"[file normalize $copy]\""

@@ -208,6 +208,9 @@ set inverter_sizes [cone::device_sizes $kit sky130_fd_sc_hd__inv_1]
 expect inverter_sizes {set inverter_sizes} {sky130_fd_pr__nfet_01v8 {{6.5e-7 1.5e-7}} sky130_fd_pr__pfet_01v8_hvt {{1e-6 1.5e-7}}}
 cone::write_models $model_library ss $inverter_sizes [file join $work models_ss.spice]
 expect trimmed_bins {regexp -all -line {^\.model} [cone::slurp [file join $work models_ss_fet.spice]]} 3
+expect_error models_no_bin {cone::trim_fet_models \
+    $::env(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_fet.spice \
+    {sky130_fd_pr__nfet_01v8 {{1e-9 1e-9}}}} "no bin of sky130_fd_pr__nfet_01v8"
 expect_error models_no_section {cone::write_models $model_library nokit $inverter_sizes \
     [file join $work models_nokit.spice]} "no section nokit"
 expect_error device_unread {cone::device_sizes [dict create odd [dict create text \
