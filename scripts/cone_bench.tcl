@@ -9,7 +9,8 @@ namespace eval cone {
     variable reset rst_n
     variable driver sky130_fd_sc_hd__buf_2
 
-    # Flip-flops at the edge of the cone, by register name
+    # The flip-flops at the edge of the cone stay in the deck, so that their clock-to-output comes from the
+    # simulated clock tree. Their data inputs are bench sources, set by register name.
     variable roles {
         {^key_[a-z]+\[([0-9]+)\]$} key
         {^mask_[a-z]+\[([0-9]+)\]$} mask
