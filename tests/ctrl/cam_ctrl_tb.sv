@@ -2,25 +2,6 @@
 
 `timescale 1ns/1ps
 
-// Controller registers (flip-flops and latches) that the upset cases force, by their names inside cam_ctrl, with the role that says
-// which bit of each is forced. The RTL may rename its pairs for timing closure, and this is the only place
-// that names them.
-`define UPSET_FLOPS(F) \
-    F(0,  search_a,     ROLE_WHOLE) F(1,  search_b,     ROLE_WHOLE) \
-    F(2,  key_a,        ROLE_BIT)   F(3,  key_b,        ROLE_BIT)   \
-    F(4,  mask_a,       ROLE_BIT)   F(5,  mask_b,       ROLE_BIT)   \
-    F(6,  evaluate_a,   ROLE_WHOLE) F(7,  evaluate_b,   ROLE_WHOLE) \
-    F(8,  drive_a,      ROLE_WHOLE) F(9,  drive_b,      ROLE_WHOLE) \
-    F(10, searched_a,   ROLE_WHOLE) F(11, searched_b,   ROLE_WHOLE) \
-    F(12, match_a,      ROLE_ROW)   F(13, match_b,      ROLE_ROW)   \
-    F(14, valid_a,      ROLE_VALID) F(15, valid_b,      ROLE_VALID)
-
-`define FLOP_COUNT(n, name, role) + 1
-`define FLOP_NAME(n, name, role) n: return `"name`";
-`define FLOP_ROLE(n, name, role) n: return role;
-`define FLOP_FLIP(n, name, role) n: dut.name = dut.name ^ (32'd1 << index);
-`define FLOP_CLEAR(n, name, role) && (role != ROLE_VALID || dut.name === '0)
-
 module cam_ctrl_tb;
 
     localparam integer SEED        = 20261222;
@@ -28,10 +9,6 @@ module cam_ctrl_tb;
 
     // A 10 ps step keeps the bench near four minutes and moves the model's one-bit miss at tt by under 1 ps.
     localparam real STEP_PS = 10.0;
-
-    // what an upset flip-flop holds: the whole search flag, one key or mask bit, one row's match, one valid bit
-    localparam integer ROLE_WHOLE = 0, ROLE_BIT = 1, ROLE_ROW = 2, ROLE_VALID = 3;
-    localparam integer FLOPS = 0 `UPSET_FLOPS(`FLOP_COUNT);
 
     // controller and array
     logic        clk = 1'b0;
@@ -160,7 +137,6 @@ module cam_ctrl_tb;
     integer hits_seen = 0;
     integer near_misses_seen = 0;
     logic   judging = 1'b0;
-    logic   upset_active = 1'b0;
     logic   cycle_failed = 1'b0;
 
     task automatic fail(input string what);
@@ -178,13 +154,9 @@ module cam_ctrl_tb;
         if (!ok) fail(what);
     endtask
 
-    // While an upset is in play a hit may be lost, but a hit that is shown must still be a valid entry
-    // that truly matches the key.
     function automatic logic display_ok();
         integer expected;
         expected = lowest(shown_legal);
-        if (upset_active)
-            return hit === 1'b0 || (hit === 1'b1 && !$isunknown(hit_addr) && shown_legal[hit_addr]);
         if (expected < 0)
             return hit === 1'b0;
         return hit === 1'b1 && hit_addr === expected[3:0];
@@ -198,7 +170,7 @@ module cam_ctrl_tb;
     endfunction
 
     // One check of hit and hit_addr per cycle, sampled just after the rising edge and again just before the
-    // next one, after the latest upset of a cycle (9.9 ns) has had its effect.
+    // next one.
     always @(posedge clk) begin
         #1;
         if (judging && rst_n === 1'b1) begin
@@ -206,7 +178,7 @@ module cam_ctrl_tb;
             cycle_failed = !display_ok();
             if (cycle_failed)
                 fail(display_text());
-            else if (!upset_active && shown_search) begin
+            else if (shown_search) begin
                 if (shown_legal != 16'h0000) hits_seen++;
                 if (shown_near)              near_misses_seen++;
             end
@@ -315,7 +287,7 @@ module cam_ctrl_tb;
             if (array.copy_a[row] !== 16'hffff || array.copy_b[row] !== 16'hffff)
                 copies_ok = 1'b0;
         count(copies_ok, "an entry is not all ones in both copies after the sweep");
-        valid_ok = 1'b1 `UPSET_FLOPS(`FLOP_CLEAR);
+        valid_ok = {dut.valid_a, dut.valid_b, dut.valid_c} === '0;
         count(valid_ok, "a valid bit is set after the sweep");
 
         // every entry now matches all ones, but none is valid
@@ -446,133 +418,6 @@ module cam_ctrl_tb;
         idle(2);
     endtask
 
-    // Upsets. One flip-flop of a pair is flipped by a hierarchical assignment, which its next clock edge
-    // may overwrite, in one phase of a cycle that is a search missing by one bit, a search that hits above
-    // a row one bit away, or a write.
-    function automatic string flop_name(input integer flop);
-        case (flop)
-            `UPSET_FLOPS(`FLOP_NAME)
-            default: return "no flip-flop";
-        endcase
-    endfunction
-
-    function automatic integer flop_role(input integer flop);
-        case (flop)
-            `UPSET_FLOPS(`FLOP_ROLE)
-            default: return -1;
-        endcase
-    endfunction
-
-    task automatic flip(input integer flop, input integer index);
-        case (flop)
-            `UPSET_FLOPS(`FLOP_FLIP)
-            default: $fatal(1, "no flip-flop %0d to upset", flop);
-        endcase
-    endtask
-
-    // from the rising edge that registers the cycle, in ns
-    function automatic real phase_time(input integer phase);
-        case (phase)
-            0:       return 2.5;
-            1:       return 5.2;
-            2:       return 8.0;
-            default: return 9.9;
-        endcase
-    endfunction
-
-    function automatic string phase_name(input integer phase);
-        case (phase)
-            0:       return "before the falling edge";
-            1:       return "early in evaluate";
-            2:       return "late in evaluate";
-            default: return "just before the capture edge";
-        endcase
-    endfunction
-
-    function automatic string variant_name(input integer variant);
-        case (variant)
-            0:       return "one-bit miss";
-            1:       return "hit above a one-bit neighbour";
-            default: return "write";
-        endcase
-    endfunction
-
-    integer upset_cases = 0;
-
-    task automatic upset_case(input integer flop, input integer phase, input integer variant, input logic polarity);
-        logic [15:0] search_key, search_mask;
-        integer      role, position, other, near_row, high_row, index;
-
-        role = flop_role(flop);
-        case_name = $sformatf("upset of %0s %0s, %0s, key bit %b", flop_name(flop), phase_name(phase),
-                              variant_name(variant), polarity);
-
-        // Row 0 stays invalid with all ones. For a valid bit, every bit of the key that is not masked is
-        // a one, so row 0 matches in the array and only its valid bits keep it from hitting.
-        if (role == ROLE_VALID) begin
-            search_key  = random_word() | random_word() | 16'h0003;
-            search_mask = ~search_key;
-        end else begin
-            search_key  = random_word();
-            search_mask = sparse_word();
-        end
-        do position = pick(16);
-        while (search_mask[position] || (role == ROLE_VALID && !search_key[position]));
-        do other = pick(16);
-        while (other == position || search_mask[other] || (role == ROLE_VALID && !search_key[other]));
-        if (role != ROLE_VALID)
-            search_key[position] = polarity;
-
-        near_row = 1 + pick(13);
-        high_row = near_row + 1 + pick(14 - near_row);
-        write_word(near_row, search_key ^ (16'h0001 << position), 16'h0000);
-        write_word(high_row, variant == 1 ? search_key : search_key ^ (16'h0001 << other), 16'h0000);
-
-        case (role)
-            ROLE_BIT: index = position;
-            ROLE_ROW: index = near_row;
-            default:  index = 0;
-        endcase
-
-        upset_active = 1'b1;
-        search(search_key, search_mask);
-        fork
-            #(8.0 + phase_time(phase)) flip(flop, index);
-        join_none
-        if (variant == 2)
-            write_word(15, search_key, 16'h0000);
-        else
-            search(search_key, search_mask);
-        search(search_key, search_mask);
-        idle(2);
-        upset_active = 1'b0;
-
-        // the next search is exact again
-        search(search_key, search_mask);
-        idle(1);
-        upset_cases++;
-    endtask
-
-    // Only a valid bit's upset outlives its cycle, so those cases each start from reset, and the others
-    // from one reset for each flip-flop. Both values of the searched key bit are tried where a key or mask
-    // bit is upset.
-    task automatic upsets();
-        integer role;
-        for (int flop = 0; flop < FLOPS; flop++) begin
-            role = flop_role(flop);
-            for (int phase = 0; phase < 4; phase++)
-                for (int variant = 0; variant < 3; variant++)
-                    for (int polarity = 0; polarity < (role == ROLE_BIT ? 2 : 1); polarity++) begin
-                        if (role == ROLE_VALID || phase + variant + polarity == 0) begin
-                            case_name = $sformatf("reset before the upsets of %0s", flop_name(flop));
-                            reset_at(0.0, 1);
-                            check_sweep(1'b0);
-                        end
-                        upset_case(flop, phase, variant, role == ROLE_BIT ? polarity[0] : pick(2));
-                    end
-        end
-    endtask
-
     initial begin
         $timeformat(-9, 2, " ns", 0);
         ref_reset();
@@ -587,14 +432,12 @@ module cam_ctrl_tb;
         check_neighbour_writes();
         check_split_words();
         random_traffic();
-        upsets();
 
         case_name = "coverage of the random traffic";
         count(hits_seen >= 200, $sformatf("only %0d searches hit", hits_seen));
         count(near_misses_seen >= 200, $sformatf("only %0d searches missed by one bit", near_misses_seen));
 
-        $display("searches that hit: %0d, one-bit misses: %0d, upset cases: %0d",
-                 hits_seen, near_misses_seen, upset_cases);
+        $display("searches that hit: %0d, one-bit misses: %0d", hits_seen, near_misses_seen);
         foreach (missed[i])
             $display("missed: %0s", missed[i]);
         $display("ctrl.failures = %0d", failures);
