@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Checks of the controller bench's figure reading and of the reset test
+# Checks of the controller bench's figure reading, the reset test and the upset campaign
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build tests ctrl]
@@ -47,11 +47,22 @@ expect_error "figure printed twice" {ctrl::figure "ctrl.failures = 0\nctrl.failu
 
 # The bench's figures, from canned simulator output: each figure must come from its own log.
 rename ctrl::simulate ctrl::simulate_icarus
+rename ctrl::campaign ctrl::campaign_icarus
+set upset_log "FALSE HIT in trial 7, upset of key_a\[3\] in the low half of a search cycle: hit 1\n"
+append upset_log "upset coverage, trials on each element by kind of cycle, clock high/low:\n"
+append upset_log "key_a                 1/    1     1/    1     1/    1     1/    1\n"
+append upset_log "missed: upset of key_a in the low half of search cycles, 1 false hits\n"
+append upset_log "upset searches shown: 90, right hits: 60\n"
+append upset_log "ctrl.upset_trials = 10400\nctrl.upset_false_hits = 1\nctrl.upset_misses = 75\n"
 set canned [dict create \
     cam_ctrl_tb "FAIL a case at 5.00 ns: hit 1\nmissed: a case\nctrl.failures = 1\nctrl.checks = 2400\n" \
-    cam_ctrl_reset_tb "ctrl.reset_unknowns = 16\n"]
+    cam_ctrl_reset_tb "ctrl.reset_unknowns = 16\n" \
+    cam_ctrl_upset_tb $upset_log]
 proc ctrl::simulate {work top rtl params} {
     return [dict get $::canned $top]
+}
+proc ctrl::campaign {work rtl args} {
+    return [dict get $::canned cam_ctrl_upset_tb]
 }
 set params [file join $root tests cases ctrl_model_params.txt]
 set rtl [file join $root rtl cam_ctrl.sv]
@@ -60,7 +71,15 @@ set result [ctrl::bench $work $rtl $params]
 expect_equal "bench failures" [dict get $result failures] 1
 expect_equal "bench checks" [dict get $result checks] 2400
 expect_equal "bench reset unknowns" [dict get $result reset_unknowns] 16
-expect_equal "bench report" [dict get $result report] [list "FAIL a case at 5.00 ns: hit 1" "missed: a case"]
+expect_equal "bench upset trials" [dict get $result upset_trials] 10400
+expect_equal "bench upset false hits" [dict get $result upset_false_hits] 1
+expect_equal "bench upset misses" [dict get $result upset_misses] 75
+expect_equal "bench report" [dict get $result report] [list "FAIL a case at 5.00 ns: hit 1" "missed: a case" \
+    "FALSE HIT in trial 7, upset of key_a\[3\] in the low half of a search cycle: hit 1" \
+    "upset coverage, trials on each element by kind of cycle, clock high/low:" \
+    "key_a                 1/    1     1/    1     1/    1     1/    1" \
+    "missed: upset of key_a in the low half of search cycles, 1 false hits" \
+    "upset searches shown: 90, right hits: 60"]
 
 dict set canned cam_ctrl_tb "ctrl.failures = 0\nctrl.checks = 2400\nctrl.reset_unknowns = 0\n"
 dict set canned cam_ctrl_reset_tb "the reset test stopped\n"
@@ -70,23 +89,47 @@ dict set canned cam_ctrl_tb "ctrl.failures = 0\nctrl.checks = 2400\nctrl.checks 
 dict set canned cam_ctrl_reset_tb "ctrl.reset_unknowns = 0\n"
 expect_error "bench with checks printed twice" {ctrl::bench $work $rtl $params} "2 times"
 
+# Each upset figure missing, repeated or garbled, and one printed by the wrong top
+dict set canned cam_ctrl_tb "ctrl.failures = 0\nctrl.checks = 2400\nctrl.upset_misses = 3\n"
+foreach {name log words} {
+    "no upset false hits" "ctrl.upset_trials = 10400\nctrl.upset_misses = 3\n" "no ctrl.upset_false_hits"
+    "no upset trials" "ctrl.upset_false_hits = 0\nctrl.upset_misses = 3\n" "no ctrl.upset_trials"
+    "upset misses only from the functional bench" "ctrl.upset_trials = 10400\nctrl.upset_false_hits = 0\n"
+        "no ctrl.upset_misses"
+    "upset trials printed twice"
+        "ctrl.upset_trials = 10400\nctrl.upset_trials = 10400\nctrl.upset_false_hits = 0\nctrl.upset_misses = 3\n"
+        "2 times"
+    "upset false hits garbled" "ctrl.upset_trials = 10400\nctrl.upset_false_hits = none\nctrl.upset_misses = 3\n"
+        "not a count"
+    "upset misses with a unit" "ctrl.upset_trials = 10400\nctrl.upset_false_hits = 0\nctrl.upset_misses = 3 misses\n"
+        "not a count"
+    "upset trials negative" "ctrl.upset_trials = -1\nctrl.upset_false_hits = 0\nctrl.upset_misses = 3\n"
+        "not a count"
+} {
+    dict set canned cam_ctrl_upset_tb [subst -nocommands -novariables $log]
+    expect_error "bench with $name" {ctrl::bench $work $rtl $params} $words
+}
+
 expect_error "bench with no parameter file" {
     ctrl::bench $work $rtl [file join $work no_such_params.txt]
 } "no model parameter file"
 
 rename ctrl::simulate {}
 rename ctrl::simulate_icarus ctrl::simulate
+rename ctrl::campaign {}
+rename ctrl::campaign_icarus ctrl::campaign
 
 # Reset test, clean and with known unknowns
 
 set output [ctrl::simulate $work cam_ctrl_reset_tb $rtl $params]
 expect_equal "reset test, clean" [ctrl::figure $output reset_unknowns] 0
 
-# Without its reset the row toggle stays unknown, so all 16 wordlines are unknown in each of the 96 samples.
+# With an unknown reset value the row toggle's three copies stay unknown, so all 16 wordlines are unknown
+# in each of the 96 samples.
 set text [slurp $rtl]
 set unreset [file join $work cam_ctrl_unreset.sv]
-set count [regsub {\n\s*row_fall <= 16'h0000;} $text {} changed]
-expect_equal "reset taken off the row toggle" $count 1
+set count [regsub -all {(VOTED_COPY\(row_fall_[abc], negedge, rst_q_n, )16'h0000} $text {\116'hxxxx} changed]
+expect_equal "reset value taken off the row toggle" $count 3
 spill $unreset $changed
 set output [ctrl::simulate $work cam_ctrl_reset_tb $unreset $params]
 expect_equal "reset test, row toggle without reset" [ctrl::figure $output reset_unknowns] 1536
@@ -110,6 +153,161 @@ expect_error "garbled parameter file" {ctrl::simulate $work cam_ctrl_reset_tb $r
 set broken [file join $work cam_ctrl_broken.sv]
 spill $broken [string map {endmodule {}} $text]
 expect_error "RTL that does not compile" {ctrl::simulate $work cam_ctrl_reset_tb $broken $params} "iverilog failed"
+
+# Flip list, from a canned RTLIL of a counter, a latch and a byte of which five bits are registered
+
+set rtlil [slurp [file join $root tests cases ctrl_flip_list.il]]
+expect_equal "flip list" [ctrl::registers $rtlil] \
+    [list {count {0 1 2 3} 4} {flag 0 1} {high_byte {9 12 13 14 15} 8}]
+set joined [string map [list "connect \\Q \\high_byte \[7:4\]" "connect \\Q { \\high_byte \[7:6\] \\high_byte \[5:4\] }"] $rtlil]
+expect_equal "flip list, a Q joined from two parts" [ctrl::registers $joined] \
+    [list {count {0 1 2 3} 4} {flag 0 1} {high_byte {9 12 13 14 15} 8}]
+expect_equal "flip list of another module" [lindex [ctrl::registers \
+    "[string map {"module \\cam_ctrl" "module \\other"} $rtlil]\nmodule \\cam_ctrl\n  wire \\bit\n  cell \$dff \$1\n    connect \\Q \\bit\n  end\nend\n"] 0] \
+    {bit 0 1}
+expect_error "flip list, Q on an unnamed wire" {
+    ctrl::registers [string map {"connect \\Q \\flag" "connect \\Q \$flag\$5"} $rtlil]
+} "not a named variable"
+expect_error "flip list, Q on a constant" {
+    ctrl::registers [string map {"connect \\Q \\flag" "connect \\Q 1'0"} $rtlil]
+} "not a named variable"
+expect_error "flip list, a memory" {
+    ctrl::registers [string map {"cell \$buf \$10" "cell \$mem_v2 \$10"} $rtlil]
+} "is a memory"
+expect_error "flip list, a kit cell" {
+    ctrl::registers [string map {"cell \$buf \$10" "cell \\sky130_fd_sc_hd__dlrtp_4 \\evaluate_a"} $rtlil]
+} "instance of sky130_fd_sc_hd__dlrtp_4"
+expect_error "flip list, a process left" {
+    ctrl::registers [string map {"cell \$buf \$10" "process \$proc\$1\n  end\n  cell \$buf \$10"} $rtlil]
+} "holds a process"
+expect_error "flip list, no register" {
+    ctrl::registers [string map {"module \\cam_ctrl" "module \\other"} $rtlil]
+} "holds no flip-flop or latch"
+
+set targets [file join $work upset_targets.svh]
+ctrl::write_targets [ctrl::registers $rtlil] $targets
+set text_targets [slurp $targets]
+foreach {name pattern} {
+    "targets count" {UPSET_ELEMENTS = 3;}
+    "targets name" {2: return "high_byte";}
+    "targets bits" {2: return 5;}
+    "targets contiguous bits" {0: return 0 + k;}
+    "targets scattered bits" {2: case (k) 0: return 9; 1: return 12; 2: return 13; 3: return 14; 4: return 15; default: return -1; endcase}
+    "targets flip of a vector" {0: begin was = dut.count[index]; dut.count[index] = ~dut.count[index]; now = dut.count[index]; end}
+    "targets flip of a scalar" {1: begin was = dut.flag; dut.flag = ~dut.flag; now = dut.flag; end}
+} {
+    if {[string first $pattern $text_targets] < 0} {
+        fail $name "no '$pattern' in $targets"
+    } else {
+        pass $name "found"
+    }
+}
+
+# The flip list of the RTL is read without the SYNTHESIS define, so the evaluate and drive latches are there,
+# and a register added to a copy of the RTL is listed with it.
+set registers [ctrl::flip_list $work $rtl]
+set names [lmap register $registers {lindex $register 0}]
+foreach name {evaluate_a drive_b key_hold_a mask_hold_b rst_sync_c valid_b write_addr_c} {
+    expect_equal "RTL flip list holds $name" [expr {$name in $names}] 1
+}
+expect_equal "RTL flip list, key_hold_a bits" [lindex [lsearch -inline -index 0 $registers key_hold_a] 1] \
+    {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+set spare [file join $work cam_ctrl_spare.sv]
+set count [regsub {\nendmodule} [slurp $rtl] "\n    logic \[2:0\] spare_q;\n    always_ff @(posedge clk) spare_q <= key\[2:0\];\nendmodule" changed]
+expect_equal "spare register added" $count 1
+spill $spare $changed
+set spare_registers [ctrl::flip_list [file join $work spare] $spare]
+expect_equal "flip list with a spare register" [lsearch -inline -index 0 $spare_registers spare_q] {spare_q {0 1 2} 3}
+expect_equal "flip list with a spare register, count" [llength $spare_registers] [expr {[llength $registers] + 1}]
+
+# A listed variable that the bench can't assign, or that does not exist, stops the campaign.
+foreach {name register} {"a net" {pre_n 0 1} "no such variable" {no_such_q 0 1}} {
+    set folder [file join $work targets_[lindex $register 0]]
+    file mkdir $folder
+    ctrl::write_targets [linsert $registers end $register] [file join $folder upset_targets.svh]
+    expect_error "campaign with $name listed" {ctrl::upsets $folder $rtl +trials=8} "iverilog failed"
+}
+
+# The campaign's judging, on short runs with one seed. With +no_flips the traffic is the same and
+# nothing is upset, so the clean RTL must show no false hit and no miss, a copy that reports the row
+# next to the lowest must turn every right hit into a false hit, and a copy whose hit is tied low must
+# turn every one into a miss.
+proc campaign_figures {folder rtl args} {
+    set output [ctrl::campaign $folder $rtl +seed=7 {*}$args]
+    if {![regexp -line {^upset searches shown: (\d+), right hits: (\d+)$} $output -> shown right]} {
+        error "no count of right hits in the campaign's output"
+    }
+    return [list [ctrl::figure $output upset_trials] [ctrl::figure $output upset_false_hits] \
+        [ctrl::figure $output upset_misses] $right]
+}
+
+set text [slurp $rtl]
+set quiet {+trials=150 +no_flips}
+lassign [campaign_figures [file join $work quiet] $rtl {*}$quiet] trials false_hits misses right
+expect_equal "campaign without upsets, trials" $trials 0
+expect_equal "campaign without upsets, false hits" $false_hits 0
+expect_equal "campaign without upsets, misses" $misses 0
+if {$right < 200} {
+    fail "campaign without upsets, right hits" "$right, expected at least 200"
+} else {
+    pass "campaign without upsets, right hits" $right
+}
+
+set copy [file join $work cam_ctrl_next_row.sv]
+set count [regsub {hit_addr = 4'\(i\);} $text {hit_addr = 4'(i) ^ 4'd1;} changed]
+expect_equal "hit moved to the next row" $count 1
+spill $copy $changed
+expect_equal "campaign, hit on the next row" [campaign_figures [file join $work next_row] $copy {*}$quiet] \
+    [list 0 $right 0 0]
+
+set copy [file join $work cam_ctrl_no_hit.sv]
+set count [regsub {assign hit\s*= [^;]*;} $text {assign hit  = 1'b0;} changed]
+expect_equal "hit tied low" $count 1
+spill $copy $changed
+expect_equal "campaign, hit tied low" [campaign_figures [file join $work no_hit] $copy {*}$quiet] \
+    [list 0 0 $right 0]
+
+set copy [file join $work cam_ctrl_any_cycle.sv]
+set count [regsub {assign hits = match_q & valid & \{16\{searched\}\};} $text {assign hits = match_q \& valid;} changed]
+expect_equal "hits taken in every cycle" $count 1
+spill $copy $changed
+set false_hits [lindex [campaign_figures [file join $work any_cycle] $copy {*}$quiet] 1]
+if {$false_hits == 0} {
+    fail "campaign, hits in every cycle" "no false hit"
+} else {
+    pass "campaign, hits in every cycle" "$false_hits false hits"
+}
+
+# One round with upsets: every element in every kind of cycle and clock half once
+set round [expr {8 * [llength $registers]}]
+lassign [campaign_figures [file join $work round] $rtl +trials=$round] trials false_hits misses
+expect_equal "campaign round, trials" $trials $round
+expect_equal "campaign round, false hits" $false_hits 0
+if {$misses == 0} {
+    fail "campaign round, misses" "no hit turned into a miss"
+} else {
+    pass "campaign round, misses" $misses
+}
+expect_error "campaign short of a round" {
+    ctrl::campaign [file join $work short] $rtl +seed=7 +trials=[expr {$round - 1}]
+} "never upset"
+
+# The planted faults, each on its own copy of the RTL
+foreach fault {write_addr_single slb_key_or} {
+    set folder [file join $work fault_$fault]
+    file mkdir [file join $folder rtl]
+    file copy -force $rtl [file join $folder rtl cam_ctrl.sv]
+    if {[catch {exec patch -s -p1 -d $folder -i [file join $root tests faults $fault.patch]} message]} {
+        fail "fault $fault" "the patch does not apply: $message"
+        continue
+    }
+    set false_hits [lindex [campaign_figures $folder [file join $folder rtl cam_ctrl.sv] +trials=$round] 1]
+    if {$false_hits == 0} {
+        fail "fault $fault" "no false hit"
+    } else {
+        pass "fault $fault" "$false_hits false hits"
+    }
+}
 
 if {$failures} {
     puts "$failures controller bench check(s) failed"
