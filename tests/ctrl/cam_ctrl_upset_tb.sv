@@ -12,6 +12,9 @@ module cam_ctrl_upset_tb;
     localparam integer KINDS = 4, HALVES = 2, BINS = KINDS * HALVES;
     localparam integer HIGH = 0, LOW = 1;
 
+    // kinds of false hit
+    localparam integer NOT_MATCHING = 0, NOT_LOWEST = 1, NOT_SEARCH = 2, NOT_WRITTEN = 3, FALSE_KINDS = 4;
+
     // controller and array
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -127,14 +130,16 @@ module cam_ctrl_upset_tb;
     integer coverage [];
     integer false_by_bin [];
     integer false_hits = 0;
+    integer false_by_kind [FALSE_KINDS] = '{0, 0, 0, 0};
     integer misses = 0;
     integer upsets_done = 0;
     integer searches_shown = 0;
     integer hits_right = 0;
     integer printed = 0;
 
-    task automatic note_false(input string what);
+    task automatic note_false(input integer kind, input string what);
         false_hits++;
+        false_by_kind[kind]++;
         if (upset_bin >= 0)
             false_by_bin[trial_element * BINS + upset_bin]++;
         if (printed < 40) begin
@@ -159,8 +164,9 @@ module cam_ctrl_upset_tb;
     integer      cycle_kind = RESET;
 
     logic  judging = 1'b0;
-    logic  cycle_false = 1'b0, cycle_missed = 1'b0, cycle_right = 1'b0;
-    string false_what;
+    logic   cycle_false = 1'b0, cycle_missed = 1'b0, cycle_right = 1'b0;
+    integer false_kind;
+    string  false_what;
 
     // one sample of hit and hit_addr against the search shown
     task automatic judge();
@@ -178,6 +184,12 @@ module cam_ctrl_upset_tb;
         else if (!cycle_false) begin
             cycle_false = 1'b1;
             if (!shown_search)
+                false_kind = NOT_SEARCH;
+            else if (hit === 1'b1 && !$isunknown(hit_addr) && shown_legal[hit_addr])
+                false_kind = NOT_LOWEST;
+            else
+                false_kind = NOT_MATCHING;
+            if (!shown_search)
                 false_what = $sformatf("hit %b hit_addr %h at %t in a cycle that shows no search",
                                        hit, hit_addr, $realtime);
             else
@@ -190,7 +202,7 @@ module cam_ctrl_upset_tb;
     // the edge that began it, in the middle, and just before the host samples at the next edge.
     always @(posedge clk) begin
         if (judging) begin
-            if (cycle_false)       note_false(false_what);
+            if (cycle_false)       note_false(false_kind, false_what);
             else if (cycle_missed) misses++;
             else if (cycle_right)  hits_right++;
             if (shown_search)      searches_shown++;
@@ -348,12 +360,14 @@ module cam_ctrl_upset_tb;
             if (valid === 1'b0 || flagged_rows[row])
                 continue;
             if (!ref_valid[row]) begin
-                note_false($sformatf("row %0d is valid at %t, but the host has not written it since reset",
+                note_false(NOT_WRITTEN,
+                           $sformatf("row %0d is valid at %t, but the host has not written it since reset",
                                      row, $realtime));
                 flagged_rows[row] = 1'b1;
                 resync = 1'b1;
             end else if ($isunknown(wrong) || wrong != 16'h0000 || valid !== 1'b1) begin
-                note_false($sformatf("row %0d is valid at %t with copies %h and %h, but the host wrote %h",
+                note_false(NOT_WRITTEN,
+                           $sformatf("row %0d is valid at %t with copies %h and %h, but the host wrote %h",
                                      row, $realtime, array.copy_a[row], array.copy_b[row], ref_word[row]));
                 flagged_rows[row] = 1'b1;
                 resync = 1'b1;
@@ -401,7 +415,7 @@ module cam_ctrl_upset_tb;
 
     // One trial: the element, kind of cycle and clock half go round in turn, so that every element
     // meets every kind of cycle in both halves once in each round of 8 trials per element. The bit,
-    // the instant and the traffic are random. Half of the trials aim their words at the column (or
+    // the instant and the traffic are random. Three trials in four aim their words at the column (or
     // row) of the bit upset.
     task automatic run_trial();
         integer      row, other_row, column;
@@ -414,7 +428,7 @@ module cam_ctrl_upset_tb;
         upset_offset  = trial_half * 5.0 + (1 + pick(498)) / 100.0;
         upset_bin     = -1;
         flagged_rows  = 16'h0000;
-        column        = pick(2) == 0 ? trial_index % 16 : pick(16);
+        column        = pick(4) != 0 ? trial_index % 16 : pick(16);
 
         // a reset in the middle of traffic, then a search for the sweep's all ones
         if (trial_kind == SWEEP || resync) begin
@@ -451,16 +465,21 @@ module cam_ctrl_upset_tb;
                 else              search(ref_word[row] ^ (16'h0001 << column), search_mask);
             end
 
-            // a search that hits, misses by the bit in the aimed column, or hits beside a row one bit away
+            // A search that misses by the bit in the aimed column, or hits beside a row one bit away, or
+            // hits two rows that hold the same word or differ only in a masked bit. An upset late in
+            // evaluate can stop the two rows at different times, which is why the last two are there.
             SEARCH: begin
-                case (pick(3))
+                other_row = pick(16);
+                if (other_row == row)
+                    other_row = (row + 1) % 16;
+                case (pick(4))
                     0: word = word ^ (16'h0001 << column);
-                    1: begin
-                        other_row = pick(16);
-                        if (other_row != row)
-                            write_word(other_row, word ^ (16'h0001 << column), 16'h0000);
+                    1: write_word(other_row, word ^ (16'h0001 << column), 16'h0000);
+                    2: write_word(other_row, word, 16'h0000);
+                    default: begin
+                        write_word(other_row, word ^ (16'h0001 << column), 16'h0000);
+                        search_mask = search_mask | (16'h0001 << column);
                     end
-                    default: ;
                 endcase
                 upset_armed = 1'b1;
                 search(word, search_mask);
@@ -555,6 +574,9 @@ module cam_ctrl_upset_tb;
                     $display("missed: upset of %0s in the %0s half of %0s cycles, %0d false hits",
                              element_name(element), half_name(bin % HALVES), kind_name(bin / HALVES),
                              false_by_bin[element * BINS + bin]);
+        $display("upset false hits: %0d on a row that does not match, %0d off the lowest matching row, %0d in a cycle with no search, %0d valid rows the host did not write",
+                 false_by_kind[NOT_MATCHING], false_by_kind[NOT_LOWEST], false_by_kind[NOT_SEARCH],
+                 false_by_kind[NOT_WRITTEN]);
         $display("upset searches shown: %0d, right hits: %0d", searches_shown, hits_right);
         $display("ctrl.upset_trials = %0d", upsets_done);
         $display("ctrl.upset_false_hits = %0d", false_hits);
