@@ -86,7 +86,7 @@ build/model/word_miss.vvp: model/cam_model.sv model/word_miss_tb.sv
 flow:
 	$(SIGNOFF) sim signoff/ocotillo.toml flow
 
-# controller bench and reset test, around the model at tt
+# controller bench and reset test around the model at tt, and the upset campaign
 ctrl: netlists layout
 	$(SIGNOFF) sim signoff/ocotillo.toml ctrl
 
