@@ -7,7 +7,7 @@ module cam_ctrl_tb;
     localparam integer SEED        = 20261222;
     localparam integer TRAFFIC_OPS = 2000;
 
-    // A 10 ps step keeps the bench near four minutes and moves the model's one-bit miss at tt by under 1 ps.
+    // A 10 ps step keeps the bench near a minute and a half and moves the model's one-bit miss at tt by under 1 ps.
     localparam real STEP_PS = 10.0;
 
     // controller and array
