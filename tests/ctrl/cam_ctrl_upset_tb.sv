@@ -122,6 +122,7 @@ module cam_ctrl_upset_tb;
     integer trial_half = 0;
     real    upset_offset = 0.0;
     integer upset_bin = -1;
+    realtime upset_time = 0.0;
     logic   upset_armed = 1'b0;
     logic   resync = 1'b0;
     event   upset_due;
@@ -149,9 +150,9 @@ module cam_ctrl_upset_tb;
                 $display("FALSE HIT in trial %0d, before the upset of %0s[%0d]: %0s",
                          trial, element_name(trial_element), trial_index, what);
             else
-                $display("FALSE HIT in trial %0d, upset of %0s[%0d] in the %0s half of a %0s cycle: %0s",
-                         trial, element_name(trial_element), trial_index, half_name(upset_bin % HALVES),
-                         kind_name(upset_bin / HALVES), what);
+                $display("FALSE HIT in trial %0d, upset of %0s[%0d] at %t in the %0s half of a %0s cycle: %0s",
+                         trial, element_name(trial_element), trial_index, upset_time,
+                         half_name(upset_bin % HALVES), kind_name(upset_bin / HALVES), what);
             printed++;
         end
     endtask
@@ -258,6 +259,7 @@ module cam_ctrl_upset_tb;
             $fatal(1, "trial %0d: the upset of %0s fell in a reset cycle", trial, element_name(trial_element));
         half = clk === 1'b1 ? HIGH : LOW;
         upset_bin = cycle_kind * HALVES + half;
+        upset_time = $realtime;
         if (!flipping)
             return;
 
