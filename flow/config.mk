@@ -30,9 +30,6 @@ export PLACE_DENSITY = 0.60
 
 # Timing is repaired once the clock tree is built, against the port budgets that follow it
 export HOLD_SLACK_MARGIN = 0.05
-# Routing costs the write outputs up to 0.2 ns against their placed timing at the slow corner, so timing is
-# repaired with that much in hand
-export SETUP_SLACK_MARGIN = 0.3
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_DIR)/flow/post_cts.tcl
 

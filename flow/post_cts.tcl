@@ -30,6 +30,31 @@ foreach pin [get_pins {match_a*/CLK match_b*/CLK match_c*/CLK}] {
     incr count
 }
 
+# The wordline and column-select gates take the low clock as data, from the short tree that CTS builds
+# for sinks that are not registers, so they would drop a wordline about 0.25 ns before the registers see
+# the rising edge. Each gate takes its clock through a clock delay buffer (about 0.75 ns slow, 0.3 ns fast),
+# which the wordline's rise can afford: its budget is 2.0 ns.
+set count 0
+foreach port [get_ports {wl_en[*] csel[*]}] {
+    set gate [[[$block findBTerm [get_full_name $port]] getNet] getFirstOutput]
+    if {$gate eq "NULL"} {
+        error "[get_full_name $port] has no driver"
+    }
+    set gate [$gate getInst]
+    set clock_pins {}
+    foreach iterm [$gate getITerms] {
+        if {[$iterm isInputSignal] && [$iterm getNet] ne "NULL" && [[$iterm getNet] getSigType] eq "CLOCK"} {
+            lappend clock_pins [$gate getName]/[[$iterm getMTerm] getName]
+        }
+    }
+    if {[llength $clock_pins] != 1} {
+        error "the gate that drives [get_full_name $port] has [llength $clock_pins] clock inputs"
+    }
+    insert_buffer -buffer_cell sky130_fd_sc_hd__clkdlybuf4s50_1 -load_pins [lindex $clock_pins 0] \
+        -buffer_name write_clock_$count
+    incr count
+}
+
 # The port budgets follow the clock tree, so the SDC is read again once the tree is built and timing is
 # repaired against it here instead of in the stock CTS step.
 set ::clock_tree_built 1

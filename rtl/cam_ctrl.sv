@@ -258,23 +258,36 @@ module cam_ctrl (
     (* keep *) always_latch if (!drive) mask_hold_a <= mask_a;
     (* keep *) always_latch if (!drive) mask_hold_b <= mask_b;
 
-    // A disagreeing key pair drives both lines, so the bit misses; a bit is masked only if both masks say so.
-    logic [15:0] masked;
+    // A disagreeing key pair drives both lines, so the bit misses. A bit is masked only if both masks say
+    // so, and a disagreeing mask pair drives both lines too: compared instead of masked, the bit could turn
+    // the lowest matching row into a miss and leave a higher one to hit.
+    logic [15:0] masked, mask_split;
     (* keep *) logic [15:0] sl_select, slb_select;
 
     assign masked     = mask_hold_a & mask_hold_b;
-    assign sl_select  = ~masked & (key_hold_a | key_hold_b);
-    assign slb_select = ~masked & ~(key_hold_a & key_hold_b);
+    assign mask_split = mask_hold_a ^ mask_hold_b;
+    assign sl_select  = ~masked & ((key_hold_a | key_hold_b) | mask_split);
+    assign slb_select = ~masked & (~(key_hold_a & key_hold_b) | mask_split);
     assign sl_in      = {16{drive}} & sl_select;
     assign slb_in     = {16{drive}} & slb_select;
+
+    // A held select that an upset changes during evaluate starts the pull-downs part-way through it, and
+    // the words that resolve before the capture edge could move a hit to a higher row. Each held latch is
+    // compared with the register it was taken from, and a difference is captured with match and forces a
+    // miss. While drive is low the latches follow their registers, so only an upset makes them differ.
+    logic held_moved;
+
+    assign held_moved = |{key_hold_a ^ key_a, key_hold_b ^ key_b, mask_hold_a ^ mask_a, mask_hold_b ^ mask_b};
 
     // match capture and the operation it belongs to. The third searched copy is set only when both search
     // flags agree, so one upset search flag can't report a search in a write or idle cycle.
     logic [15:0] match_a, match_b, match_c, match_q;
     logic        searched_a, searched_b, searched_c, searched;
+    logic        select_moved_a, select_moved_b, select_moved_c, select_moved;
 
-    assign match_q  = `MAJORITY(match_a, match_b, match_c);
-    assign searched = `MAJORITY(searched_a, searched_b, searched_c);
+    assign match_q      = `MAJORITY(match_a, match_b, match_c);
+    assign searched     = `MAJORITY(searched_a, searched_b, searched_c);
+    assign select_moved = `MAJORITY(select_moved_a, select_moved_b, select_moved_c);
 
     `VOTED_COPY(match_a, posedge, rst_q_n, 16'h0000, match)
     `VOTED_COPY(match_b, posedge, rst_q_n, 16'h0000, match)
@@ -282,6 +295,9 @@ module cam_ctrl (
     `VOTED_COPY(searched_a, posedge, rst_q_n, 1'b0, search_a)
     `VOTED_COPY(searched_b, posedge, rst_q_n, 1'b0, search_b)
     `VOTED_COPY(searched_c, posedge, rst_q_n, 1'b0, search_a & search_b)
+    `VOTED_COPY(select_moved_a, posedge, rst_q_n, 1'b0, held_moved)
+    `VOTED_COPY(select_moved_b, posedge, rst_q_n, 1'b0, held_moved)
+    `VOTED_COPY(select_moved_c, posedge, rst_q_n, 1'b0, held_moved)
 
     // valid bits: set by a write, cleared by the sweep
     logic [15:0] valid_a, valid_b, valid_c, valid, valid_next;
@@ -300,7 +316,7 @@ module cam_ctrl (
     // priority encoder, lowest index first
     logic [15:0] hits;
 
-    assign hits = match_q & valid & {16{searched}};
+    assign hits = match_q & valid & {16{searched && !select_moved}};
     assign hit  = |hits;
 
     always_comb begin

@@ -375,6 +375,7 @@ proc cone::read_sdc_loads {path ports} {
         set ::cone_loads {}
         proc unknown {args} { return {} }
         proc source {args} { return {} }
+        proc row_limit {args} { return 1.0 }
         proc get_ports {args} {
             set patterns {}
             foreach word $args {
@@ -388,6 +389,8 @@ proc cone::read_sdc_loads {path ports} {
             lappend ::cone_loads [lindex $args end-1] [lindex $args end]
         }
     }
+    # the constraints find the project's files from their own path
+    $sdc eval [list set ::env(CAM_CTRL_SDC) [file normalize $path]]
     if {[catch {$sdc eval $text} message]} {
         interp delete $sdc
         error "the constraints in $path can't be read: $message"

@@ -27,8 +27,10 @@ namespace eval cone {
         {search 0 key 0xA5C3 mask 0x0000}
     }
 
-    # ns: clock period, edge 0, edge time of every source, data after its edge, reset release, end
-    variable timing {period 10.0 first 5.0 edge 0.1 data 1.0 release 2.0 stop 48.0 step 0.02}
+    # ns: clock period, edge 0, edge time of every source, data after its edge, reset release, end. The data
+    # change 3 ns after the clock source's edge, well clear of the tree's latency at the slow corner (about
+    # 1.3 ns) and inside the 0.5 to 5.0 ns that the constraints give the SoC.
+    variable timing {period 10.0 first 5.0 edge 0.1 data 3.0 release 2.0 stop 48.0 step 0.02}
 }
 
 # Search lines that must rise in each cycle of the plan

@@ -25,7 +25,7 @@ set held {
     search 1 2  key 16 2  mask 16 2  evaluate 1 2  drive 1 2  key_hold 16 2  mask_hold 16 2
     rst_sync 2 3  sweeping 1 3  sweep_addr 4 3  write 1 3  sweep_write 1 3  write_addr 4 3
     write_data 16 3  write_cols 16 3  wd 16 3  row_hold 16 3  col_hold 16 3  match 16 3
-    searched 1 3  valid 16 3
+    searched 1 3  select_moved 1 3  valid 16 3
 }
 
 foreach variable {FLOW_HOME PDK_ROOT} {
