@@ -99,6 +99,12 @@ set_output_delay {*}$outside -clock_fall -fall -max $precharge -add_delay \
 set_false_path -hold -through [get_pins {drive_a/RESET_B drive_b/RESET_B}] \
     -to [get_pins {evaluate_a/D evaluate_b/D}]
 
+# The search flags change at the rising edge, while the clock holds the set gates off, so they reach the
+# latches' set only through the falling edge of clk. A path from a search flag through a set pin is false;
+# the set gates' own clock-gating checks keep the flags stable before that edge.
+set_false_path -from [get_cells {search_a* search_b*}] \
+    -through [get_pins {evaluate_a/RESET_B evaluate_b/RESET_B drive_a/RESET_B drive_b/RESET_B}]
+
 # match settles a miss after pre_n. It is timed as if the clock were low for only low_least, which leaves
 # the capture budget between it and the rising edge.
 set match_late [expr {$half - $low_least + $pre_n_late + $miss}]

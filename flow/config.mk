@@ -32,6 +32,7 @@ export PLACE_DENSITY = 0.60
 export HOLD_SLACK_MARGIN = 0.05
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_DIR)/flow/post_cts.tcl
+export PRE_FLOORPLAN_TCL = $(PROJECT_DIR)/flow/pre_floorplan.tcl
 
 # The stock CTS arguments, with the tree built without non-default rules, because repair_timing after the
 # tree otherwise stops with ODB-0445. Only clk gets a tree, so the latch set nets stay unbuffered, and

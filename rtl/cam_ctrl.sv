@@ -204,14 +204,21 @@ module cam_ctrl (
     assign lines_up      = |{sl_in, slb_in};
 
 `ifdef SYNTHESIS
+    // The array turns a compare pull-down off up to 0.7 ns after its search line falls at the pin (0.35 ns
+    // at the fast corner), so the evaluate latches see the lines through a clock delay buffer as well.
+    logic lines_held;
+
+    (* keep *)
+    sky130_fd_sc_hd__clkdlybuf4s25_1 return_delay (.A(drive | lines_up), .X(lines_held));
+
     // Yosys maps no latch with a reset, so the kit's latch is placed by hand. It stores the complement, so
     // its reset sets the bit and its D input is the inverted next value.
     (* keep *)
     sky130_fd_sc_hd__dlrtp_4 evaluate_a (
-        .GATE(latch_gate), .RESET_B(latch_set_n_a), .D(!(drive | lines_up)), .Q(evaluate_a_n));
+        .GATE(latch_gate), .RESET_B(latch_set_n_a), .D(!lines_held), .Q(evaluate_a_n));
     (* keep *)
     sky130_fd_sc_hd__dlrtp_4 evaluate_b (
-        .GATE(latch_gate), .RESET_B(latch_set_n_b), .D(!(drive | lines_up)), .Q(evaluate_b_n));
+        .GATE(latch_gate), .RESET_B(latch_set_n_b), .D(!lines_held), .Q(evaluate_b_n));
     (* keep *)
     sky130_fd_sc_hd__dlrtp_4 drive_a (
         .GATE(latch_gate), .RESET_B(latch_set_n_a), .D(1'b1), .Q(drive_a_n));

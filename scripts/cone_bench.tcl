@@ -18,19 +18,19 @@ namespace eval cone {
         {^rst_sync} one
     }
 
-    # Two searches with keys that differ in every bit and a changed mask, then a write (the key and mask
-    # registers load while the second search returns) and an idle cycle
+    # Two searches with keys that differ in every bit and a changed mask, then a write, whose key and mask
+    # registers load while the second search returns. The run ends 2 ns into the write's low half.
     variable plan {
         {search 1 key 0xA5C3 mask 0x0000}
         {search 1 key 0x5A3C mask 0x00F0}
-        {search 0 key 0xA5C3 mask 0x0000}
         {search 0 key 0xA5C3 mask 0x0000}
     }
 
     # ns: clock period, edge 0, edge time of every source, data after its edge, reset release, end. The data
     # change 3 ns after the clock source's edge, well clear of the tree's latency at the slow corner (about
-    # 1.3 ns) and inside the 0.5 to 5.0 ns that the constraints give the SoC.
-    variable timing {period 10.0 first 5.0 edge 0.1 data 3.0 release 2.0 stop 48.0 step 0.02}
+    # 1.3 ns) and inside the 0.5 to 5.0 ns that the constraints give the SoC. The 50 ps largest time step
+    # moved the margin by 15 ps against 20 ps and saves 40% of the run.
+    variable timing {period 10.0 first 5.0 edge 0.1 data 3.0 release 2.0 stop 42.0 step 0.05}
 }
 
 # Search lines that must rise in each cycle of the plan

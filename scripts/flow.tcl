@@ -39,8 +39,9 @@ foreach tool {make openroad yosys ngspice} {
     }
 }
 
-# Two cores by default, because the flow shares the machine with the other benches; NUM_CORES overrides it
-set cores [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : 2}]
+# Four cores by default, because the flow and its return cone must finish inside a run's 10 minutes while
+# the other benches share the machine; NUM_CORES overrides it
+set cores [expr {[info exists ::env(NUM_CORES)] ? $::env(NUM_CORES) : 4}]
 set work [file join $root build flow]
 file delete -force $work
 file mkdir $work
@@ -83,6 +84,12 @@ if {[catch {
     set flops [flow_read_flops [file join $reports final_flops.rpt]]
 } message]} {
     fail $message
+}
+
+# the hand-placed delay of the return must survive the flow's buffer removal
+if {[catch {flow_read [file join $work results sky130hd cam_ctrl base 6_final.v]} final]
+        || ![regexp {clkdlybuf4s25_1\s+return_delay\s} $final]} {
+    fail "the final netlist has no return_delay buffer"
 }
 
 set problems [flow_check_copies $flops $held]

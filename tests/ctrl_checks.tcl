@@ -124,15 +124,15 @@ rename ctrl::campaign_icarus ctrl::campaign
 set output [ctrl::simulate $work cam_ctrl_reset_tb $rtl $params]
 expect_equal "reset test, clean" [ctrl::figure $output reset_unknowns] 0
 
-# With an unknown reset value the row toggle's three copies stay unknown, so all 16 wordlines are unknown
-# in each of the 96 samples.
+# With an unknown reset value the write data's three copies stay unknown until the sweep's first write
+# reaches them at the falling edge after the third rising edge: 16 bits in each of the first five samples.
 set text [slurp $rtl]
 set unreset [file join $work cam_ctrl_unreset.sv]
-set count [regsub -all {(VOTED_COPY\(row_fall_[abc], negedge, rst_q_n, )16'h0000} $text {\116'hxxxx} changed]
-expect_equal "reset value taken off the row toggle" $count 3
+set count [regsub -all {(VOTED_COPY\(wd_[abc], negedge, rst_q_n, )16'h0000} $text {\116'hxxxx} changed]
+expect_equal "reset value taken off the write data" $count 3
 spill $unreset $changed
 set output [ctrl::simulate $work cam_ctrl_reset_tb $unreset $params]
-expect_equal "reset test, row toggle without reset" [ctrl::figure $output reset_unknowns] 1536
+expect_equal "reset test, write data without reset" [ctrl::figure $output reset_unknowns] 80
 
 # An undriven hit is unknown in each of the 96 samples.
 set undriven [file join $work cam_ctrl_undriven.sv]
@@ -302,14 +302,13 @@ expect_figures "campaign, hit tied low" [campaign_figures [file join $work no_hi
     [list false_hits 0 misses $right right 0]
 
 set copy [file join $work cam_ctrl_any_cycle.sv]
-set count [regsub {assign hits = match_q & valid & \{16\{searched\}\};} $text {assign hits = match_q \& valid;} changed]
+set count [regsub {assign hits = match_q & valid & \{16\{searched && !select_moved\}\};} $text {assign hits = match_q \& valid;} changed]
 expect_equal "hits taken in every cycle" $count 1
 spill $copy $changed
 expect_some "campaign, hits in every cycle" [dict get [campaign_figures [file join $work any_cycle] $copy {*}$quiet] not_search]
 
-# One round with upsets: every element in every kind of cycle and clock half once. The RTL's held key
-# and mask pairs can move a hit off the lowest matching row, so such false hits are a listed miss;
-# any other false hit fails.
+# One round with upsets: every element in every kind of cycle and clock half once. Any false hit fails,
+# except one off the lowest matching row from the held key and mask pairs, which is kept as a listed miss.
 set round [expr {8 * [llength $registers]}]
 set figures [campaign_figures [file join $work round] $rtl +trials=$round]
 expect_figures "campaign round" $figures [list trials $round not_matching 0 not_search 0 not_written 0]
@@ -328,11 +327,11 @@ expect_error "campaign short of a round" {
 } "never upset"
 
 # The planted faults, each on its own copy of the RTL, by the kind of false hit and the elements that
-# only they can give. A disagreeing key pair shows the second one only when the searched bit is 0, in
-# about three trials in four rounds, so it gets three rounds.
+# only they can give. A disagreeing key pair shows the second one only when the searched bit is 0 and a
+# row stores a 1 there, about once in a thousand trials, so it gets eight rounds.
 foreach {fault rounds kind elements} {
     write_addr_single 1 not_written {write_addr_a}
-    slb_key_or 3 not_matching {key_a|key_b|key_hold_a|key_hold_b}
+    slb_key_or 8 not_matching {key_a|key_b|key_hold_a|key_hold_b}
 } {
     set folder [file join $work fault_$fault]
     file mkdir [file join $folder rtl]
