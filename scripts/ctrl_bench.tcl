@@ -39,7 +39,7 @@ proc ctrl::simulate {work top rtl params} {
     variable root
     set image [file join $work $top.vvp]
     file delete $image
-    run [file join $work $top.compile.log] iverilog -g2012 -o $image -s $top \
+    run [file join $work $top.compile.log] iverilog -g2012 -I [file join $root tests ctrl] -o $image -s $top \
         $rtl [file join $root model cam_model.sv] [file join $root tests ctrl $top.sv]
     return [run [file join $work $top.log] vvp -n $image +params=$params]
 }
@@ -204,7 +204,8 @@ proc ctrl::upsets {work rtl args} {
     variable root
     set image [file join $work cam_ctrl_upset_tb.vvp]
     file delete $image
-    run [file join $work cam_ctrl_upset_tb.compile.log] iverilog -g2012 -I $work -o $image -s cam_ctrl_upset_tb \
+    run [file join $work cam_ctrl_upset_tb.compile.log] iverilog -g2012 -I $work -I [file join $root tests ctrl] \
+        -o $image -s cam_ctrl_upset_tb \
         $rtl [file join $root tests ctrl cam_array_logic.sv] [file join $root tests ctrl cam_ctrl_upset_tb.sv]
     return [run [file join $work cam_ctrl_upset_tb.log] vvp -n $image {*}$args]
 }
