@@ -4,7 +4,9 @@ Design review of the plan
 The plan was reviewed before any circuit existed by reviewers who saw only the requirements and the plan,
 and who worked concrete cases through it. A second reading of the plan added cases S1 to S4. After the first
 circuit, the plan's sections on the drawn core, the model and the controller were reviewed again (R14 to
-R18), and a review of the first circuit's measured figures added D1 to D3, each shown by a simulation.
+R18), and a review of the first circuit's measured figures added D1 to D3, each shown by a simulation. A third review
+checked the controller against the array's measured figures and ran an upset campaign of its own on the
+logic, which added R19 to R26 and F1.
 Every case below held against the plan or the circuit as it then stood, and the plan was changed. The last
 column names the bench or run in this project that covers the case now, or says what part will cover it once
 it is built.
@@ -71,8 +73,9 @@ it is built.
      - One upset in a valid flip-flop re-validates a cleared line that still holds an old tag.
      - serious
      - Doubled, ANDed valid and match flip-flops; the controller writes every entry after reset.
-     - controller bench: each valid and match flip-flop forced in four phases of a search, and the reset
-       sweep checked after every reset (row controller_bench).
+     - valid bits and captured match held as voted triples (see R21); the controller bench's upset campaign
+       inverts every copy in every kind of cycle (rows controller_upset_false_hits and
+       controller_upset_trials), and the reset sweep is checked after every reset (row controller_bench).
    * - R9
      - Words that power up with disagreeing copies draw static current until written.
      - serious
@@ -107,9 +110,9 @@ it is built.
      - The controller's flow gets the array's figures as constraints: pre_n delay plus capture setup within
        0.7 ns, every sl_in within 0.2 ns of pre_n, match's input delay from the slowest miss, and a stated
        least clock-low time.
-     - flow/cam_ctrl.sdc carries these budgets and the flow bench times them at the slow and fast corners;
-       the match capture misses its budget by 0.13 ns at the slow corner (listed as controller_setup_slack
-       and controller_array_timing).
+     - flow/cam_ctrl.sdc carries these budgets, with the miss, precharge and least macro delay read from the
+       rows resolve, precharge and pre_to_match, and the flow bench times them at the slow and fast corners
+       (rows controller_setup_slack and controller_hold_slack).
    * - S2
      - A late strike flips both copies after the matchline has tripped: the search is a correct miss, but
        every later search with that key is a false hit, and no row limits double flips.
@@ -122,8 +125,8 @@ it is built.
        upset protection.
      - serious
      - Keep attributes on both flip-flops of each pair, and a flow check that the final netlist holds both.
-     - keep attributes on both registers of all 68 pairs, and the flow bench fails unless the final
-       netlist holds both registers of each with separate outputs (68 of 68 in the flow run of 2026-12-22).
+     - keep attributes on every copy of every pair and triple, and the flow bench fails unless the final
+       netlist holds each copy with an output of its own (67 pair bits and 127 triple bits).
    * - S4
      - A masked write to a word holding a disagreement lifts copy A's low node through its access
        transistor while the coupling and keeper push the same way, and copy A flips to copy B's wrong value.
@@ -141,19 +144,18 @@ it is built.
        least delay from the rising edge through pre_n to match against the capture flip-flop's hold at the
        fast corner.
      - the flow's constraints time the rise and the return of pre_n and the search lines and the least delay
-       through pre_n to match at the fast corner; the cam bench runs the controller through d_cosim at every
-       corner with the search lines returning 0.2 ns before pre_n. The flow does not prove that pre_n falls
-       after the last search line, and pre_n's return misses its precharge budget at the slow corner (listed
-       as controller_array_timing).
+       through pre_n to match at the fast corner (rows controller_setup_slack and controller_hold_slack); the
+       flow bench's cone simulation shows the return order at transistor level (R20); the cam bench runs the
+       controller through d_cosim at every corner with the search lines returning 0.8 ns before pre_n.
    * - R15
      - One upset in the single flip-flop that holds pre_n, the search-line enable, a key bit or a mask bit
        gives a false hit.
      - serious
      - pre_n, the search-line enable, the key and the mask each in two flip-flops, combined so that a
        disagreeing pair can only force a miss.
-     - controller bench: each register of every pair forced at four points of a search that misses by
-       one bit, of one that hits beside a one-bit neighbour, and of a write; that synthesis keeps both
-       registers is checked by the flow bench (68 of 68 pairs kept).
+     - the controller bench's upset campaign over every flip-flop and latch (rows
+       controller_upset_false_hits and controller_upset_trials); the flow bench checks that synthesis kept
+       every copy (67 pair bits and 127 triple bits in the final netlist).
    * - R16
      - The reference cell is never checked by DRC or LVS, so a slip in its sizes or wiring moves the Qcrit
        ratio silently.
@@ -167,8 +169,8 @@ it is built.
      - serious
      - Matchline on met4 inside the tile and search lines on their own met2 columns; power measured on
        the extracted cells against a budget of 1.1 mW.
-     - power bench on the extracted cells (1.104 mW at tt in ``signoff run signoff/ocotillo.toml`` of
-       2026-12-22, the budget missed by 0.3%, see the design failures).
+     - power bench on the extracted cells, with the search lines returning ahead of pre_n (R26):
+       1.025 mW at tt in the CI run of 2026-12-22, inside the 1.1 mW budget.
    * - R18
      - Layout, extraction and more benches push CI past 30 minutes and the strike bench past 10 minutes
        a run.
@@ -203,3 +205,87 @@ it is built.
      - minor
      - Project rows with 20 mismatch samples at each row's worst corner.
      - project rows resolve_mismatch_ss_cold, bounce_margin_mismatch_fs_hot and bounce_flips_mismatch_fs_hot.
+   * - R19
+     - The controller's constraints carried two guesses, a 2.5 ns precharge budget and a macro whose match
+       may change 0.2 ns after the capture edge, and the setup slack was -0.358 ns at the slow corner.
+     - serious
+     - Project rows precharge (at most 1.5 ns, also at ss_cold's process and supply at 85 C) and
+       pre_to_match (at least 0.35 ns, also at ff_hot's process and supply at -20 C), printed by the miss
+       bench; the constraints read their precharge budget and the hold-side credit of the capture from those
+       rows, and the datasheet states the least clock-low and clock-high times.
+     - miss bench figures precharge_ns and pre_to_match_ns with their rows at every corner; flow bench rows
+       controller_setup_slack and controller_hold_slack (0.000 and 0.000 and 0.166 and 0.077 ns at slow and fast in the CI
+       run of 2026-12-22).
+   * - R20
+     - The return order (search lines fall before pre_n) is shown by no check, because static timing does not
+       trace the earliest path through the evaluate latches, and precharge fighting a pull-down that is still
+       on costs 0.45 pJ per word per ns at tt.
+     - serious
+     - pre_n waits for every search line at the controller's pins, through a delay buffer, before the
+       evaluate latches let it fall; the flow bench simulates the routed cone that sets the order at
+       transistor level at both flow corners.
+     - flow bench figures return_margin_slow_ns and return_margin_fast_ns (rows controller_return_margin_slow
+       and controller_return_margin_fast: 0.795 and 0.371 ns in the CI run of 2026-12-22).
+   * - R21
+     - One upset in an unpaired controller register gives a false hit: the sweep-write flag, the write
+       address, a wordline toggle, the reset synchroniser or the sweep flag, and the match and valid pairs
+       can move a hit off the lowest matching row.
+     - serious
+     - Voted triples, rewritten from the vote at every edge, for the reset synchroniser, the sweep state, the
+       whole write path (with the wordline and column-select latches), the valid bits, the captured match,
+       the searched flag and the captured select check; pairs only where a disagreement forces a miss at the
+       array. The campaign also found that a disagreeing mask pair and a held select upset late in evaluate
+       could move a hit, and both now force a miss.
+     - the controller bench's upset campaign (rows controller_upset_false_hits, 0 false hits, and
+       controller_upset_trials, 10,000 trials, in the CI run of 2026-12-22); the planted fault
+       write_addr_single leaves the write address single and is caught by the false-hit row.
+   * - R22
+     - The precharge check's output delay of half the period less the budget is turned around by a change of
+       budget: with 1.5 ns it would require the fall by 1.5 ns instead of 3.5 ns.
+     - serious
+     - The output delay of that check is the budget itself, against the falling edge, and the flow prints the
+       required time it gives.
+     - flow bench figures precharge_required_slow_ns and precharge_required_fast_ns, from the clock source
+       (4.751 and 3.990 ns in the CI run of 2026-12-22, that is 3.5 ns after the registers' rising edge).
+   * - R23
+     - The order holds at the controller's pins but the fight is in the array, where a search line passes
+       its driver and compare gate; and the key and mask registers take the next request while drive is
+       still high, so a search line can pulse after the capture edge.
+     - serious
+     - Project rows off_lag (at most 0.7 ns at every corner and 0.35 ns at ff_hot); return margins of at least
+       0.7 ns (slow) and 0.35 ns (fast) at the controller's pins; the search-line selects held in latches
+       while drive is high.
+     - miss bench figure off_lag_ns with its rows; flow bench figure sl_glitches (row controller_sl_glitches,
+       0 in the CI run of 2026-12-22) over two back-to-back searches with keys that differ in every bit
+       and a changed mask.
+   * - R24
+     - A transistor-level run of the whole routed controller would take 16 to 60 minutes a corner.
+     - serious
+     - Only the cone that sets the return order is simulated, one ngspice run a corner, side by side.
+     - flow bench time in the README's table.
+   * - R25
+     - Smaller cases: the precharge row at ss_cold misses ss at 1.62 V and 85 C; voters may push the write
+       outputs past their 2.0 ns budget; the capture clocks' skew must reach a third copy; the third searched
+       copy must not report a search in a write or idle cycle; the pre_n load leaves out the drawn core's route;
+       VDDA and VDDD may differ; the whole-core bench runs at tt only.
+     - minor
+     - Row precharge_ss_hot; the wordlines and column selects gated by the low clock from voted latches, so
+       the write budget holds; every match copy takes the delayed capture clock; the third searched copy is set
+       only when both search flags agree. The pre_n load, the supplies and the whole-core bench belong to the
+       drawn macro and are not built yet.
+     - row precharge_ss_hot; flow bench setup slack at both corners; the upset campaign. The core's loads,
+       the supply statement and the whole-core bench are open with the drawn macro.
+   * - R26
+     - The power bench drops its search lines at the same instant as pre_n, so precharge fights pull-downs
+       still on, about 0.77 pJ of 11.04 pJ a search at tt.
+     - serious
+     - The power, cam, unit and miss benches drive the macro's pins in the return order, every search line
+       falling 0.8 ns before pre_n.
+     - power bench at tt (1.025 mW in the CI run of 2026-12-22); the benches' unit tests check the order
+       at their pins.
+   * - F1
+     - ``make`` on a fresh clone fails, because the cam bench needs build/layout and nothing builds it.
+     - serious
+     - The cam target builds the layout first; CI runs the README's main command on its clean clone before
+       the tests.
+     - .ci/run runs ``make`` and then ``make test`` on a fresh clone.

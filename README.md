@@ -10,6 +10,15 @@ second latch on the same wordline and bitlines, and the two are joined by weak a
 keepers that copy B drives onto copy A. Beside every bit sits an ignore pull-down (ignore_pd) that discharges the
 matchline whenever the two copies disagree, so a struck bit makes its word miss until it is written again.
 
+On a fresh clone, with the tools of "Building and testing" below on the path:
+
+```
+make        # netlists, the drawn core and the whole CAM at the typical corner
+make test   # unit tests of the measurements, then signoff run on every configuration
+```
+
+Only a last line of SIGNOFF PASS from `signoff run`, the project's sign-off command, is a sign-off.
+
 ```
  clk rst_n req op key[15:0] addr[3:0] mask[15:0]
         |
@@ -36,7 +45,10 @@ A search takes one cycle of the 100 MHz clock. While the clock is high, PRE_N is
 precharged and both search lines of every column are low. At the falling edge PRE_N rises and, 0.2 ns later, the
 search-line drivers put the key on SL and SLB. A mismatching bit raises its match node and discharges the
 matchline. The high-skewed first inverter of ml_sense then trips, turns its keeper off and MATCH falls. MATCH is
-captured at the next rising edge, so a miss must resolve within the 5 ns of evaluate.
+captured at the next rising edge, so a miss must resolve within the 5 ns of evaluate. At that edge the search
+lines fall first and PRE_N only after them, at least 0.7 ns later at the pins, so that every compare pull-down is
+off before precharge starts. The benches drive the pins in that order, with PRE_N falling 0.8 ns after the
+search lines.
 
 A write also takes one cycle. The wordline and the data of the selected columns are driven only while the clock is
 low, and every bitline pair returns to VDD while it is high. An unselected column holds both bitlines at VDD. Both
@@ -83,8 +95,9 @@ are simulated from their capacitance-only extraction, while the drivers (sl_driv
 decap stay schematic with estimated wire loads, and the cells that the critical netlists leave out are kit
 capacitors of the extracted tile's port capacitance (scripts/tile_ports.tcl, from benches/ports.sp). The cam bench
 runs the controller's RTL through d_cosim. The model rows come from the real-number model, the controller bench
-from its RTL around the model, and the slack and routing from the routed controller. The whole CI run took 41
-minutes, and the sign-off run ended SIGNOFF OPEN, open only on the controller's setup slack.
+from its RTL around the model, its upset campaign from the RTL around a logic stand-in of the array, and the
+slack, routing and return order from the routed controller. The whole CI run took 52 minutes, and the
+sign-off run ended SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_hot | Mismatch, 20 samples |
 |---|---|---|---|---|---|---|---|
@@ -96,16 +109,16 @@ minutes, and the sign-off run ended SIGNOFF OPEN, open only on the controller's 
 | False hits under strike (40 searches) | 0 | 0 | 0 | 0 | 0 | 0 | |
 | Bounce margin at 1.62 V, 85 C (mV) | >= 250 | 597 | 597 | 591 | 501 | 694 | 564 to 636 at tt, 468 to 541 at fs_hot |
 | Bits flipped by supply steps | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt and at fs_hot |
-| Average power, random searches (mW) | <= 1.2 | 1.104 | | | | | |
+| Average power, random searches (mW) | <= 1.2 | 1.025 | | | | | |
 | Model resolve (ns), model | <= 3.0 | 1.073 | 1.688 | 0.802 | 1.236 | 0.921 | |
 | Model resolve error against the transistors (%) | <= 15 | 2.17 | 1.36 | 4.31 | 2.21 | 5.58 | |
-| Controller bench failures, checks, unknown outputs after reset | 0, >= 1000, 0 | 0, 5931, 0 | | | | | |
-| Controller setup slack, slow and fast (ns) | >= 0 | -0.358 and 0.000 (missed) | | | | | |
-| Controller hold slack, slow and fast (ns), routing violations | >= 0, 0 | 0.039 and 0.090, 0 | | | | | |
+| Controller bench failures, checks, unknown outputs after reset | 0, >= 1000, 0 | 0, 2821, 0 | | | | | |
+| Controller setup slack, slow and fast (ns) | >= 0 | 0.000 and 0.000 | | | | | |
+| Controller hold slack, slow and fast (ns), routing violations | >= 0, 0 | 0.166 and 0.077, 0 | | | | | |
 
-In the bounce row the columns name the process corner, each at 1.62 V and 85 C. Power misses the project's own
-budget of 1.1 mW by 0.3% (see the design failures). The rows below are the project's own, from the design
-reviews.
+In the bounce row the columns name the process corner, each at 1.62 V and 85 C. Power also meets the project's
+own budget of 1.1 mW, now that the power bench returns its search lines ahead of PRE_N (see the design failures).
+The rows below are the project's own, from the design reviews.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_hot | Mismatch, 20 samples |
 |---|---|---|---|---|---|---|---|
@@ -116,6 +129,16 @@ reviews.
 | Keeper over the weaker pull-down | <= 0.5 | 0.26 | 0.24 | 0.25 | 0.34 | 0.22 | 0.31 to 0.40 at fs_hot |
 | Copy A struck at 1.5 times each node's own Qcrit: false hits, strikes that flipped nothing | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
 | Copy B struck at 1.5 times each node's own Qcrit: false hits, strikes that flipped nothing | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
+| Precharge, PRE_N falling to ML at 95% of VDD (ns) | <= 1.5 | 0.816 | 1.214 | 0.652 | 0.888 | 0.760 | |
+| Least macro delay, PRE_N falling to MATCH rising (ns) | >= 0.35 | 0.673 | 1.097 | 0.514 | 0.793 | 0.577 | |
+| Compare node off after its search line falls (ns) | <= 0.7, <= 0.35 at ff_hot | 0.380 | 0.585 | 0.280 | 0.507 | 0.350 | |
+| Controller return margin, slow and fast flow corners (ns) | >= 0.7, >= 0.35 | 0.795 and 0.371 | | | | | |
+| Search lines rising outside evaluate, routed cone | 0 | 0 | | | | | |
+| Upset campaign: false hits, trials (misses, not limited) | 0, >= 10,000 | 0, 10,000 (393) | | | | | |
+
+The precharge row also holds at ss_cold's process and supply at 85 C (1.109 ns), and the least macro delay at
+ff_hot's process and supply at -20 C (0.504 ns). The miss, cam and unit benches return their search lines 0.8 ns
+ahead of PRE_N at the pins, as the controller does.
 
 The same run printed these figures, which no row limits:
 
@@ -267,19 +290,34 @@ left by power-up.
 | pre_n, wl_en[15:0], sl_in[15:0], slb_in[15:0], wd[15:0], csel[15:0] | out | to the macro |
 | match[15:0] | in | from the macro |
 
-Every register whose single upset could turn a miss into a hit is a pair, and the pair is combined so that a
-disagreement can only stop a hit:
+One upset in any flip-flop or latch can only turn a hit into a miss. The registers whose value reaches the array
+are pairs whose disagreement forces a miss in the array itself, and every other register whose upset could change
+an answer is a triple behind a bitwise majority vote. State that outlives a cycle is rewritten from its vote at
+every edge, so an upset copy is outvoted and then corrected.
 
-| Pair | Holds | Combined as |
+| Register (copies `_a`, `_b`, `_c`) | Kind | Combined as |
 |---|---|---|
-| search_a, search_b | the request taken is a search | each sets its own evaluate and drive latch |
-| key_a, key_b | the search key | sl_in = a OR b, slb_in = NOT (a AND b), so a disagreeing bit drives both lines and misses |
-| mask_a, mask_b | the search mask | a bit is masked only when both say so |
-| evaluate_a, evaluate_b | evaluate (pre_n), latches set from the clock pin in a search cycle's low half | pre_n is high while a or b says so |
-| drive_a, drive_b | the search-line enable, latches set the same way | the search lines are on while a or b says so; at the capture edge the drive latches clear and the evaluate latches follow them, so pre_n falls after the enable |
-| match_a, match_b | the raw match vector, captured at the rising edge | ANDed |
-| searched_a, searched_b | the captured cycle was a search | ANDed with the captured matches |
-| valid_a, valid_b | the valid bits | ANDed |
+| search | pair of flip-flops | each sets its own evaluate and drive latch |
+| key, mask | pairs of flip-flops, 16 bits | taken at the rising edge with the request, held for the search in key_hold and mask_hold |
+| evaluate | pair of latches (kit dlrtp) | pre_n is high while a or b says so |
+| drive | pair of latches (kit dlrtp) | the search lines are on while a or b says so |
+| key_hold, mask_hold | pairs of latches, 16 bits, open while drive is low | sl_in = a OR b and slb_in = NOT (a AND b), so a disagreeing key bit drives both lines. A bit is masked only when both masks say so, and a disagreeing mask bit drives both lines too |
+| rst_sync | triple, 2 bits | the voted last stage releases the reset |
+| sweeping, sweep_addr | triples | voted, rewritten from the vote |
+| write, sweep_write, write_addr, write_data, write_cols | triples | voted, rewritten from the vote |
+| row_hold, col_hold | triples of latches, 16 bits, open while the clock is high | the vote, gated by the low clock, is wl_en and csel |
+| wd | triple of negative-edge flip-flops | voted |
+| match | triple, captured at the rising edge | voted |
+| searched | triple | voted. The third copy is set only when both search flags agree, so one upset flag can't report a search in a write or idle cycle |
+| select_moved | triple, captured with match | set when a held key or mask latch differs from the register it was taken from, and forces a miss |
+| valid | triple | voted, rewritten from the vote |
+
+The held selects keep the search lines steady while the key and mask registers take the next request at the
+capture edge. Because a held latch upset late in evaluate would start the pull-downs part-way through it, and a
+lower matching row could then resolve its miss before the capture edge while a higher one had not, the controller
+compares each held latch with its register, captures a difference with match and takes no hit from that cycle.
+Every copy has its own always block with a keep attribute, and the flow checks that the final netlist still holds
+every copy with an output of its own.
 
 ### Controller bench
 
@@ -297,16 +335,10 @@ which moves its one-bit miss at tt by under 1 ps.
 | Back-to-back writes to neighbouring rows | rows 0 to 15 in pairs, upward and downward; both copies of every valid entry equal the reference |
 | Upset stored bits | one copy of one bit flipped in the model, 32 times; the word misses under any mask and after a write that leaves that bit out, and hits again once the bit is rewritten |
 | Random traffic | 2,000 operations: writes (a fifth of them masked), masked searches for stored words and for words one or two bits away, idle cycles, and a reset at a random point of a cycle every 200 to 500 operations while requests keep coming |
-| Upsets of the controller's pairs | each of the 16 registers above (flip-flops and latches), flipped 2.5, 5.2, 8.0 and 9.9 ns after the edge that takes a search missing by one bit, a search that hits above an entry one bit away, or a write, with both values of the searched key bit for the key and mask flip-flops (240 cases) |
 | Coverage | at least 200 searches of the random traffic hit and at least 200 miss by one bit |
 
-An upset is a hierarchical assignment to one register, which its next clock edge (or an open latch) may overwrite as it would
-overwrite a real upset. While an upset is in play a hit may be lost, but a hit that is shown must still be a
-valid entry that truly matches, and the next search after it must be exact. An upset valid bit stays until the
-next reset, so each of those cases starts from reset. The flip-flops are named only in the UPSET_FLOPS list at
-the top of the bench, with the part of each that is flipped (the whole flag, the searched key or mask bit, the
-row one bit away, or an invalid row's valid bit). If the RTL's pairs are renamed or split for timing closure,
-that list is the one place to change.
+Upsets of the controller's own registers are the work of the upset campaign below, which covers every flip-flop
+and latch.
 
 Note that ready rises at the edge that issues the sweep's last write, so row 15 is written in the first cycle with
 ready high, and its valid bit is cleared at the end of that cycle. A request can only be taken at that same edge,
@@ -319,49 +351,66 @@ rising edges and releases it. It then samples all 87 output bits 1 ns after each
 48 cycles (the sweep, 16 writes and searches, and idle cycles) and counts every bit that is X or Z. A run that
 does not take exactly 96 samples stops with an error.
 
-scripts/ctrl_bench.tcl is the bench ctrl of signoff/ocotillo.toml. It writes the model's parameter file with
-scripts/model_params.tcl from the extracted cells at tt, runs both testbenches in Icarus, copies each FAIL and
-missed line to its output, and prints failures, checks and reset_unknowns, which signoff reads as ctrl.failures,
-ctrl.checks and ctrl.reset_unknowns. A tool that fails, or a figure that is missing, repeated or not a count,
-ends it with exit status 1. It runs with `make ctrl` or `signoff sim signoff/ocotillo.toml ctrl`, and outside
-signoff with `tclsh scripts/ctrl_bench.tcl --params FILE` (also `--rtl FILE` and `--work DIR`).
-tests/ctrl_checks.tcl, part of `make test`, checks the figure reading on known logs (missing, repeated, garbled
-and negative figures must fail), and the reset test against known answers: 0 on the RTL, 1536 with the reset taken
-off the wordline toggle (16 wordlines in 96 samples) and 96 with hit left undriven.
+The upset campaign (tests/ctrl/cam_ctrl_upset_tb.sv) inverts one bit of one flip-flop or latch in each of 10,000
+trials, with a fixed seed (4099). The list of elements comes from the RTL itself: the bench script has Yosys
+list every flip-flop and latch of rtl/cam_ctrl.sv (read_slang without the synthesis define, proc, flatten) and
+writes the flip statements into the run folder, so a register added to the RTL is upset without a change to the
+bench. The element, the kind of cycle (reset sweep, write, search or idle) and the clock half go round in turn,
+so every element meets every kind of cycle in both halves once in each round of 8 trials per element, and the bit,
+the instant and the traffic are random. Each trial runs traffic that lets an upset show (masked writes, searches
+of stored words and of words one bit away, a search right after a write, a reset in the middle for the sweep
+trials, and searches with two matching rows), inverts the bit, and ends with a search one bit away from a stored
+word and a search of every stored word. A trial also checks both copies of every row that the controller holds
+valid, and the controller's voted valid bits, against the bench's reference. The bench fails when an element
+was never upset in some kind of cycle and half, or when a listed element can't be flipped.
 
-`signoff sim signoff/ocotillo.toml ctrl` on 2026-12-22, with the model's parameters from the extracted
-dck_cell, ignore_pd and ml_sense and the schematic drivers at tt, gave:
+| Figure | Counts |
+|---|---|
+| ctrl.upset_false_hits | a hit on a row whose word does not match the key under the mask, a hit that is not the lowest matching valid row, a hit in a cycle that was not a search, or a valid row holding content the host did not write |
+| ctrl.upset_misses | searches whose reference hit that showed no hit |
+| ctrl.upset_trials | trials run |
+
+Running the real-number model through 10,000 trials would take hours (2,000 all-miss search cycles took 324 s at
+its 10 ps step), so the campaign's array is a logic-level stand-in (tests/ctrl/cam_array_logic.sv). It writes
+exactly as the model does, and for each search every word draws its timing inside the array's range, so both orders
+of each race are tried: a miss 0.5 to 3.0 ns after PRE_N and a mismatching search line, a search line reaching
+the cell 0.2 to 0.6 ns after its pin, and MATCH returning 0.35 to 1.2 ns after PRE_N falls. An upset is a
+hierarchical assignment. Icarus does not evaluate an open latch again until one of its inputs moves, so an
+upset of an open latch lasts longer in the bench than in silicon, which is pessimistic.
+
+scripts/ctrl_bench.tcl is the bench ctrl of signoff/ocotillo.toml. It writes the model's parameter file with
+scripts/model_params.tcl from the extracted cells at tt, runs the functional bench, the reset test and the
+campaign in Icarus, copies each FAIL, FALSE HIT and missed line to its output, and prints failures, checks,
+reset_unknowns, upset_trials, upset_false_hits and upset_misses, which signoff reads as ctrl.NAME. A tool that
+fails, or a figure that is missing, repeated or not a count, ends it with exit status 1. It runs with `make ctrl`
+or `signoff sim signoff/ocotillo.toml ctrl`, and outside signoff with `tclsh scripts/ctrl_bench.tcl --params FILE`
+(also `--rtl FILE` and `--work DIR`). tests/ctrl_checks.tcl, part of `make test`, checks the figure reading on
+known logs, the reset test against known answers (0 on the RTL, 80 with the write data's reset taken off, which
+leaves 16 bits unknown in the first five samples, and 96 with hit left undriven), the flip list on a canned Yosys
+file, and the campaign's judging: no false hit and no miss without upsets, every right hit counted false when hits
+are moved to the next row, every one counted a miss with hit tied low, hits outside searches caught, and each
+planted fault caught by its own kind of false hit.
+
+The CI run of 2026-12-22 (`signoff run signoff/ocotillo.toml`, model parameters from the extracted cells at tt,
+campaign on the stand-in) gave:
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
 | controller_bench | ctrl.failures | 0 | 0 |
-| controller_checks | ctrl.checks | at least 1000 | 5931 |
+| controller_checks | ctrl.checks | at least 1000 | 2821 |
 | controller_reset | ctrl.reset_unknowns | 0 | 0 |
+| controller_upset_false_hits | ctrl.upset_false_hits | 0 | 0 |
+| controller_upset_trials | ctrl.upset_trials | at least 10,000 | 10,000 |
+| | ctrl.upset_misses | | 393 |
 
-Of the random traffic's searches, 614 hit and 616 missed by one bit. The run took 216 s. No case fails, so the
-bench lists no misses.
-
-The planted fault slb_key_or (tests/faults/slb_key_or.patch) drives slb_in as NOT (key_a OR key_b), the wrong
-gate of the key pair. A pair that agrees searches as before, so only an upset key flip-flop shows it: the
-disagreeing bit then searches for a one instead of missing. `signoff sim signoff/ocotillo.toml ctrl` on a copy
-of the project with the patch applied, on 2026-12-22, gave ctrl.failures = 8, so the row controller_bench fails.
-The eight are the upsets of key_a and key_b before the falling edge and early in evaluate, in both kinds of search,
-with the searched key bit at 0. An upset late in evaluate finds the matchline already discharged, and nothing
-brings it back before the capture. signoff's own faults check runs the whole specification on a clean copy first;
-an earlier attempt of it on 2 cores did not finish within its 60 minutes, so its verdict comes from the CI run.
-
-On the same day the bench was also run by hand (iverilog and vvp on the parameter file of that day's first run) on
-copies of the earlier cam_ctrl, whose evaluate and drive were flip-flops toggled at the falling edge with copies
-taken at the rising edge (eval_fall, eval_rise, drive_fall, drive_rise), with one other slip each:
-
-| Slip in the copy | ctrl.failures | Cases that failed |
-|---|---|---|
-| hit from match_a OR match_b | 32 | upsets of either match flip-flop, and of search_a or search_b during a write |
-| hit from valid_a OR valid_b | 88 | upsets of either valid flip-flop |
-| a bit masked when mask_a OR mask_b says so | 16 | upsets of either mask flip-flop before the falling edge and early in evaluate |
-| PRE_N from eval_fall_a and eval_rise_a alone | 8 | upsets of those two before the falling edge and early in evaluate |
-| search lines from drive_fall_a and drive_rise_a alone | 4 | upsets of those two early in evaluate |
-| match captured in every cycle, not only in a search | 2627 | nearly every case, the search right after a write among them |
+Two planted faults are caught by the false-hit row. write_addr_single (tests/faults/write_addr_single.patch)
+takes the write address from its first copy alone, as a designer who forgot one vote would, so an upset of that
+copy in a write cycle writes another row and marks it valid. slb_key_or (tests/faults/slb_key_or.patch) drives
+slb_in as NOT (a OR b) of the held key pair, so a disagreeing key bit searches for a one instead of missing. On
+copies of the current RTL with each patch applied, the campaign of 10,000 trials (ctrl::campaign of
+scripts/ctrl_bench.tcl, 2026-12-22) counted 73 false hits for write_addr_single, all from upsets of write_addr_a
+in write cycles and 46 of them valid rows the host did not write, and 10 for slb_key_or, all from upsets of key_a
+and key_b in the high half of search cycles, each on a row that does not match.
 
 ### Whole-circuit bench
 
@@ -370,8 +419,8 @@ runs cam_ctrl's RTL in Icarus through ngspice's d_cosim against the transistor a
 column. The host (benches/cam_cosim.sv, written by the same script) holds the clock, a reset pulse that ends at
 3 ns and the operation list, and it plays the complement of each macro pin into the bench's single-inverter
 fixtures, so the pins see a real source impedance. The pins take the controller's output budgets as fixed
-delays: pre_n 0.5 ns after either clock edge, the search lines 0.7 ns after the falling edge and 0.3 ns after the
-rising one, and every other pin 0.3 ns. Every stored bit of row 15 and bit 0 of every other row starts from a
+delays: pre_n 0.5 ns after the falling edge and 1.1 ns after the rising one, the search lines 0.7 ns after the
+falling edge and 0.3 ns after the rising one, so that they fall 0.8 ns before pre_n, and every other pin 0.3 ns. Every stored bit of row 15 and bit 0 of every other row starts from a
 seeded power-up state in which some copies disagree, so the reset sweep has real work to do. The bench counts, in
 cam.errors, the wrong matchline decisions at each capture edge, any held bit not at 1 in both copies after the
 sweep, both copies of every written bit at the end, ready 1 ns before each rising edge (low at every edge of the
@@ -457,13 +506,15 @@ The search controller (rtl/cam_ctrl.sv) goes through the kit's stock OpenROAD fl
 sky130hd) by one script, `tclsh scripts/flow.tcl`, which `make flow` and the flow bench of signoff/ocotillo.toml
 run. The flow is set up by flow/config.mk and builds into build/flow. It has two corners, the kit's slow Liberty
 (ss, 100 C, 1.60 V) and fast Liberty (ff, -40 C, 1.95 V), a hold margin of 50 ps and a fixed router seed, and it
-runs on 2 cores (NUM_CORES overrides it). After the flow, scripts/flow_final.tcl extracts the routed layout with the
+runs on 4 cores (NUM_CORES overrides it). After the flow, scripts/flow_final.tcl extracts the routed layout with the
 kit's max RC rules for the slow corner and min RC rules for the fast one, reads flow/cam_ctrl.sdc again and writes
-the worst path of every group at each corner, the array paths one by one and a list of every flip-flop and latch
-with its output nets. scripts/flow.tcl then prints the worst setup and hold slack of the two corners, the routing
-violations (DRC errors and antenna nets after detailed routing) and the number of whole register pairs. It exits
-non-zero when a step stops, when a report can't be read, and when the final netlist has lost either register of
-one of the 68 pairs or when the two share an output net.
+the worst path of every group at each corner, the array paths one by one, the precharge check alone and a list of
+every flip-flop and latch with its output nets. The script then simulates the return cone (below) at both
+corners and prints the worst setup and hold slack, the precharge check's required time, the routing violations
+(DRC errors and antenna nets after detailed routing), the number of whole pairs and triples, and the cone's
+figures. It exits non-zero when a step or a simulation stops, when a report or a waveform can't be read, when the
+final netlist has lost a copy of any pair or triple or two copies share an output net, and when the hand-placed
+return delay is gone.
 
 ### How the controller meets the array
 
@@ -471,103 +522,114 @@ pre_n and the search lines are not launched by flip-flops. Each comes from a pai
 (dlrtp): evaluate_a and evaluate_b for pre_n, drive_a and drive_b for the search-line enable. A gate on the clk
 pin sets a latch through its reset pin while the clock is low in a search cycle (search_a or search_b), so pre_n
 rises one gate and one latch after the falling edge, without the clock tree. The latches open through the tree at
-the rising edge that captures match. The drive latches clear at once and the search lines fall, while the evaluate
-latches take the search-line enable as their input and so hold pre_n high until it has fallen. Reset holds all
-four latches open, so pre_n and the search lines are low without a clock. Match goes straight into the capture
-flip-flops, and the search flag of the same cycle is captured beside it (searched_a, searched_b) and ANDed after
-them. At the ports every output moves in the same clock cycle and phase as before. Only the edge timing changed:
-pre_n and the search lines rise from the clock pin instead of a falling-edge flip-flop, and they fall on the
-latches' own chain after the tree instead of behind a rising-edge flip-flop.
+the rising edge that captures match. The drive latches clear at once and the search lines fall. The evaluate
+latches take as their input the OR of the enable and of all 32 search lines at the controller's own pins,
+through a clock delay buffer (clkdlybuf4s25_1, named return_delay), so pre_n falls only after the last search line
+and that buffer. Reset holds all four latches open, so pre_n and the search lines are low without a clock.
 
-| Pair (`_a`, `_b`) | Kind | Held |
-|---|---|---|
-| search | flip-flop | the accepted request is a search |
-| key, mask | flip-flop, 16 bits | the search key and mask |
-| evaluate | latch | pre_n high (matchlines evaluate) |
-| drive | latch | search lines driven |
-| match | flip-flop, 16 bits | the captured match vector |
-| searched | flip-flop | the captured match belongs to a search |
-| valid | flip-flop, 16 bits | entry written since the reset sweep |
+The search-line selects come from key_hold and mask_hold, latches that are open only while drive is low. They
+take the next request during the clock-high half once drive has fallen, and they are closed while a search line
+can be on, so a line never pulses when the key and mask registers load the next request at the capture edge.
+The wordlines and column selects come from row_hold and col_hold, latches that are open while the clock is high,
+and their vote is gated by the low clock. The wordline then rises and falls with the clock itself, and the voters
+sit before the falling edge instead of after it. Match goes straight into the three capture flip-flops.
 
-Three things in the flow serve this structure. CTS builds a tree for clk only, and flow/post_cts.tcl moves the two
+Four things in the flow serve this structure. CTS builds a tree for clk only, and flow/post_cts.tcl moves the two
 set gates to the clk pin's own net, because CTS would otherwise balance them against the register tree. The same
-script puts one clkbuf_1 in front of each capture flip-flop's clock. The SDC enables OpenSTA's reset arcs, which it
-leaves untimed by default, so that the rise of pre_n and the search lines through the latches is timed, and
-disables them again on the flip-flops. The ports are not buffered, because an input buffer would take most of the
-capture budget of match. On a scratch copy of the earlier RTL without its keep attributes (synthesis alone,
-2026-12-22), Yosys merged 65 of its 69 pairs, and the check reported every one.
+script puts a clock delay buffer (clkdlybuf4s18_1) in front of each capture flip-flop's clock, because match settles
+only 0.25 ns before the mean clock at the registers, and one (clkdlybuf4s50_1) in front of the clock input of each
+wordline and column-select gate, because CTS puts those gates on a shorter tree than the registers.
+flow/pre_floorplan.tcl marks return_delay dont_touch, because the placer's buffer removal takes it out otherwise.
+The SDC enables OpenSTA's reset arcs, which it leaves untimed by default, so that the rise of pre_n and the search
+lines through the latches is timed, and disables them again on the flip-flops. The ports are not buffered,
+because an input buffer would take most of the capture budget of match, and synthesis keeps the four-input OR and
+NOR and the majority gate out, which take 0.9 ns or more at the slow corner.
 
 ### Constraints
 
 The constraints are in flow/cam_ctrl.sdc, at 100 MHz with a 5% derate, early and late. Port budgets count from the
-mean clock arrival at the registers.
+mean clock arrival at the registers. The array's figures are read from the rows of signoff/ocotillo.toml by
+scripts/limits.tcl, so a limit changes the constraints with it: the miss from resolve (3.0 ns), the precharge from
+precharge (1.5 ns) and the macro's least delay from pre_to_match (0.35 ns). The miss bench checks each of these
+rows at every corner.
 
 | Ports | Constraint | Why |
 |---|---|---|
 | pre_n | rises within 0.45 ns of the falling edge | with the capture below, the 0.7 ns that a 3.0 ns miss leaves in the least clock-low time |
-| match | settles 3.0 ns after pre_n, then 0.25 ns into the capture flip-flops, setup included | the slowest miss, through the ignore stacks alone, must be captured as a miss |
-| sl_in, slb_in | within 0.2 ns of pre_n (0.65 ns of the falling edge) | part of the one-bit-miss budget |
-| pre_n, sl_in, slb_in, match | the returns reach the macro no earlier than 0.2 ns after the rising edge, and match is held from then | the capture flip-flops' hold, with the macro's own delay taken as zero, so that precharge can't reach match before the capture edge (design review, R14) |
-| pre_n, sl_in, slb_in | fall within 2.5 ns of the rising edge | the matchline precharge budget of 2.5 ns before the next falling edge |
-| wl_en, csel, wd | within 2.0 ns of the falling edge | the wordline stays high at least 3 ns, against the 1.7 ns that a write takes to settle |
+| match | settles 3.0 ns (row resolve) after pre_n, then 0.25 ns into the capture flip-flops, setup included | the slowest miss, through the ignore stacks alone, must be captured as a miss |
+| sl_in, slb_in | within 0.2 ns of pre_n (0.65 ns of the falling edge) | as the miss bench drives them |
+| pre_n, sl_in, slb_in | the returns reach the macro no earlier than 0.2 ns after the rising edge | pre_n's release after the capture edge |
+| match | held 0.2 + 0.35 ns (row pre_to_match) after the rising edge | the capture flip-flops' hold, with the macro's least delay from pre_n falling to match rising |
+| pre_n, sl_in, slb_in | fall at least 1.5 ns (row precharge) before the falling edge | the matchline's precharge. The output delay of that check is the budget itself, and the flow prints the required time it gives |
+| wl_en, csel, wd | within 2.0 ns of the falling edge, and held until the rising edge | the wordline stays high at least 3 ns, against the 1.7 ns that a write takes to settle |
 | req, op, key, addr, mask | arrive 0.5 to 5.0 ns after the rising edge | half the cycle for the SoC |
 | ready, hit, hit_addr | needed 5.0 ns before the next rising edge | half the cycle for the SoC |
 | rst_n | 5 ns, no hold check | asynchronous, synchronised inside |
 
-The least clock-low time is therefore 3.7 ns (pre_n, the miss and the capture). The macro pins are loaded with
-their gates and wire: 55 fF on pre_n, which reaches the precharge PMOS of all 16 ml_sense cells, 30 fF on each
-csel, 15 fF on wd, 10 fF on wl_en and 5 fF on each search line. One exception is new: the hold check of the
-evaluate latches' D input against the drive latches' set is a false path, because at that moment each evaluate
-latch is held by its own set, or pre_n by the other latch of the pair.
+The least clock-low time is therefore 3.7 ns (pre_n, the miss and the capture), and the least clock-high time is
+the latest fall of pre_n at the slow corner plus the 1.5 ns precharge. The macro pins are loaded with their gates
+and wire: 55 fF on pre_n, which reaches the precharge PMOS of all 16 ml_sense cells, 30 fF on each csel, 15 fF on
+wd, 10 fF on wl_en and 5 fF on each search line. There are two timing exceptions. The hold check of the evaluate
+latches' D input against the drive latches' set is false, because at that moment each evaluate latch is held by
+its own set, or pre_n by the other latch of the pair. A path from a search flag through a latch's set pin is false
+as well, because the clock holds the set gates off while the flags change, and the set gates' own clock-gating
+checks keep the flags stable before the falling edge.
+
+### Return order at transistor level
+
+Static timing cannot show that pre_n falls after the last search line, because OpenSTA does not trace the earliest
+path through a latch's D input. After routing, scripts/cone_bench.tcl (with scripts/cone.tcl) therefore takes the
+cone of the routed netlist that sets the order: everything in the fan-in of pre_n, sl_in and slb_in back to the
+flip-flops, by cell kind from the Liberty, which takes in the clock branch, the latch-set gates, the evaluate,
+drive and select latches, the completion OR and its delay, the drive fan-out to the search-line gates and the pre_n
+gate. The key, mask and search flip-flops at its edge stay in the deck with their data inputs from bench sources,
+so their clock-to-output comes from the simulated clock tree. The deck names each kit subcircuit's ports in the
+kit's own order (VPWR and VPB on the supply, VGND and VNB on ground) and fails on a cell the kit does not have.
+Each net carries its routed load: the wire capacitance from the corner's SPEF, the pin capacitance of every load
+outside the cone from the corner's Liberty, and the port loads of the constraints. Every source is driven through
+a kit buf_2. Only the model bins that the cone's devices use are loaded, because copying all 48 bins into every
+transistor made ngspice's set-up take minutes.
+
+The stimulus releases reset, makes two back-to-back searches (key A5C3 with no mask, then 5A3C with mask 00F0,
+which differ in every bit), then a write, at 100 MHz. One ngspice run a corner, side by side on one core each,
+simulates 42 ns at the flow's slow corner (ss models, 1.60 V, 100 C) and fast corner (ff, 1.95 V, -40 C). The
+figures are the least margin over the 32 search lines and both returns from a line's fall to pre_n's fall (each at
+50%), the latest fall of pre_n after the rising clock edge at the slow corner, and the number of search lines that
+rise through 10% of VDD outside evaluate or against their key and mask at either corner. tests/cone_checks.tcl
+checks the cone selection, the deck writer, the loads and the measurement on small known cases, with both orders
+of every worst, missing edges, garbled files and an unknown cell.
 
 ### Results
 
-These figures come from `make flow` (`signoff sim signoff/ocotillo.toml flow`) on 2026-12-22, on 2 cores, on the
-controller's routed and extracted layout.
+These figures come from the flow bench of the CI run of 2026-12-22 (`signoff run signoff/ocotillo.toml`, 4 cores),
+on the controller's routed and extracted layout, and match `tclsh scripts/flow.tcl` run alone the same day.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
-| Worst setup slack (ns) | -0.358 | 0.000 | controller_setup_slack, at least 0: missed |
-| Worst hold slack (ns) | 0.039 | 0.090 | controller_hold_slack, at least 0: met |
-| Routing violations (DRC errors, antenna nets) | 0 (0, 0) | | controller_route, 0: met |
-| Register pairs whole in the final netlist | 68 of 68 | | |
+| Worst setup slack (ns) | 0.000 | 0.000 | controller_setup_slack, at least 0 |
+| Worst hold slack (ns) | 0.166 | 0.077 | controller_hold_slack, at least 0 |
+| Routing violations (DRC errors, antenna nets) | 0 (0, 0) | | controller_route, 0 |
+| Return margin, last search line to pre_n (ns) | 0.795 | 0.371 | controller_return_margin_slow (0.7) and _fast (0.35) |
+| Search lines that rise outside evaluate | 0 | | controller_sl_glitches, 0 |
+| Latest fall of pre_n after the rising edge at the clock pin (ns) | 2.948 | | |
+| Precharge check's required time, from the clock source (ns) | 4.751 | 3.990 | |
+| Pair and triple bits whole in the final netlist | 67 pairs, 127 triples | | |
 
-The controller has 261 flip-flops and latches in 11,014 um2 (45% of the core). The fast corner's worst setup path
-is a latch that borrows time, which OpenSTA reports at zero slack. Every setup miss is on the array interface. The
-array paths below are read from build/flow/reports/sky130hd/cam_ctrl/base/final_array_slow.rpt and
-final_array_fast.rpt of the same run, and from the same session's report of the returns, from the clock at the
-registers.
-
-| Path | Budget | slow | fast |
-|---|---|---|---|
-| pre_n rise after the falling edge (ns) | at most 0.45 | -0.27 | -0.12 |
-| last search line rise after the falling edge (ns) | at most 0.65 | 0.38 | 0.10 |
-| match pin into the capture flip-flops, setup included (ns) | at most 0.25 | 0.38 | 0.12 |
-| hold slack of the capture flip-flops on match (ns) | at least 0 | 0.039 | 0.147 |
-| first fall of pre_n after the rising edge (ns) | at least 0.2 | 0.89 | 0.29 |
-| last fall of pre_n after the rising edge (ns) | at most 2.5 | 2.86 | 0.83 |
-| last search-line fall after the rising edge (ns) | at most 2.5 | 1.87 | 0.54 |
-
-pre_n now reaches the macro before the falling edge reaches the registers, and the search lines meet their budget.
-Two budgets are still missed at the slow corner. The match capture misses setup by 0.13 ns: the 0.45 ns window
-that the budgets leave around the capture edge is narrower than the flip-flop's setup and hold with the 5% derate
-on the clock tree, so no capture clock delay meets both checks. pre_n falls 0.36 ns too late for the precharge
-budget, because the evaluate latches follow the search-line enable at the end of its heavily loaded net. The
-first change of the evaluate latches' D input comes 0.96 ns (slow) and 0.25 ns (fast) before the last search line
-falls. pre_n follows it through the latch, but OpenSTA does not trace the earliest path through a latch's D input,
-so the flow does not show that pre_n falls after the last search line. The design failures give the three closing
-attempts. The setup row stays on the pending list.
+The worst setup slack is a latch that borrows time, which OpenSTA reports at zero. The controller has 515
+flip-flops and latches. The array paths, read from build/flow/reports/sky130hd/cam_ctrl/base/final_array_slow.rpt
+and final_array_fast.rpt, are in the datasheet's controller timing table. The design failures give the closing
+attempts.
 
 ## Building and testing
 
-`make` netlists the xschem cells, writes the array netlists and the generated benches, and runs the whole CAM at
-the typical corner. `make layout` draws the core into build/layout, and `make layout-png` redraws
+`make` netlists the xschem cells, writes the array netlists and the generated benches, draws the core and runs
+the whole CAM at the typical corner on the drawn cells. `make layout` draws the core into build/layout, and `make layout-png` redraws
 doc/cam_unit_layout.png from it (KLayout through $PYTHON_EXE). `make test` runs the unit tests of the measurements,
 draws the layout and then runs `signoff run` on every configuration in signoff/: ocotillo.toml (kind models, every
-row of the specification) and cam_unit.toml (kind analog, the drawn unit). CI (.ci/run) installs what it needs and
-runs `make test` from a clean build. `make strike-sweep` runs the strike sweep at the five corners, which is too
+row of the specification) and cam_unit.toml (kind analog, the drawn unit). CI (.ci/run) installs what it needs and,
+from a clean build, runs `make` and then `make test`. `make strike-sweep` runs the strike sweep at the five corners, which is too
 long for CI. `make model` compiles the real-number model with its one-bit-miss testbench, and `make ctrl` runs
-the controller bench and reset test. `make plots` runs the benches behind the datasheet's curves and redraws
+the controller bench, the reset test and the upset campaign. `make plots` runs the benches behind the datasheet's curves and redraws
 them into doc/ with scripts/plots.tcl (16.5 minutes on one core on 2026-12-22).
 
 The tools it needs are ngspice, xschem, Magic with the SKY130 kit, Icarus Verilog, Tcl, Python 3 with NumPy and
@@ -585,36 +647,38 @@ sign-off. While any row in signoff/pending is open, the run ends SIGNOFF OPEN.
 | sim/ | the Qcrit bisection, the strike search and the strike sweep (Python, one ngspice session each) |
 | rtl/ | cam_ctrl.sv, the search controller |
 | model/ | the real-number model (cam_word_model, cam_array_model) and its one-bit-miss testbench |
-| tests/ | unit tests of the measurements, their inputs in tests/cases, planted faults in tests/faults, and the controller's testbenches in tests/ctrl |
+| tests/ | unit tests of the measurements, their inputs in tests/cases, planted faults in tests/faults, and the controller's testbenches, upset campaign and logic stand-in of the array in tests/ctrl |
 | signoff/ | the locked limits, both configurations and the pending list |
-| flow/ | the controller's flow settings (config.mk, post_cts.tcl) and its constraints (cam_ctrl.sdc) |
-| scripts/ | generators of the netlists and benches, the flow script and its report reading |
+| flow/ | the controller's flow settings (config.mk, pre_floorplan.tcl, post_cts.tcl) and its constraints (cam_ctrl.sdc) |
+| scripts/ | generators of the netlists and benches, the flow script, its report reading, the row limits that the constraints read, and the return-cone bench |
 | doc/ | the datasheet and its curves, the design review, the design failures met and the unit's picture |
 
 ## Bench times
 
-The times below are wall-clock seconds from the CI run of 2026-12-22 (`.ci/run` on a fresh clone, 8 cores, 41
+The times below are wall-clock seconds from the CI run of 2026-12-22 (`.ci/run` on a fresh clone, 8 cores, 52
 minutes in all), taken from the time stamps of each run's files, at tt and at the slowest corner. All eight cores
-were busy for most of the run, so a bench alone runs faster. The longest single run is the strike bench at 503 s.
+were busy for most of the run, so a bench alone runs faster. The longest single run is the flow bench at 644 s,
+over the 10 minutes that one run may take (see signoff/pending).
 
 | Bench | What it simulates | Seconds at tt | Slowest corner (s) |
 |---|---|---|---|
-| cam | critical row and column, the controller's RTL through d_cosim: reset sweep, then 35 cycles | 321 | 329 (ff_hot) |
-| miss | row 15, both polarities, and the keeper sweep | 45 | 53 (fs_hot) |
-| write | row 15, a word and its complement | 58 | 65 (ss_cold) |
-| hold | dck_cell pairs | 15 | 15 |
-| bounce | row 15 behind the package, at 1.62 V and 85 C | 35 | 44 (ss_cold) |
-| power | row 15, 33 random searches | 164 | |
-| qcrit | both cells and the reference with copy A's sizes, one session each | 91 | 119 (sf_hot) |
-| strike | DCK Qcrit, then 40 struck searches on row 15 | 438 | 503 (sf_hot) |
-| strike_a | Qcrit of copy A's nodes, then 20 struck searches on row 15 | 199 | 207 (ff_hot, sf_hot) |
-| strike_b | Qcrit of copy B's nodes, then 20 struck searches on row 15 | 205 | 216 (ff_hot) |
-| model | the model's parameters (four ngspice runs), the model and row 15's miss | 157 | 190 (ss_cold) |
-| ctrl | the model's parameters at tt, then the controller bench and reset test in Icarus | 236 | |
-| flow | the controller through OpenROAD on 2 cores, slow and fast | 295 | |
-| unit | the drawn 4x4 unit, 14 cycles (signoff/cam_unit.toml) | 26 | 29 (fs_hot) |
+| cam | critical row and column, the controller's RTL through d_cosim: reset sweep, then 35 cycles | 408 | 408 (tt) |
+| miss | row 15, both polarities with the return, and the keeper sweep | 70 | 86 (ss_cold), and 253 at ff_hot and -20 C |
+| write | row 15, a word and its complement | 68 | 77 (ss_cold) |
+| hold | dck_cell pairs | 16 | 17 (sf_hot) |
+| bounce | row 15 behind the package, at 1.62 V and 85 C | 41 | 64 (fs_hot) |
+| power | row 15, 33 random searches | 145 | |
+| qcrit | both cells and the reference with copy A's sizes, one session each | 117 | 117 (tt) |
+| strike | DCK Qcrit, then 40 struck searches on row 15 | 421 | 475 (ff_hot) |
+| strike_a | Qcrit of copy A's nodes, then 20 struck searches on row 15 | 254 | 283 (ff_hot) |
+| strike_b | Qcrit of copy B's nodes, then 20 struck searches on row 15 | 275 | 275 (tt) |
+| model | the model's parameters (four ngspice runs), the model and row 15's miss | 149 | 171 (ss_cold) |
+| ctrl | the model's parameters at tt, the controller bench, the reset test and the upset campaign in Icarus | 294 | |
+| flow | the controller through OpenROAD on 4 cores (347 s), then the return cone at both corners side by side (297 s) | 644 | |
+| unit | the drawn 4x4 unit, 14 cycles (signoff/cam_unit.toml) | 34 | 35 (sf_hot) |
 
-The faults check of the same run took 485 s for the three planted faults.
+The faults check of the same run took 465 s for the four planted faults, and the README's main command
+(`make`, the cam bench at tt) took about 6 minutes before the tests.
 
 The mismatch rows add 20 runs of miss at tt and at ss_cold, of bounce at tt and at fs_hot, of hold at tt, and of
 miss at fs_hot for the keeper ratio. `make strike-sweep` (eight isolated cells, their Qcrit, then 32 strikes) took

@@ -84,12 +84,20 @@ clock-high half.
 | One-bit-miss resolve, PRE_N at 50% to MATCH at 50% | at most 3.0 ns (stretch 2.0 ns) | 0.838 ns (ff_hot) to 1.711 ns (ss_cold) | extracted, run M |
 | Write, WL_IN at 50% to all four storage nodes within 10% of their rails | at most 4.0 ns | 1.088 ns (ff_hot) to 1.587 ns (ss_cold) | extracted, run W |
 | Wordline, WL_IN at 50% to the row's wordline at 90% | | 0.264 ns (ff_hot) to 0.436 ns (ss_cold) | extracted, run W |
-| Return at the capture edge | SL_IN and SLB_IN fall before PRE_N | | |
+| Return at the capture edge, SL_IN and SLB_IN falling (50%) before PRE_N falls (50%) | at least 0.7 ns (0.35 ns at the controller's fast corner) | benches drive 0.8 ns | |
+| Compare node off, SL_IN or SLB_IN falling (50%) to the compare node under 25% of VDD | at most 0.7 ns (0.35 ns at ff_hot) | 0.280 ns (ff_hot) to 0.585 ns (ss_cold) | extracted, run C |
+| Precharge, PRE_N falling (50%) to ML back at 95% of VDD after a one-bit miss | at most 1.5 ns | 0.652 ns (ff_hot) to 1.214 ns (ss_cold) | extracted, run C |
+| Least macro delay, PRE_N falling (50%) to MATCH rising (50%) after a miss | at least 0.35 ns | 0.514 ns (ff_hot) to 1.097 ns (ss_cold) | extracted, run C |
+| Clock low | at least 3.7 ns | | controller budgets |
+| Clock high | at least 4.45 ns | | latest PRE_N fall, run F, and the precharge |
 
 The capture edge must also cover a miss that the ignore stacks alone make, when a strike has flipped copy A at the
 start of evaluate. That case is budgeted at 3.0 ns from PRE_N, and the controller must keep PRE_N's output
 delay plus the capture setup within 0.7 ns. From these budgets the clock-low half must last at least 3.7 ns,
-against the 5 ns it has at 100 MHz with an even duty cycle. A late miss would be captured as a hit.
+against the 5 ns it has at 100 MHz with an even duty cycle. A late miss would be captured as a hit. The
+clock-high half must hold the latest fall of PRE_N and the 1.5 ns precharge that follows it. The precharge,
+least macro delay and compare-node rows are also held at ss's 1.62 V at 85 C (precharge, 1.109 ns) and at
+ff's 1.98 V at -20 C (least macro delay, 0.504 ns), where no locked corner sits.
 
 Figure 1 shows ML and MATCH of one row during a one-bit miss at the five corners. The legend gives the resolve of
 the polarity drawn (stored 0 searched with 1). The limit above is judged on the slower of both polarities, which
@@ -129,42 +137,67 @@ low. This removes the disagreements between copies that power-up leaves. ready r
 sweep write, so the edge that ends that write takes the first request: the first request is taken at the 19th
 rising edge after rst_n is released.
 
-Every register whose single upset could turn a miss into a hit is a pair: the search flag, key, mask, valid bits,
-captured matches and the two latches that make pre_n and the search-line enable. A key bit drives
-sl_in = k_a OR k_b and slb_in = NOT (k_a AND k_b), so a disagreeing key pair drives both search lines and that bit
-misses. A bit is masked only when both mask registers say so, a valid bit and a captured match are the AND of
-their pair, and pre_n and the search lines stay on while either latch of their pair says so. The write path (row,
-column and data registers) is single, because the plan doubles only the registers above. An upset in one of them in the cycle that it
-holds a write puts the tag into the wrong entry, or a wrong tag into the right one, and marks that entry valid.
-The SoC cannot see this, and a later search of the written tag can then return the wrong entry. This is a limit of
-the hardening, and the specification's strike model covers the array only.
+One upset in any flip-flop or latch of the controller can only turn a hit into a miss. The registers whose
+value reaches the array are pairs, combined so that a disagreement forces a miss in the array itself. Every other
+register whose upset could change an answer is a triple behind a bitwise majority vote, and the state that
+outlives a cycle is rewritten from its vote at every edge, so an upset copy is outvoted and then corrected.
+
+| Register | Form | Combined as |
+|---|---|---|
+| search flag | pair of flip-flops | each sets its own evaluate and drive latch |
+| key, mask | pairs of flip-flops | held for the search in pairs of latches (below) |
+| evaluate (PRE_N) | pair of latches | PRE_N is high while either says so |
+| drive (search-line enable) | pair of latches | the search lines are on while either says so |
+| held key and mask | pairs of latches, open while drive is low | SL_IN = k_a OR k_b and SLB_IN = NOT (k_a AND k_b), so a disagreeing key pair drives both lines. A bit is masked only when both masks say so, and a disagreeing mask pair drives both lines too |
+| reset synchroniser, sweep flag and address | triples | voted, rewritten from the vote |
+| write flag, sweep-write flag, row, data, columns | triples | voted, rewritten from the vote |
+| wordline and column-select latches | triples, open while the clock is high | the vote is gated by the low clock onto WL_IN and CSEL |
+| write data (WD) | triple | voted |
+| valid bits | triple | voted, rewritten from the vote |
+| captured match, searched flag | triples | voted. The third searched copy is set only when both search flags agree |
+| captured select check | triple | set when a held key or mask latch differs from the register it was taken from, and forces a miss |
+
+The select check covers an upset of a held latch late in evaluate. Such an upset starts the pull-downs part-way
+through evaluate, and without the check a lower matching row could resolve its miss before the capture edge while a
+higher one had not. The upset campaign of the controller bench (run C) inverts one bit of every flip-flop and latch
+at random instants of both clock halves, in sweep, write, search and idle cycles, and found no false hit in 10,000
+trials, while 393 hits were turned into misses.
+
+Two things stay outside the specification's strike model and are not covered. A single-event transient on a
+combinational net, such as a vote's output or a sense output near the capture edge, can still change an answer.
+The upset model also takes one bit at a time, so two upsets within one cycle are not covered.
 
 ### Controller timing
 
 The controller's timing comes from its routed and extracted layout in the kit's stock OpenROAD flow on sky130hd
 (run F), at the slow Liberty (ss, 100 C, 1.60 V) and the fast one (ff, -40 C, 1.95 V), each with a 5% derate.
-Times are counted from the clock at the registers.
+Times are counted from the clock at the registers. The precharge budget and the macro's least delay are the
+limits of the rows precharge and pre_to_match, which the miss bench checks at every corner, and the miss budget is
+the specification's resolve limit.
 
 | Path | Budget | slow | fast |
 |---|---|---|---|
-| pre_n rise after the falling edge (ns) | at most 0.45 | -0.27 | -0.12 |
-| Last search line rise after the falling edge (ns) | at most 0.65 | 0.38 | 0.10 |
-| match pin into the capture flip-flops, setup included (ns) | at most 0.25 | 0.38 | 0.12 |
-| Hold slack of the capture flip-flops on match (ns) | at least 0 | 0.039 | 0.147 |
-| First fall of pre_n after the rising edge (ns) | at least 0.2 | 0.89 | 0.29 |
-| Last fall of pre_n after the rising edge (ns) | at most 2.5 | 2.86 | 0.83 |
-| Last search-line fall after the rising edge (ns) | at most 2.5 | 1.87 | 0.54 |
-| Worst setup slack (ns) | at least 0 | -0.358 | 0.000 |
+| PRE_N rise after the falling edge (ns) | at most 0.45 | -0.37 | -0.16 |
+| Last search line rise after the falling edge (ns) | at most 0.65 | 0.44 | 0.11 |
+| match into the capture flip-flops, setup slack (ns) | at least 0 | 0.010 | 0.194 |
+| Hold slack of the capture flip-flops on match, with the 0.35 ns least macro delay (ns) | at least 0 | 0.166 | 0.410 |
+| First fall of PRE_N after the rising edge (ns) | at least 0.2 | 0.85 | 0.28 |
+| Last fall of PRE_N after the rising edge (ns) | at most 3.5 (precharge 1.5 before the falling edge) | 3.25 | 1.00 |
+| Last search-line fall after the rising edge (ns) | at most 3.5 | 1.89 | 0.55 |
+| WL_IN, CSEL and WD after the falling edge, the latest (ns) | at most 2.0 | 1.76 | 0.60 |
+| Worst setup and hold slack (ns) | at least 0 | 0.000 and 0.166 | 0.000 and 0.077 |
 | Routing violations | 0 | 0 | |
 
-Two budgets are missed at the slow corner, and the controller is not signed off until they are met. The match
-capture misses by 0.13 ns, because the 0.45 ns window around the capture edge is narrower than a kit flip-flop's
-setup and hold with the derate on the clock tree. pre_n returns 0.36 ns later than the precharge allows. The flow
-also cannot show that pre_n falls after the last search line at the capture edge: the first fall of pre_n comes
-before the last search line's fall in the table, and static timing does not trace the earliest path through the
-evaluate latches. The whole-circuit bench (run C) drives the transistor array from the controller's RTL through
-ngspice's co-simulation with the pins' budgets as fixed delays, so it checks the function at every corner, not
-these paths.
+The worst setup slack of 0.000 at both corners is a latch that borrows time, which OpenSTA reports at zero. The
+return order at the capture edge is shown at transistor level (run F): the flow simulates the routed cone that sets
+it, with the kit's cell netlists and the routed loads, through two back-to-back searches whose keys differ in every
+bit. Every search line falls at least 0.795 ns before PRE_N at the slow corner and 0.371 ns at the fast one,
+against 0.7 and 0.35 ns, PRE_N falls at the latest 2.948 ns after the rising edge at the clock pin, and no search
+line rises outside evaluate.
+
+The clock-low half must last at least 3.7 ns: PRE_N's 0.45 ns, the 3.0 ns slowest miss and 0.25 ns into the
+capture flip-flops. The clock-high half must last at least 4.45 ns: the latest fall of PRE_N at the slow corner
+(2.948 ns) and the 1.5 ns precharge budget. At 100 MHz with an even duty cycle both halves are 5 ns.
 
 ## Operating range
 
@@ -229,11 +262,13 @@ between them. The nearest storage junctions of copy A and copy B are therefore t
 
 | Figure | tt | ss_cold | ff_hot | fs_hot | sf_hot | Source |
 |---|---|---|---|---|---|---|
-| Average power, random searches at 100 MHz (mW) | 1.103 | | | | | extracted, run P |
+| Average power, random searches at 100 MHz (mW) | 1.025 | | | | | extracted, run C |
 | Extra current of one held disagreement (uA) | 32.6 | 23.3 | 41.2 | 20.2 | 37.2 | extracted, run Q |
 
-The specification limits average power to 1.2 mW at tt. Run P scales the energy of row 15 to 16 rows and adds
-fully loaded search lines, with random stored words and keys.
+The specification limits average power to 1.2 mW at tt, and the project's budget is 1.1 mW. The power bench
+scales the energy of row 15 to 16 rows and adds fully loaded search lines, with random stored words and keys, and
+it returns the search lines 0.8 ns ahead of PRE_N, as the controller does. With both falling together, precharge
+fought the compare pull-downs that were still on, and the same bench read 1.104 mW.
 
 A held disagreement is a bit whose copies differ after an upset. It draws current through the coupling gates and
 keepers until the word is rewritten. The figure above is that cell's supply current above an agreeing cell's, for
@@ -337,8 +372,8 @@ outside it.
   The 6 um between the copies' storage junctions makes a track through both less likely but does not exclude it.
 - Only storage nodes are struck. A single-event transient on a sense output (inside ml_sense or on MATCH) near
   the capture edge can turn a miss into a hit, and lies outside the model. So do transients on the search lines,
-  wordlines and PRE_N. The controller's doubled registers cover upsets of its own flip-flops, not transients on
-  these wires.
+  wordlines and PRE_N. The controller's pairs and triples cover upsets of its own flip-flops and latches, not
+  transients on these wires or on its votes.
 - The clamp check assumes that a struck node stops near -0.6 V or VDD + 0.6 V. In the kit's models a strike into a
   low node is not clamped near VDD + 0.6 V, because the PMOS drain junction sits behind the model's body
   resistors. On the schematic cell, 20 times its own Qcrit on copy B's low node flipped both copies at every
@@ -351,8 +386,8 @@ outside it.
 All rows of the specification and the project's own rows from the design review, from one sign-off run (run C).
 The bounce rows are taken at 1.62 V and 85 C for each process, as the specification sets them. "Extracted" has
 the meaning given below, "model" is the real-number model of a word's search in Icarus with its parameters taken
-from the extracted cells at that corner, and the controller's rows come from its RTL around the model and from its
-routed layout. The run ended SIGNOFF OPEN: every row is met except the controller's setup slack.
+from the extracted cells at that corner, and the controller's rows come from its RTL around the model (and around a
+logic stand-in of the array for the upset campaign) and from its routed layout. The run ended SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_hot | Mismatch, 20 samples | From |
 |---|---|---|---|---|---|---|---|---|
@@ -368,13 +403,13 @@ routed layout. The run ended SIGNOFF OPEN: every row is met except the controlle
 | Struck Hamming-distance-one searches | >= 40 | 40 | 40 | 40 | 40 | 40 |  | extracted, run C |
 | Full-match matchline above sense trip under supply steps (mV) | >= 250 | 597.4 | 597.5 | 590.6 | 501.1 | 694.5 | 564.3 to 635.7 at tt; 467.6 to 540.9 at fs_hot | extracted, run C |
 | Stored bits flipped by supply steps | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 to 0 at tt; 0 to 0 at fs_hot | extracted, run C |
-| Average power, random searches at 100 MHz (mW) | <= 1.2 | 1.103 |  |  |  |  |  | extracted, run C |
+| Average power, random searches at 100 MHz (mW) | <= 1.2 | 1.025 |  |  |  |  |  | extracted, run C |
 | Model one-bit-miss resolve error against transistors (%) | <= 15 | 2.170 | 1.360 | 4.310 | 2.210 | 5.580 |  | model and extracted, run C |
 | Controller bench failures | <= 0 | 0 |  |  |  |  |  | RTL around the model, run C |
-| Controller bench checks made | >= 1000 | 5931 |  |  |  |  |  | RTL around the model, run C |
+| Controller bench checks made | >= 1000 | 2821 |  |  |  |  |  | RTL around the model, run C |
 | Unknown controller outputs after reset | <= 0 | 0 |  |  |  |  |  | RTL around the model, run C |
-| Controller worst setup slack, slow and fast (ns) | >= 0 | slow -0.358, fast 0.000 (missed) |  |  |  |  |  | routed controller, run C |
-| Controller worst hold slack, slow and fast (ns) | >= 0 | slow 0.039, fast 0.090 |  |  |  |  |  | routed controller, run C |
+| Controller worst setup slack, slow and fast (ns) | >= 0 | slow 0.000, fast 0.000 |  |  |  |  |  | routed controller, run C |
+| Controller worst hold slack, slow and fast (ns) | >= 0 | slow 0.166, fast 0.077 |  |  |  |  |  | routed controller, run C |
 | Controller routing violations | <= 0 | 0 |  |  |  |  |  | routed controller, run C |
 | Worst storage node from its rail: held disagreement, clamped strike, masked write (%) | <= 10 | 5.154 | 6.277 | 4.397 | 3.780 | 4.882 |  | extracted, run C |
 | Copies flipped: held disagreement, clamped strike, masked write | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 to 0 at tt | extracted, run C |
@@ -388,6 +423,13 @@ routed layout. The run ended SIGNOFF OPEN: every row is met except the controlle
 | False hits, copy B struck at 1.5 times each node's own Qcrit | <= 0 | 0 | 0 | 0 | 0 | 0 |  | extracted, run C |
 | Copy B strikes at 1.5 times the node's own Qcrit that flipped nothing | <= 0 | 0 | 0 | 0 | 0 | 0 |  | extracted, run C |
 | Struck searches on copy B | >= 20 | 20 | 20 | 20 | 20 | 20 |  | extracted, run C |
+| Matchline precharge after a one-bit miss (ns) | <= 1.5 | 0.816 | 1.214 | 0.652 | 0.888 | 0.760 | 1.109 at ss, 1.62 V, 85 C | extracted, run C |
+| PRE_N falling to MATCH rising after a one-bit miss (ns) | >= 0.35 | 0.673 | 1.097 | 0.514 | 0.793 | 0.577 | 0.504 at ff, 1.98 V, -20 C | extracted, run C |
+| Search line falling to the compare node under 25% of VDD (ns) | <= 0.7 (0.35 at ff_hot) | 0.380 | 0.585 | 0.280 | 0.507 | 0.350 |  | extracted, run C |
+| Return margin of the routed controller, slow and fast (ns) | >= 0.7, >= 0.35 | slow 0.795, fast 0.371 |  |  |  |  |  | routed cone at transistor level, run C |
+| Search lines rising outside evaluate, routed cone | <= 0 | 0 |  |  |  |  |  | routed cone at transistor level, run C |
+| Upset campaign false hits | <= 0 | 0 |  |  |  |  |  | RTL around the logic stand-in, run C |
+| Upset campaign trials | >= 10000 | 10000 |  |  |  |  |  | RTL around the logic stand-in, run C |
 
 ## Runs behind the figures
 
@@ -403,10 +445,9 @@ schematic, because not every cell in it is drawn. The model's figures are marked
 | Q | `signoff sim signoff/ocotillo.toml qcrit --corner CORNER --samples 0 -j 1 --out build/plots/qcrit/CORNER`, at each of the five corners | 2026-12-22 | extracted dck_cell, ignore_pd and nor11t_cell, schematic nor11t_sized |
 | S | `signoff sim signoff/ocotillo.toml strike_sweep --corner tt --samples 0 -j 1 --out build/plots/strike_sweep/tt` | 2026-12-22 | extracted dck_cell, ignore_pd |
 | B | `signoff sim signoff/ocotillo.toml bounce --corner fs_hot --samples 0 -j 1 --out build/plots/bounce/fs_hot` (at 1.62 V and 85 C, as the bounce rows set) | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
-| P | `signoff sim signoff/ocotillo.toml power --corner tt --samples 0 -j 1 --out build/plots/power/tt` | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
 | I | `signoff sim signoff/ocotillo.toml standby --corner CORNER -j 1 --out build/standby/CORNER`, at each of the five corners (tt without `--out`) | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
 | C | `signoff run signoff/ocotillo.toml`, from `.ci/run` on a fresh clone on 8 cores | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense, nor11t_cell; model; controller RTL and routed layout |
-| F | `make flow` (`signoff sim signoff/ocotillo.toml flow`), 2 cores | 2026-12-22 | routed controller, OpenROAD parasitics |
+| F | the flow bench of run C (`tclsh scripts/flow.tcl`, 4 cores), with its return cone | 2026-12-22 | routed controller with OpenRCX parasitics, and the cone at transistor level with the kit's cell netlists |
 | L | `make layout`, then Magic's `box` on each cell loaded from build/layout (`load CELL`, `select top cell`, `box`) | 2026-12-22 | drawn layout |
 
 `make plots` makes runs M, Q, S and B and then draws Figures 1, 2, 4 and 5 with scripts/plots.tcl, which needs

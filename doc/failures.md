@@ -83,6 +83,15 @@ being sized; they describe the failing version, not the current design.
   (`signoff sim signoff/ocotillo.toml standby --corner tt`, 2026-12-22, both decks).
 - **ngspice wrote bsim4v5.out into the project root.** The session driver runs its commands in the deck's folder.
 
+- **The power bench dropped its search lines at the same instant as PRE_N,** so every missing row's precharge
+  fought compare pull-downs that were still on. Returning the search lines 0.8 ns ahead of PRE_N took random-search
+  power at tt from 1.104 to 1.025 mW (`signoff sim signoff/ocotillo.toml power --corner tt`, extracted cells). The
+  miss, cam and unit benches return their pins in the same order.
+- **The model's search deck lost the planted weak search driver at ss_cold** once the miss bench returned its search
+  lines at 10.3 ns: a slow search line had no settled compare current left to measure, and the deck stopped with
+  "compare current has not settled" instead of giving a slow resolve. The search deck now holds every source at its
+  first edge, and the patched copy gives 4.203 ns (model) against 4.035 ns (transistors) at ss_cold again.
+
 ## Co-simulation
 
 Figures in this section come from `signoff sim signoff/ocotillo.toml cam --corner tt` runs, 2026-12-22.
@@ -248,3 +257,62 @@ counted from the clock at the registers, as the constraints count them.
   window (all near 0.19 ns), and a negative latch only gains 0.04 ns. Not fixed: closing it needs a clock tree of
   about 0.6 ns at the slow corner or a wider window in the budget.
 
+The entries below close the controller against the array's measured figures. Figures come from
+`tclsh scripts/flow.tcl` runs of 2026-12-22 on 2 or 4 cores, from the routed and extracted controller, unless an
+entry names another run.
+
+- **A gated clock for the search-line select latches put 2.5 ns of tree on every register.** The first select
+  latches were enabled by clk AND NOT drive. CTS treated that gate as a clock gate, built a subtree behind it and
+  balanced the whole register tree against it with seven delay buffers at its root, so the registers' clock
+  arrived 2.5 to 3.0 ns after the pin at the slow corner, the gate's hold check failed by 4.3 ns and the match
+  capture by 0.53 ns. Fix: the latches are enabled by drive alone (open while it is low), which is data to CTS.
+- **The match capture still missed setup by 0.11 ns at the slow corner.** Its clkbuf_1 no longer moved the
+  capture clock past the mean register clock of a larger tree. With the hold check now crediting the macro's least
+  delay from PRE_N to MATCH (0.35 ns, row pre_to_match), each capture flip-flop takes its clock through a
+  clkdlybuf4s18_1 instead, which leaves 0.08 ns of setup slack at the slow corner and 0.18 ns of hold.
+- **The voted write outputs missed their 2.0 ns budget.** A majority gate (maj3) between the negative-edge
+  flip-flops and the XOR of the wordline toggle took 0.75 to 1.16 ns at the slow corner, and csel reached its pin
+  2.09 ns after the falling edge. Keeping maj3 out of synthesis, voting the three copies' own wordlines instead of
+  the toggles, and repairing timing with a 0.3 ns setup margin took it to -0.04 ns, but the margin made the
+  repair after global routing run for 500 s on the latch paths, which borrow time and so always read at the
+  margin. Fix: the wordlines and column selects are latched from the voted write request while the clock is high,
+  and the vote of the three latches is gated by the low clock, so nothing but the clock and one gate lies between
+  the falling edge and the pins. The margin was taken out again.
+- **The clock-gated wordlines fell 0.25 ns before the registers saw the rising edge.** CTS puts gates that are not
+  registers on a shorter tree of their own, so the wordline and column-select gates broke the write pins' hold
+  check by 0.25 ns (slow) and 0.11 ns (fast). Each gate now takes its clock through a clkdlybuf4s50_1, which
+  leaves 0.17 and 0.08 ns of hold and still lets the wordline rise far inside its 2.0 ns budget.
+- **The upset campaign found false hits in the first voted RTL** (10 in 10,000 trials, `signoff sim
+  signoff/ocotillo.toml ctrl` on the campaign's branch). A mask pair that disagrees was compared rather than
+  masked, so the lowest row that matched only through that masked bit missed and a higher row hit. An upset of a
+  held select latch late in evaluate started the pull-downs part-way through it, and a lower matching row could
+  resolve its miss by the capture edge while a higher one had not. Fix: a disagreeing mask pair drives both
+  search lines, so every row misses from the start of evaluate, and every held select latch is compared with the
+  register it was taken from. A difference is captured with match in a voted triple and forces a miss. The same
+  campaign then gave no false hit.
+- **With PRE_N waiting for the search lines alone, the return margin was 0.65 ns slow and 0.30 ns fast,** against
+  0.7 and 0.35 ns, because the completion path is only the OR of the 32 lines, the evaluate latch and the PRE_N
+  gate. A clkdlybuf4s25_1 in front of the evaluate latches did nothing at first: the placer's buffer removal took it
+  out, keep attribute or not. flow/pre_floorplan.tcl now marks it dont_touch and the flow fails if the final
+  netlist has lost it. A clkdlybuf4s50_1 gave 1.00 and 0.46 ns but left the precharge check 0.055 ns of slack at
+  the slow corner, so the design keeps the clkdlybuf4s25_1: 0.80 and 0.37 ns of margin, 0.26 ns of precharge slack.
+- **The precharge check was set by a false path.** OpenSTA timed a search flag from its rising-edge flip-flop
+  through the latch-set gate and the set pin of the drive latch, while the clock holds that gate off until the
+  falling edge. The constraints now declare paths from the search flags through the latches' set pins false; the
+  set gates' own clock-gating checks still hold the flags stable before the falling edge.
+- **The return cone's first search did not evaluate, and then searched the wrong key.** The cone bench released
+  its reset synchroniser's input a cycle late at first, and later its data sources changed 1.0 ns after the clock
+  source's edge, which a 1.3 ns register tree at the slow corner turned into a capture of the next value. The
+  synchroniser's input is high from the start, and the data change 3.0 ns after the edge.
+- **ngspice took minutes to set up the return cone.** Every kit transistor copied all 48 model bins, and set-up
+  grew faster than the transistor count (4.5 minutes for 3,280 transistors). The cone's deck loads only the bins
+  that its devices use, and set-up takes seconds.
+- **The campaign's first traffic found no false hit on a planted fault.** Its searches seldom had two matching
+  rows, so a hit moved off the lowest one could not show. Searches now include two matching rows (the same word, or
+  words that differ only in a masked bit).
+- **The flow bench runs over the 10 minutes of one run.** With 515 flip-flops and latches the flow takes 276 to 364 s
+  on 4 cores, and the return cone's two ngspice runs, side by side, 200 to 300 s more (4,322 transistors for 42 ns).
+  Three changes were tried: the flow went from 2 to 4 cores, the cone's run was cut from 48 to 42 ns, and its
+  largest time step went from 20 to 50 ps, which moved the margins by 15 ps. The bench took 644 s in the CI run of
+  2026-12-22 all the same. Not fixed: the cone's key, mask and search flip-flops (about 1,700 transistors) could
+  become timed sources, as the plan allows.
