@@ -7,26 +7,10 @@ set work [file join $root build tests cone]
 file delete -force $work
 file mkdir $work
 source [file join $root scripts cone_bench.tcl]
+source [file join $root tests known_answers.tcl]
 
 set passed 0
 set failed 0
-
-proc case {name} {
-    return [file join $::cases $name]
-}
-
-proc expect {name script want} {
-    if {[catch {uplevel 1 $script} got]} {
-        puts "FAIL $name: $got"
-        incr ::failed
-    } elseif {$got ne $want} {
-        puts "FAIL $name: got '$got', expected '$want'"
-        incr ::failed
-    } else {
-        puts "ok   $name: $got"
-        incr ::passed
-    }
-}
 
 proc expect_error {name script words} {
     if {[catch {uplevel 1 $script} message]} {

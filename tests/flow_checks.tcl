@@ -5,26 +5,10 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 source [file join $root scripts flow_reports.tcl]
 source [file join $root scripts limits.tcl]
+source [file join $root tests known_answers.tcl]
 
 set passed 0
 set failed 0
-
-proc case {name} {
-    return [file join $::cases $name]
-}
-
-proc expect {name script want} {
-    if {[catch {uplevel 1 $script} got]} {
-        puts "FAIL $name: $got"
-        incr ::failed
-    } elseif {$got ne $want} {
-        puts "FAIL $name: got '$got', expected '$want'"
-        incr ::failed
-    } else {
-        puts "ok   $name: $got"
-        incr ::passed
-    }
-}
 
 proc expect_error {name script} {
     if {[catch {uplevel 1 $script} message]} {
