@@ -846,52 +846,84 @@ proc place {cell x y orient} {
     getcell $cell child 0 0 parent [um $x] [um $y] $orient
 }
 
-# Four rows of four tiles with the sense at each row's end. Odd rows are the even ones
-# flipped about their shared VDD rail, so every row boundary shares a rail and a well.
-proc draw_cam_unit {} {
-    set size 4
-    set half [expr {$::rail_w / 2.0}]
-    set sense_x [expr {$size * $::tile_w}]
-    start_cell cam_unit
+# Row r of an array: the y of its cells' origin and their orientation. Odd rows are the even
+# ones flipped about their shared VDD rail, so every row boundary shares a rail and a well.
+proc row_place {row} {
+    set base [expr {$row * $::row_pitch}]
+    if {$row % 2} {
+        return [list [expr {$base + $::row_pitch}] v]
+    }
+    return [list $base 0]
+}
 
-    for {set row 0} {$row < $size} {incr row} {
-        set base [expr {$row * $::row_pitch}]
-        if {$row % 2} {
-            set y [expr {$base + $::row_pitch}]
-            set orient v
-        } else {
-            set y $base
-            set orient 0
-        }
-        for {set bit 0} {$bit < $size} {incr bit} {
+# a y span given in a row cell's own coordinates, as it lands in row r
+proc row_span {row y1 y2} {
+    lassign [row_place $row] y orient
+    if {$orient eq "v"} {
+        return [list [expr {$y - $y2}] [expr {$y - $y1}]]
+    }
+    return [list [expr {$y + $y1}] [expr {$y + $y2}]]
+}
+
+# Rows of tiles with the sense at each row's end
+proc array_rows {rows bits} {
+    set sense_x [expr {$bits * $::tile_w}]
+    for {set row 0} {$row < $rows} {incr row} {
+        lassign [row_place $row] y orient
+        for {set bit 0} {$bit < $bits} {incr bit} {
             set x [expr {$bit * $::tile_w}]
             place ignore_pd $x $y $orient
             place dck_cell [expr {$x + $::ignore_w}] $y $orient
         }
         place ml_sense $sense_x $y $orient
-
-        # row ports, over the leaf cells' own shapes
-        set wl [expr {$row % 2 ? $y - $::wl_y : $y + $::wl_y}]
-        pin WL$row m3 0 [expr {$wl - $::wl_w / 2.0}] 0.3 [expr {$wl + $::wl_w / 2.0}]
-        lassign $::match_pad x1 y1 x2 y2
-        if {$row % 2} {
-            lassign [list [expr {$y - $y2}] [expr {$y - $y1}]] y1 y2
-        } else {
-            lassign [list [expr {$y + $y1}] [expr {$y + $y2}]] y1 y2
-        }
-        pin MATCH$row m2 [expr {$sense_x + $x1}] $y1 [expr {$sense_x + $x2}] $y2
     }
+}
 
-    # Supply straps beyond the senses join the rails of every row pair on met2, which
-    # crosses the other rails without a contact.
-    set top [expr {$size * $::row_pitch}]
-    set right [expr {$sense_x + $::sense_w}]
-    foreach {net x first} [list VDD [expr {$right + 0.5}] $::row_pitch VSS [expr {$right + 1.2}] 0] {
+# Supply straps beyond the senses join the rails of every row pair on met2, which crosses
+# the other rails without a contact. The straps reach down to y = bottom. Returns the
+# straps' x positions, VDD first.
+proc end_straps {rows bits spacing {bottom ""}} {
+    set half [expr {$::rail_w / 2.0}]
+    set top [expr {$rows * $::row_pitch}]
+    set right [expr {$bits * $::tile_w + $::sense_w}]
+    set straps {}
+    foreach {x first} [list [expr {$right + 0.5}] $::row_pitch [expr {$right + 0.5 + $spacing}] 0] {
+        set last $first
         for {set rail $first} {$rail <= $top} {set rail [expr {$rail + 2 * $::row_pitch}]} {
             rect m1 $right [expr {$rail - $half}] [expr {$x + 0.2}] [expr {$rail + $half}]
             cut via1 $x $rail v
+            set last $rail
         }
-        rect m2 [expr {$x - 0.13}] [expr {$first - 0.16}] [expr {$x + 0.13}] [expr {$rail - 2 * $::row_pitch + 0.16}]
+        set low [expr {$bottom eq "" ? $first - 0.16 : $bottom}]
+        rect m2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] [expr {$last + 0.16}]
+        lappend straps $x
+    }
+    return $straps
+}
+
+# MATCH pad of the sense in row r
+proc match_box {row} {
+    lassign $::match_pad x1 y1 x2 y2
+    set sense_x [expr {$::bits_drawn * $::tile_w}]
+    lassign [row_span $row $y1 $y2] y1 y2
+    return [list [expr {$sense_x + $x1}] $y1 [expr {$sense_x + $x2}] $y2]
+}
+
+# Four rows of four tiles with the sense at each row's end
+proc draw_cam_unit {} {
+    set size 4
+    set ::bits_drawn $size
+    set half [expr {$::rail_w / 2.0}]
+    set sense_x [expr {$size * $::tile_w}]
+    start_cell cam_unit
+    array_rows $size $size
+    end_straps $size $size 0.7
+
+    # row ports, over the leaf cells' own shapes
+    for {set row 0} {$row < $size} {incr row} {
+        lassign [row_span $row [expr {$::wl_y - $::wl_w / 2.0}] [expr {$::wl_y + $::wl_w / 2.0}]] y1 y2
+        pin WL$row m3 0 $y1 0.3 $y2
+        pin MATCH$row m2 {*}[match_box $row]
     }
 
     # column ports at the bottom edge
@@ -907,6 +939,105 @@ proc draw_cam_unit {} {
     pin VDD m1 0 [expr {$::row_pitch - $half}] 1.0 [expr {$::row_pitch + $half}]
 
     finish_cell cam_unit
+}
+
+# The whole core: 16 by 16 tiles, a wl_driver at the start of each row, the senses at the
+# row ends, a column foot (two sl_driver and a write_driver) under each column and the decap
+# strip below the feet. Pins sit on met3 at the edges, supplies on met4 straps.
+#
+# VDDA feeds the tiles, senses and decap, VDDD the drivers. The wl_driver keeps its well
+# 1.3 um clear of the row's, so the two supplies stay apart inside the core.
+proc draw_cam_core {} {
+    set size 16
+    set ::bits_drawn $size
+    set half [expr {$::rail_w / 2.0}]
+    set top [expr {$size * $::row_pitch}]
+    set array_w [expr {$size * $::tile_w}]
+    set sense_x $array_w
+    set right [expr {$array_w + $::sense_w}]
+    set foot_y [expr {-$::foot_h}]
+    set decap_y [expr {$foot_y - $::decap_gap - $::decap_h}]
+    set bottom [expr {$decap_y - 1.0}]
+    start_cell cam_core
+
+    array_rows $size $size
+    lassign [end_straps $size $size 2.5 [expr {$decap_y - 0.5}]] vdda_x vss_right_x
+
+    # wordline drivers and their supply straps at the left
+    set driver_x [expr {-$::wl_driver_w}]
+    set vddd_x [expr {$driver_x - 0.8}]
+    set vss_left_x [expr {$driver_x - 3.3}]
+    set left [expr {$vss_left_x - 1.5}]
+    for {set row 0} {$row < $size} {incr row} {
+        lassign [row_place $row] y orient
+        place wl_driver $driver_x $y $orient
+        lassign [row_span $row [expr {$::wl_in_y - 0.15}] [expr {$::wl_in_y + 0.15}]] y1 y2
+        rect m3 $left $y1 [expr {$driver_x + 0.3}] $y2
+        pin WL_IN$row m3 $left $y1 [expr {$left + 0.5}] $y2
+    }
+    foreach {x first} [list $vddd_x $::row_pitch $vss_left_x 0] {
+        for {set rail $first} {$rail <= $top} {set rail [expr {$rail + 2 * $::row_pitch}]} {
+            rect m1 [expr {$x - 0.2}] [expr {$rail - $half}] $driver_x [expr {$rail + $half}]
+            cut via1 $x $rail v
+        }
+    }
+
+    # column feet, with their inputs carried down over the decap to the bottom edge
+    for {set bit 0} {$bit < $size} {incr bit} {
+        set x [expr {$bit * $::tile_w}]
+        place column_foot $x $foot_y 0
+        foreach name {SL_IN SLB_IN WD CSEL} {
+            set in_x [expr {$x + $::foot_in_x($name)}]
+            rect m3 [expr {$in_x - 0.15}] $bottom [expr {$in_x + 0.15}] [expr {$foot_y + 0.3}]
+            pin $name$bit m3 [expr {$in_x - 0.15}] $bottom [expr {$in_x + 0.15}] [expr {$bottom + 0.5}]
+        }
+    }
+    place decap 0 $decap_y 0
+
+    # foot rails to the left straps, decap rails to the right ones
+    foreach {net rail} $::foot_rails {
+        set y [expr {$foot_y + $rail}]
+        set x [expr {$net eq "VDD" ? $vddd_x : $vss_left_x}]
+        rect m1 [expr {$x - 0.2}] [expr {$y - $half}] 0 [expr {$y + $half}]
+        cut via1 $x $y v
+    }
+    foreach {net rail} $::decap_rails {
+        set y [expr {$decap_y + $rail}]
+        set x [expr {$net eq "VDD" ? $vdda_x : $vss_right_x}]
+        rect m1 $::decap_w [expr {$y - $half}] [expr {$x + 0.2}] [expr {$y + $half}]
+        cut via1 $x $y v
+    }
+    foreach x [list $vddd_x $vss_left_x] {
+        rect m2 [expr {$x - 0.13}] [expr {$bottom + 0.5}] [expr {$x + 0.13}] [expr {$top + 0.16}]
+    }
+
+    # MATCH to the right edge
+    set edge [expr {$vss_right_x + 1.5}]
+    for {set row 0} {$row < $size} {incr row} {
+        lassign [pad_mid [match_box $row]] x y
+        cut via2 $x $y
+        rect m3 $x [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
+        pin MATCH$row m3 [expr {$edge - 0.5}] [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
+    }
+
+    # PRE_N leaves at mid-height, where its route to the farthest sense is shortest
+    set pre_y [expr {$top / 2.0 + $::row_pitch / 2.0}]
+    set x [expr {$sense_x + $::pre_n_x}]
+    cut via2 $x $pre_y
+    rect m3 $x [expr {$pre_y - 0.15}] $edge [expr {$pre_y + 0.15}]
+    pin PRE_N m3 [expr {$edge - 0.5}] [expr {$pre_y - 0.15}] $edge [expr {$pre_y + 0.15}]
+
+    # met4 supply straps over the met2 ones, with a via stack at every rail that the met2 joins
+    foreach {net x first} [list VDDD $vddd_x $::row_pitch VSS $vss_left_x 0 VDDA $vdda_x $::row_pitch VSS $vss_right_x 0] {
+        rect m4 [expr {$x - 1.0}] [expr {$bottom + 0.5}] [expr {$x + 1.0}] [expr {$top + 0.5}]
+        for {set rail $first} {$rail <= $top} {set rail [expr {$rail + 2 * $::row_pitch}]} {
+            cut via2 $x $rail
+            cut via3 $x $rail
+        }
+        pin $net m4 [expr {$x - 1.0}] [expr {$bottom + 0.5}] [expr {$x + 1.0}] [expr {$bottom + 2.5}]
+    }
+
+    finish_cell cam_core
 }
 
 # A failed step must fail make, so every error leaves Magic with a non-zero status.
