@@ -147,11 +147,18 @@ proc read_pads {path gate metal} {
     set channel [open $path]
     set layer ""
     set boxes {}
+
+    # Magic saves a cell whose coordinates are all even at its coarser 0.01 grid, with no
+    # magscale line, so the unit is read from the file.
+    set unit 0.01
     while {[gets $channel line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / $denominator}]
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {($layer eq "metal1" || $layer eq "viali") && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            lappend boxes [list [on_grid [expr {$x1 * $::grid}]] [on_grid [expr {$y1 * $::grid}]] \
-                [on_grid [expr {$x2 * $::grid}]] [on_grid [expr {$y2 * $::grid}]]]
+            lappend boxes [list [on_grid [expr {$x1 * $unit}]] [on_grid [expr {$y1 * $unit}]] \
+                [on_grid [expr {$x2 * $unit}]] [on_grid [expr {$y2 * $unit}]]]
         }
     }
     close $channel
@@ -846,6 +853,155 @@ proc place {cell x y orient} {
     getcell $cell child 0 0 parent [um $x] [um $y] $orient
 }
 
+# Fingers of one kit device sharing their diffusion: single-finger devices at the contact
+# pitch, so that neighbours overlap on a common contact column. The first column is at
+# x = left. Returns the contact columns' x, left to right; fingers sit between them.
+proc finger_row {type w l left y count} {
+    set cell [device_cell $type $w $l none both]
+    set ends {}
+    dict for {name pad} $::device_pads($cell) {
+        lappend ends [lindex [pad_mid $pad] 0]
+    }
+    set offset [tcl::mathfunc::min {*}$ends]
+    set pitch [expr {[tcl::mathfunc::max {*}$ends] - $offset}]
+    set columns [list $left]
+    for {set k 0} {$k < $count} {incr k} {
+        device $type $w $l [expr {$left + $k * $pitch - $offset}] $y 0 none
+        lappend columns [on_grid [expr {$left + ($k + 1) * $pitch}]]
+    }
+    return $columns
+}
+
+# wl_driver: the input inverter at the left, the output inverter's four fingers beside it.
+# NMOS below the well edge, PMOS above, every gate running straight across the gap between
+# them. The gates are contacted in that gap under a source column, where only drains
+# cross on met1. Nothing but the VSS rail and WL comes within 1.0 of the right edge, and
+# the n-well stops 1.3 short of it, because the tile beyond holds the other supply's well.
+set ::driver_w 5.45
+set ::driver_gap_y 4.245
+
+proc driver_stage {left fingers nmos_w pmos_w} {
+    set ntop [expr {$::nwell_y - 0.5}]
+    set pbottom [expr {$::nwell_y + 0.31}]
+    set nbottom [expr {$ntop - $nmos_w}]
+    set ptop [expr {$pbottom + $pmos_w}]
+    set columns [finger_row nfet_01v8 $nmos_w 0.15 $left [expr {($ntop + $nbottom) / 2.0}] $fingers]
+    finger_row pfet_01v8 $pmos_w 0.15 $left [expr {($pbottom + $ptop) / 2.0}] $fingers
+
+    # sources to the rails, drains across the gap
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [lindex $columns $k]
+        if {$k % 2 == 0} {
+            riser m1 0.23 $x 0 $ntop
+            riser m1 0.23 $x $pbottom $::row_pitch
+        } else {
+            riser m1 0.23 $x $nbottom $ptop
+        }
+    }
+
+    # gates: poly across the gap, one bar, one contact under the first source
+    set first [lindex $columns 0]
+    for {set k 0} {$k < $fingers} {incr k} {
+        set x [expr {([lindex $columns $k] + [lindex $columns $k+1]) / 2.0}]
+        rect poly [expr {$x - 0.075}] $ntop [expr {$x + 0.075}] $pbottom
+    }
+    rect poly [expr {$first - 0.165}] [expr {$::driver_gap_y - 0.165}] [expr {$x + 0.075}] [expr {$::driver_gap_y + 0.165}]
+    gate_contact $first $::driver_gap_y
+    return $columns
+}
+
+proc draw_wl_driver {} {
+    set width $::driver_w
+    set half [expr {$::rail_w / 2.0}]
+    set gap $::driver_gap_y
+    start_cell wl_driver
+
+    # input stage, then the output stage
+    lassign [driver_stage 0.76 1 1.0 2.5] in_x wlb_x
+    set out [driver_stage 1.86 4 0.75 2.0]
+    lassign $out gate_x - middle_x
+
+    # input on met3 from the left edge
+    cut via1 $in_x $gap
+    cut via2 $in_x $gap
+    pin IN m3 0 [expr {$gap - 0.15}] [expr {$in_x + 0.17}] [expr {$gap + 0.15}]
+
+    # first stage's drain to the output gates
+    rect m1 [expr {$wlb_x - 0.115}] [expr {$gap - 0.115}] [expr {$gate_x + 0.115}] [expr {$gap + 0.115}]
+
+    # output drains joined in the gap, down on met2 to the wordline
+    rect m1 [expr {[lindex $out 1] - 0.115}] [expr {$gap - 0.115}] [expr {[lindex $out 3] + 0.115}] [expr {$gap + 0.115}]
+    cut via1 $middle_x $gap
+    riser m2 0.26 $middle_x $gap $::wl_y
+    cut via2 $middle_x $::wl_y
+    pin WL m3 [expr {$middle_x - 0.17}] [expr {$::wl_y - $::wl_w / 2.0}] $width [expr {$::wl_y + $::wl_w / 2.0}]
+
+    # taps on the middle source column
+    tap p $middle_x 0.345
+    tap n $middle_x 8.6
+
+    # rails and well
+    pin VSS m1 0 [expr {-$half}] $width $half
+    pin VDD m1 0 [expr {$::row_pitch - $half}] [expr {$width - 1.0}] [expr {$::row_pitch + $half}]
+    rect nwell 0 $::nwell_y [expr {$width - 1.3}] $::row_pitch
+
+    finish_cell wl_driver
+}
+
+# a kit poly resistor, drawn upright with a contact head at each end
+proc resistor_cell {w l} {
+    set key "res_generic_po $w $l"
+    if {[info exists ::device_cache($key)]} {
+        return $::device_cache($key)
+    }
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po w $w l $l m 1 nx 1 guard 0]
+    load $cell
+    select top cell
+    save $cell
+    load $::edit_cell
+    set ::device_cache($key) $cell
+    return $cell
+}
+
+# decap: the ten MOS capacitors are the ten fingers of one diffusion, sources and drains
+# all on VSS, and each finger's gate meets its own poly resistor in poly above it. The
+# resistor's far end climbs to the VDD rail.
+proc draw_decap {} {
+    set units 10
+    set cap_w 13
+    set bottom 0.82
+    set top [expr {$bottom + $cap_w}]
+    start_cell decap
+
+    # capacitors, with a substrate tap under every contact column
+    set columns [finger_row nfet_01v8 $cap_w 20 0.5 [expr {$bottom + $cap_w / 2.0}] $units]
+    foreach x $columns {
+        riser m1 0.23 $x 0 $bottom
+        tap p $x 0.345
+    }
+
+    # The resistor body keeps 0.48 from the gate poly, which ends 0.13 above the diffusion.
+    # Turned to lie along the row, the resistor (7.5 of body and a head of 2.15 at each
+    # end, 1.0 wide with a met1 pad 0.9 wide on each head) fits over its own finger.
+    set resistor [resistor_cell 1 7.5]
+    set body 3.75
+    set res_y [expr {$top + 0.13 + 0.48 + 0.5}]
+    for {set k 0} {$k < $units} {incr k} {
+        set x [expr {([lindex $columns $k] + [lindex $columns $k+1]) / 2.0}]
+        place $resistor $x $res_y 90
+        rect poly [expr {$x - $body - 1.85}] [expr {$top + 0.05}] [expr {$x - $body - 0.65}] [expr {$res_y - 0.3}]
+        rect m1 [expr {$x + $body + 0.55}] $res_y [expr {$x + $body + 1.55}] [expr {$res_y + 0.8}]
+    }
+
+    # rails
+    set width [expr {[lindex $columns end] + 0.5}]
+    set rail [expr {$res_y + 0.45 + 0.14}]
+    pin VSS m1 0 0 $width $::rail_w
+    pin VDD m1 0 $rail $width [expr {$rail + $::rail_w}]
+
+    finish_cell decap
+}
+
 # Four rows of four tiles with the sense at each row's end. Odd rows are the even ones
 # flipped about their shared VDD rail, so every row boundary shares a rail and a well.
 proc draw_cam_unit {} {
@@ -911,7 +1067,7 @@ proc draw_cam_unit {} {
 
 # A failed step must fail make, so every error leaves Magic with a non-zero status.
 # DRAW_CELLS picks some cells while one is being drawn
-set cells {ignore_pd dck_cell ml_sense nor11t_cell cam_unit}
+set cells {ignore_pd dck_cell ml_sense nor11t_cell wl_driver decap cam_unit}
 if {[info exists ::env(DRAW_CELLS)]} {
     set cells $::env(DRAW_CELLS)
 }
