@@ -998,6 +998,9 @@ proc draw_decap {} {
     set rail [expr {$res_y + 0.45 + 0.14}]
     pin VSS m1 0 0 $width $::rail_w
     pin VDD m1 0 $rail $width [expr {$rail + $::rail_w}]
+    set ::decap_w $width
+    set ::decap_h [expr {$rail + $::rail_w}]
+    set ::decap_rails [list VSS [expr {$::rail_w / 2.0}] VDD [expr {$rail + $::rail_w / 2.0}]]
 
     finish_cell decap
 }
@@ -1103,6 +1106,8 @@ proc draw_cam_unit {} {
 #
 # VDDA feeds the tiles, senses and decap, VDDD the drivers. The wl_driver keeps its well
 # 1.3 um clear of the row's, so the two supplies stay apart inside the core.
+set ::decap_gap 1.5
+
 proc draw_cam_core {} {
     set size 16
     set ::bits_drawn $size
@@ -1120,14 +1125,14 @@ proc draw_cam_core {} {
     lassign [end_straps $size $size 2.5 [expr {$decap_y - 0.5}]] vdda_x vss_right_x
 
     # wordline drivers and their supply straps at the left
-    set driver_x [expr {-$::wl_driver_w}]
+    set driver_x [expr {-$::driver_w}]
     set vddd_x [expr {$driver_x - 0.8}]
     set vss_left_x [expr {$driver_x - 3.3}]
     set left [expr {$vss_left_x - 1.5}]
     for {set row 0} {$row < $size} {incr row} {
         lassign [row_place $row] y orient
         place wl_driver $driver_x $y $orient
-        lassign [row_span $row [expr {$::wl_in_y - 0.15}] [expr {$::wl_in_y + 0.15}]] y1 y2
+        lassign [row_span $row [expr {$::driver_gap_y - 0.15}] [expr {$::driver_gap_y + 0.15}]] y1 y2
         rect m3 $left $y1 [expr {$driver_x + 0.3}] $y2
         pin WL_IN$row m3 $left $y1 [expr {$left + 0.5}] $y2
     }
@@ -1148,7 +1153,8 @@ proc draw_cam_core {} {
             pin $name$bit m3 [expr {$in_x - 0.15}] $bottom [expr {$in_x + 0.15}] [expr {$bottom + 0.5}]
         }
     }
-    place decap 0 $decap_y 0
+    set decap_x [expr {$array_w - $::decap_w}]
+    place decap $decap_x $decap_y 0
 
     # foot rails to the left straps, decap rails to the right ones
     foreach {net rail} $::foot_rails {
@@ -1160,7 +1166,7 @@ proc draw_cam_core {} {
     foreach {net rail} $::decap_rails {
         set y [expr {$decap_y + $rail}]
         set x [expr {$net eq "VDD" ? $vdda_x : $vss_right_x}]
-        rect m1 $::decap_w [expr {$y - $half}] [expr {$x + 0.2}] [expr {$y + $half}]
+        rect m1 [expr {$decap_x + $::decap_w}] [expr {$y - $half}] [expr {$x + 0.2}] [expr {$y + $half}]
         cut via1 $x $y v
     }
     foreach x [list $vddd_x $vss_left_x] {
