@@ -40,7 +40,7 @@ build/xschem/%.spice: xschem/%.sch
 # drawn cells, into build/layout
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := ignore_pd dck_cell ml_sense nor11t_cell cam_unit
+LAYOUT_CELLS := ignore_pd dck_cell ml_sense nor11t_cell sl_driver write_driver column_foot cam_unit
 
 layout: build/layout/cam_unit.mag
 

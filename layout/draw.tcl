@@ -294,10 +294,12 @@ proc strap {layer pad y} {
 }
 
 # A drawing left in the folder by an earlier run would be read back and drawn over, so
-# it is deleted first.
+# it is deleted first. The cell is created before it is loaded because load searches
+# the kit's libraries too, and the kit's SRAM macros have a write_driver of their own.
 proc start_cell {name} {
     set ::edit_cell $name
     file delete -force $name.mag
+    cellname create $name
     load $name
 }
 
@@ -909,9 +911,230 @@ proc draw_cam_unit {} {
     finish_cell cam_unit
 }
 
+# Column drivers and their foot. Every driver is a strip of one height: the VSS rail
+# along its bottom, NMOS hanging from driver_ntop, a gate gap, PMOS standing on
+# driver_pbottom in the n-well, and the VDD rail along its top. Each column pairs an
+# NMOS with the PMOS above it on one gate. The gap is wide enough for two met2 tracks,
+# which carry the write driver's inputs across its columns.
+set ::driver_ntop 4.9
+set ::driver_pbottom 6.5
+set ::driver_nwell_y 6.0
+set ::driver_h 15.4
+set ::driver_pitch 1.3
+set ::driver_low_y 5.45
+set ::driver_high_y 5.95
+
+# sl_driver: output column at the left, input column to its right
+set ::sl_driver_w 3.2
+set ::sl_out_column 1.1
+set ::sl_in_column [expr {$::sl_out_column + $::driver_pitch}]
+
+# write_driver: columns 0 to 4 from the left
+set ::write_driver_w 6.8
+set ::write_column0 0.8
+
+# The foot keeps its top 1.0 um clear but for the shared VSS rail and the four columns.
+set ::foot_clear 1.0
+set ::foot_h [expr {$::driver_h + $::foot_clear}]
+
+# an NMOS and the PMOS above it, their gates joined across the gap
+proc driver_column {x nmos_w pmos_w} {
+    set nmos [device_edge nfet_01v8 $nmos_w 0.15 $x top $::driver_ntop]
+    set pmos [device_edge pfet_01v8 $pmos_w 0.15 $x bottom $::driver_pbottom v]
+    join_gates $nmos $pmos
+    return [list $nmos $pmos]
+}
+
+# A met1 strip from an NMOS pad across the gap into the PMOS pad above, on the outer
+# side of the pads (left or right), where it clears the joined gate by 0.14. Returns
+# the strip's centre.
+proc gap_strip {side lower upper} {
+    lassign $lower x1 y1 x2
+    set top [expr {[lindex $upper 1] + 0.2}]
+    if {$side eq "right"} {
+        set left [expr {$x2 - 0.05}]
+    } else {
+        set left [expr {$x1 - 0.09}]
+    }
+    rect m1 $left $y1 [expr {$left + 0.14}] $top
+    return [expr {$left + 0.07}]
+}
+
+# Rails, well and taps of a driver strip. The substrate taps sit 0.33 up, so that their
+# implant stays inside the strip.
+proc driver_frame {width tap_xs} {
+    set height $::driver_h
+    pin VSS m1 0 0 $width $::rail_w
+    pin VDD m1 0 [expr {$height - $::rail_w}] $width $height
+    rect nwell 0 $::driver_nwell_y $width $height
+    foreach x $tap_xs {
+        tap p $x 0.33
+        tap n $x [expr {$height - 0.4}]
+    }
+}
+
+# a met3 input from the bottom edge up to a via2 at (x, y)
+proc driver_input {name x y} {
+    cut via2 $x $y
+    pin $name m3 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] [expr {$y + 0.19}]
+}
+
+proc draw_sl_driver {} {
+    start_cell sl_driver
+    set height $::driver_h
+    set out_x $::sl_out_column
+    set in_x $::sl_in_column
+    lassign [driver_column $out_x 1 2] nout pout
+    lassign [driver_column $in_x 0.42 0.55] nin pin_in
+    driver_frame $::sl_driver_w [list [expr {($out_x + $in_x) / 2.0}]]
+
+    # supplies on the right of each column
+    strap m1 [dict get $nout d] 0
+    strap m1 [dict get $nin d] 0
+    strap m1 [dict get $pout d] $height
+    strap m1 [dict get $pin_in d] $height
+
+    # MID, over to the output gates
+    set mid [gap_strip left [dict get $nin s] [dict get $pin_in s]]
+    set y $::driver_high_y
+    rect m1 $out_x [expr {$y - 0.115}] [expr {$mid + 0.07}] [expr {$y + 0.115}]
+    net_label MID m1 [expr {$mid - 0.07}] [expr {$y - 0.115}] [expr {$mid + 0.07}] [expr {$y + 0.115}]
+
+    # OUT rises on met2 from the output PMOS to the top edge
+    set out [gap_strip left [dict get $nout s] [dict get $pout s]]
+    set y [expr {$::driver_pbottom + 1.0}]
+    cut via1 $out $y v
+    pin OUT m2 [expr {$out - 0.07}] $y [expr {$out + 0.07}] $height
+    set ::sl_out_x $out
+
+    # IN on the input gates
+    cut via1 $in_x $::driver_low_y v
+    driver_input IN $in_x $::driver_low_y
+
+    finish_cell sl_driver
+}
+
+# write_driver: the WD inverter, then the BL gate (wdb, CSEL) and the BLB gate (CSEL,
+# WD), each a two-input NAND whose NMOS stack shares its middle node with the
+# neighbouring column. BL and BLB are gathered on met2 over the PMOS and rise at the
+# right, 0.56 apart as in the tile's columns.
+proc draw_write_driver {} {
+    start_cell write_driver
+    set height $::driver_h
+    for {set i 0} {$i < 5} {incr i} {
+        set x($i) [expr {$::write_column0 + $i * $::driver_pitch}]
+    }
+    lassign [driver_column $x(0) 0.84 1.68] ni pi
+    lassign [driver_column $x(1) 4 1] n2 p2
+    lassign [driver_column $x(2) 4 8] n1 p1
+    lassign [driver_column $x(3) 4 8] n3 p3
+    lassign [driver_column $x(4) 4 1] n4 p4
+    set half_pitch [expr {$::driver_pitch / 2.0}]
+    driver_frame $::write_driver_w [list [expr {$x(0) + $half_pitch}] [expr {$x(3) + $half_pitch}]]
+
+    # supplies
+    foreach pad [list [dict get $ni s] [dict get $n2 s] [dict get $n4 d]] {
+        strap m1 $pad 0
+    }
+    foreach pad [list [dict get $pi s] [dict get $p2 d] [dict get $p1 s] [dict get $p3 d] [dict get $p4 s]] {
+        strap m1 $pad $height
+    }
+
+    # wdb, over to the gates of column 1
+    set wdb [gap_strip right [dict get $ni d] [dict get $pi d]]
+    set y $::driver_high_y
+    rect m1 [expr {$wdb - 0.07}] [expr {$y - 0.115}] $x(1) [expr {$y + 0.115}]
+    net_label wdb m1 [expr {$wdb - 0.07}] [expr {$y - 0.115}] [expr {$wdb + 0.07}] [expr {$y + 0.115}]
+
+    # middle nodes of the NMOS stacks
+    foreach {name left right} [list bl_stack $n2 $n1 blb_stack $n3 $n4] {
+        lassign [dict get $left d] x1 y1
+        lassign [dict get $right s] - - x2 y2
+        rect m1 $x1 $y1 $x2 $y2
+        net_label $name m1 $x1 $y1 $x2 $y2
+    }
+
+    # outputs: the NMOS drain up to the wide PMOS, then met2 over the small PMOS to the risers
+    gap_strip right [dict get $n1 d] [dict get $p1 d]
+    gap_strip left [dict get $n3 s] [dict get $p3 s]
+    set bl_x [expr {$x(4) - 0.34}]
+    set blb_x [expr {$x(4) + 0.22}]
+    set bl_y [expr {$::driver_pbottom + 0.75}]
+    set blb_y [expr {$::driver_pbottom + 0.25}]
+    foreach {name y pads riser_x} [list BL $bl_y [list $p2 s $p1 d] $bl_x BLB $blb_y [list $p3 s $p4 d] $blb_x] {
+        set xs {}
+        foreach {device end} $pads {
+            lassign [pad_mid [dict get $device $end]] pad_x
+            cut via1 $pad_x $y v
+            lappend xs $pad_x
+        }
+        set first [tcl::mathfunc::min {*}$xs]
+        rect m2 $first [expr {$y - 0.13}] [expr {max($riser_x + 0.07, [tcl::mathfunc::max {*}$xs])}] [expr {$y + 0.13}]
+        pin $name m2 [expr {$riser_x - 0.07}] [expr {$y - 0.13}] [expr {$riser_x + 0.07}] $height
+        set ::write_output_x($name) $riser_x
+    }
+
+    # inputs: CSEL on the high track, WD on the low one
+    foreach {name y columns drop} [list CSEL $::driver_high_y {2 3} [expr {$x(2) + $half_pitch}] \
+            WD $::driver_low_y {0 4} [expr {$x(1) + 0.5}]] {
+        lassign $columns a b
+        cut via1 $x($a) $y v
+        cut via1 $x($b) $y v
+        rect m2 $x($a) [expr {$y - 0.13}] $x($b) [expr {$y + 0.13}]
+        driver_input $name $drop $y
+        set ::write_input_x($name) $drop
+    }
+
+    finish_cell write_driver
+}
+
+# The foot under one column: the SL driver turned about its left edge and the SLB
+# driver beside it, so their outputs fall on the tile's SL and SLB columns, and the
+# write driver at the right under BL and BLB. The top VSS rail is the bottom half of
+# row 0's rail; it carries nothing of the foot, so it is a separate piece until the
+# core joins it.
+proc draw_column_foot {} {
+    set width $::tile_w
+    set height $::foot_h
+    set driver_h $::driver_h
+    set half [expr {$::rail_w / 2.0}]
+    start_cell column_foot
+
+    set sl_x [expr {$::column_x(SL) + $::sl_out_x}]
+    set slb_x [expr {$::column_x(SLB) - $::sl_out_x}]
+    set write_x [expr {$::column_x(BL) - $::write_output_x(BL)}]
+    if {abs($write_x + $::write_output_x(BLB) - $::column_x(BLB)) > 0.001 || $sl_x > $slb_x} {
+        error "the drivers' outputs do not fit the tile's columns"
+    }
+    place sl_driver $sl_x 0 h
+    place sl_driver $slb_x 0 0
+    place write_driver $write_x 0 0
+
+    # rails and well across the whole width, so that feet side by side join them
+    pin VSS m1 0 0 $width $::rail_w
+    pin VDD m1 0 [expr {$driver_h - $::rail_w}] $width $driver_h
+    rect nwell 0 $::driver_nwell_y $width $driver_h
+    pin VSS m1 0 [expr {$height - $half}] $width [expr {$height + $half}]
+
+    # columns up to the top edge
+    foreach name {SL SLB BL BLB} {
+        set x $::column_x($name)
+        pin $name m2 [expr {$x - 0.07}] [expr {$driver_h - 0.5}] [expr {$x + 0.07}] $height
+    }
+
+    # inputs at the bottom edge
+    set in_x $::sl_in_column
+    foreach {name x} [list SL_IN [expr {$sl_x - $in_x}] SLB_IN [expr {$slb_x + $in_x}] \
+            WD [expr {$write_x + $::write_input_x(WD)}] CSEL [expr {$write_x + $::write_input_x(CSEL)}]] {
+        pin $name m3 [expr {$x - 0.17}] 0 [expr {$x + 0.17}] 0.5
+    }
+
+    finish_cell column_foot
+}
+
 # A failed step must fail make, so every error leaves Magic with a non-zero status.
 # DRAW_CELLS picks some cells while one is being drawn
-set cells {ignore_pd dck_cell ml_sense nor11t_cell cam_unit}
+set cells {ignore_pd dck_cell ml_sense nor11t_cell sl_driver write_driver column_foot cam_unit}
 if {[info exists ::env(DRAW_CELLS)]} {
     set cells $::env(DRAW_CELLS)
 }
