@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/scratch_%.toml,$(wildcard signoff/
 
 SWEEP_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
 
-.PHONY: all netlists cosim layout layout-png cam model flow ctrl test unit signoff strike-sweep clean
+.PHONY: all netlists cosim layout lef layout-png cam model flow ctrl test unit signoff strike-sweep clean
 
 all: netlists cam
 
@@ -40,7 +40,7 @@ build/xschem/%.spice: xschem/%.sch
 # drawn cells, into build/layout
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := ignore_pd dck_cell ml_sense nor11t_cell wl_driver decap cam_unit
+LAYOUT_CELLS := ignore_pd dck_cell ml_sense nor11t_cell wl_driver decap sl_driver write_driver column_foot cam_unit cam_core
 
 layout: build/layout/cam_unit.mag
 
@@ -51,6 +51,15 @@ build/layout/cam_unit.mag: layout/draw.tcl
 	@for cell in $(LAYOUT_CELLS); do \
 		test -s build/layout/$$cell.mag || { echo "draw.tcl wrote no $$cell.mag"; exit 1; }; \
 	done
+
+# the core's abstract for placement: size, pins and obstructions
+lef: build/cam_core.lef
+
+build/cam_core.lef: build/layout/cam_unit.mag
+	cd build/layout && printf 'load cam_core\nlef write ../cam_core -hide\nquit -noprompt\n' > lef.tcl \
+		&& $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) lef.tcl > lef.log 2>&1 \
+		|| { tail -20 lef.log; exit 1; }
+	@grep -q '^MACRO cam_core' $@ || { echo "Magic wrote no cam_core LEF"; exit 1; }
 
 # the unit's picture for the docs, from the GDS that Magic writes
 layout-png: build/layout/cam_unit.mag
