@@ -61,11 +61,12 @@ build/cam_core.lef: build/layout/cam_unit.mag
 		|| { tail -20 lef.log; exit 1; }
 	@grep -q '^MACRO cam_core' $@ || { echo "Magic wrote no cam_core LEF"; exit 1; }
 
-# the unit's picture for the docs, from the GDS that Magic writes
+# the unit's and the core's pictures for the docs, from the GDS that Magic writes
 layout-png: build/layout/cam_unit.mag
-	cd build/layout && printf 'load cam_unit\ngds write cam_unit.gds\nquit -noprompt\n' > gds.tcl \
+	cd build/layout && printf 'load cam_unit\ngds write cam_unit.gds\nload cam_core\ngds write cam_core.gds\nquit -noprompt\n' > gds.tcl \
 		&& $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) gds.tcl > gds.log 2>&1
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/cam_unit.gds cam_unit doc/cam_unit_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/cam_core.gds cam_core doc/cam_core_layout.png
 
 # array levels and the whole-CAM bench
 $(NETLISTS) &: scripts/gen_netlist.tcl scripts/spice_text.tcl scripts/tile_ports.tcl
@@ -114,11 +115,24 @@ unit: netlists
 	$(TCLSH) tests/ctrl_checks.tcl
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
-	@set -e; for config in $(CONFIGS); do \
+# The configurations run side by side: the drawn core's checks are mostly single-threaded, so they
+# fill the cores that the models' run leaves idle. Each log is printed whole once all have ended.
+signoff: netlists layout lef
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1; \
+		  echo $$? > build/logs/signoff_$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config; \
-	done
+		cat build/logs/signoff_$$name.log; \
+		test "$$(cat build/logs/signoff_$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 # strikes of 1.5 to 20 times each node's own Qcrit, every corner; too long for CI
 strike-sweep: netlists layout

@@ -58,13 +58,14 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n req o
 # ml_sense's output inverter is 1.0 um PMOS over 0.84 um NMOS, about an inv_1
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports {match[*]}]
 
-# Macro pins load about 1.07 fF per um of gate width plus 5 fF of wire. pre_n reaches the 2 um precharge
-# PMOS of all 16 ml_sense cells with 1.2 fF of wire per row, and csel the four large devices of a write driver.
-set_load 0.055 [get_ports pre_n]
-set_load 0.005 $search_lines
-set_load 0.010 [get_ports {wl_en[*]}]
-set_load 0.030 [get_ports {csel[*]}]
-set_load 0.015 [get_ports {wd[*]}]
+# Macro pin loads (fF), each the limit of a row that the core bench measures on the extracted core at its
+# corners, with the core's own routes from the pin
+set core_rows [file join [file dirname $::env(CAM_CTRL_SDC)] .. signoff cam_core.toml]
+set_load [expr {[row_limit $core_rows core_pre_n_load max] / 1000.0}] [get_ports pre_n]
+set_load [expr {[row_limit $core_rows core_sl_in_load max] / 1000.0}] $search_lines
+set_load [expr {[row_limit $core_rows core_wl_in_load max] / 1000.0}] [get_ports {wl_en[*]}]
+set_load [expr {[row_limit $core_rows core_csel_load max] / 1000.0}] [get_ports {csel[*]}]
+set_load [expr {[row_limit $core_rows core_wd_load max] / 1000.0}] [get_ports {wd[*]}]
 set_load 0.010 $soc_outputs
 
 set outside [at_mean_arrival clk]

@@ -2,6 +2,7 @@
 # routed loads, the ngspice deck and the measurement of its waveforms
 
 namespace eval cone {}
+source [file join [file dirname [info script]] limits.tcl]
 
 proc cone::slurp {path} {
     if {![file readable $path]} {
@@ -366,6 +367,14 @@ proc cone::read_spef {path} {
     return $wires
 }
 
+# the path commands that the constraints use, and no others
+proc cone::sdc_file {command args} {
+    if {$command ni {join dirname normalize}} {
+        error "file $command is not allowed in the constraints"
+    }
+    return [file $command {*}$args]
+}
+
 # Pin loads (pF) that the constraints put on ports, by evaluating the SDC with every command but set_load
 # and get_ports made empty
 proc cone::read_sdc_loads {path ports} {
@@ -375,7 +384,6 @@ proc cone::read_sdc_loads {path ports} {
         set ::cone_loads {}
         proc unknown {args} { return {} }
         proc source {args} { return {} }
-        proc row_limit {args} { return 1.0 }
         proc get_ports {args} {
             set patterns {}
             foreach word $args {
@@ -389,8 +397,10 @@ proc cone::read_sdc_loads {path ports} {
             lappend ::cone_loads [lindex $args end-1] [lindex $args end]
         }
     }
-    # the constraints find the project's files from their own path
+    # The constraints find the project's files from their own path, and take limits from its rows
     $sdc eval [list set ::env(CAM_CTRL_SDC) [file normalize $path]]
+    $sdc alias file cone::sdc_file
+    $sdc alias row_limit row_limit
     if {[catch {$sdc eval $text} message]} {
         interp delete $sdc
         error "the constraints in $path can't be read: $message"

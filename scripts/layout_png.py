@@ -7,10 +7,10 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# Layers shown, by the kit's GDS numbers: diffusion, poly, local interconnect, met1 to met3
+# Layers shown, by the kit's GDS numbers: diffusion, poly, local interconnect, met1 to met4
 # and their cuts. Wells and implants are left out so the wiring stays readable.
-SHOWN = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
-         (66, 44), (67, 44), (68, 44), (69, 44), (64, 20)}
+SHOWN = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20),
+         (66, 44), (67, 44), (68, 44), (69, 44), (70, 44), (64, 20)}
 
 
 def main():

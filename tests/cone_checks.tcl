@@ -65,6 +65,9 @@ expect sdc_last_load_wins {dict get $port_loads y} 0.035
 expect sdc_variable_ports {dict get $port_loads z} 0.020
 expect_error sdc_unmatched {cone::read_sdc_loads [case cone_unmatched.sdc] [dict get $netlist ports]} \
     "names no port"
+set row_loads [cone::read_sdc_loads [case cone_rows.sdc] [dict get $netlist ports]]
+expect sdc_row_load {dict get $row_loads y} 0.015
+expect sdc_row_other {dict get $row_loads z} 0.020
 
 # Selection: back from y through the inverter, the latch, the flip-flop's clock and reset, to the pins
 set cone [cone::select $netlist $liberty y]
