@@ -16,7 +16,7 @@ SWEEP_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
 
 .PHONY: all netlists cosim layout lef layout-png cam model flow ctrl test unit signoff strike-sweep clean
 
-all: netlists cam
+all: netlists lef cam
 
 netlists: $(XSCHEM_NETLISTS) $(NETLISTS) benches/cam.sp benches/unit.sp benches/power.sp benches/standby.sp cosim
 
