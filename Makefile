@@ -18,7 +18,7 @@ SWEEP_CORNERS := tt ss_cold ff_hot fs_hot sf_hot
 
 all: netlists cam
 
-netlists: $(XSCHEM_NETLISTS) $(NETLISTS) benches/cam.sp benches/unit.sp benches/power.sp benches/standby.sp cosim
+netlists: $(XSCHEM_NETLISTS) $(NETLISTS) benches/cam.sp benches/unit.sp benches/core.sp benches/power.sp benches/standby.sp cosim
 
 # the controller and its host for the whole-CAM bench, co-simulated by ngspice's d_cosim
 IVERILOG ?= iverilog
@@ -97,6 +97,7 @@ unit: netlists
 	$(TCLSH) tests/write_power_checks.tcl
 	$(TCLSH) tests/miss_bounce_checks.tcl
 	$(TCLSH) tests/unit_bench_checks.tcl
+	$(TCLSH) tests/core_bench_checks.tcl
 	$(TCLSH) tests/cam_bench_checks.tcl
 	$(TCLSH) tests/ports_checks.tcl
 	$(TCLSH) tests/model_checks.tcl

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Writes a write-then-search bench from an operation list: benches/cam.sp for the critical
-# array, or benches/unit.sp for the drawn 4x4 unit
+# array, benches/unit.sp for the drawn 4x4 unit, or benches/core.sp for the whole core
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts spice_text.tcl]
@@ -23,7 +23,15 @@ switch -- $target {
         set array unit_array
         set controller 0
     }
-    default { error "unknown bench '$target': cam or unit" }
+    core {
+        set bits 16
+        set rows 16
+        set title "ocotillo-match whole core: write rows at both ends of the array, then search them"
+        set includes {}
+        set array cam_core
+        set controller 0
+    }
+    default { error "unknown bench '$target': cam, unit or core" }
 }
 set sequence_file [file join $root tests cases ${target}_sequence.txt]
 set bench_file [file join $root benches $target.sp]
@@ -39,25 +47,26 @@ set edge 0.1
 set sl_gap 0.2
 set setup 0.1
 
-# The critical array holds bit 0 alone in rows 0 to 14; the unit holds every cell.
+# The critical array holds bit 0 alone in rows 0 to 14; the unit and the core hold every cell.
 proc present {row bit} {
     global target rows
-    return [expr {$target eq "unit" || $row == $rows - 1 || $bit == 0}]
+    return [expr {$target ne "cam" || $row == $rows - 1 || $bit == 0}]
 }
 
 # storage node q, qb, q2 or q2b of a cell, as the netlists name it
 proc stored_node {row bit node} {
     global target
     set prefix [dict get {q q qb qb q2 q2_ q2b q2b} $node]
-    if {$target eq "unit"} {
-        return "xcam.xunit.$prefix${row}_$bit"
+    switch -- $target {
+        unit { return "xcam.xunit.$prefix${row}_$bit" }
+        core { return "xcam.$prefix${row}_$bit" }
     }
     return "xcam.xrow$row.$prefix$bit"
 }
 
-# operations
+# operations, and the words that rows start with (preset ROW DATA, set by .ic in both copies)
 proc read_sequence {path} {
-    global rows all_bits
+    global rows all_bits preset controller
     set channel [open $path r]
     set operations {}
     set number 0
@@ -79,12 +88,47 @@ proc read_sequence {path} {
                 if {[llength $words] != 2} { error "$path:$number: search takes KEY" }
                 lappend operations [list search [expr {[lindex $words 1] & $all_bits}]]
             }
+            preset {
+                if {[llength $words] != 3} { error "$path:$number: preset takes ROW DATA" }
+                if {$controller} { error "$path:$number: the controller's sweep sets the rows, not a preset" }
+                lassign $words op row data
+                if {![string is integer -strict $row] || $row < 0 || $row >= $rows} {
+                    error "$path:$number: bad row $row"
+                }
+                if {[info exists preset($row)]} { error "$path:$number: row $row is preset twice" }
+                if {![string is integer -strict $data]} { error "$path:$number: bad word $data" }
+                set preset($row) [expr {$data & $all_bits}]
+            }
             default { error "$path:$number: unknown operation '[lindex $words 0]'" }
         }
     }
     close $channel
     if {[llength $operations] == 0} { error "$path: no operations" }
     return $operations
+}
+
+# Every latch of the core starts at its metastable point, so each row needs a preset, and a row
+# that is never written must miss every key, so that every hit comes from a write.
+proc check_presets {path} {
+    global operations preset rows target
+    if {$target ne "core"} return
+    set written {}
+    set keys {}
+    foreach operation $operations {
+        switch -- [lindex $operation 0] {
+            write { lappend written [lindex $operation 1] }
+            search { lappend keys [lindex $operation 1] }
+        }
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        if {![info exists preset($r)]} { error "$path: row $r has no preset" }
+        if {$r in $written} continue
+        foreach key $keys {
+            if {$preset($r) == $key} {
+                error [format "%s: row %d is not written and its preset hits key 0x%04x" $path $r $key]
+            }
+        }
+    }
 }
 
 # level changes of one input as a PWL with real edges
@@ -101,9 +145,12 @@ proc pwl {changes} {
 }
 
 set operations [read_sequence $sequence_file]
+check_presets $sequence_file
 
 # stored words, as far as cells hold them
-for {set r 0} {$r < $rows} {incr r} { set stored($r) 0 }
+for {set r 0} {$r < $rows} {incr r} {
+    set stored($r) [expr {[info exists preset($r)] ? $preset($r) : 0}]
+}
 proc held_bits {row} {
     global bits
     set held 0
@@ -374,8 +421,9 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 lappend out ""
 
-# Without the controller every cell starts with both copies at 0. With it, each copy powers up at a
-# level of its own from a fixed-seed sequence, so that some bits disagree until the sweep writes them.
+# Without the controller every cell starts with both copies at its row's preset, or at 0. With it, each
+# copy powers up at a level of its own from a fixed-seed sequence, so that some bits disagree until the
+# sweep writes them.
 set seed 12345
 proc next_level {} {
     global seed
@@ -386,8 +434,13 @@ set ic {}
 for {set r 0} {$r < $rows} {incr r} {
     for {set b 0} {$b < $bits} {incr b} {
         if {![present $r $b]} continue
-        set level_a [expr {$controller ? [next_level] : 0}]
-        set level_b [expr {$controller ? [next_level] : 0}]
+        if {$controller} {
+            set level_a [next_level]
+            set level_b [next_level]
+        } else {
+            set level_a [expr {[info exists preset($r)] ? ($preset($r) >> $b) & 1 : 0}]
+            set level_b $level_a
+        }
         lappend ic "v([stored_node $r $b q])=[expr {$level_a ? {{vdd}} : 0}]" \
             "v([stored_node $r $b qb])=[expr {$level_a ? 0 : {{vdd}}}]" \
             "v([stored_node $r $b q2])=[expr {$level_b ? {{vdd}} : 0}]" \

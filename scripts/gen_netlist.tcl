@@ -164,20 +164,30 @@ proc crit_array {} {
     return $text
 }
 
-# cam_array: the product netlist
-proc cam_array {} {
+# cam_core: the whole drawn core, flat, so that every bit's nets keep the names that the
+# extraction and the benches use
+proc cam_core {} {
     global bits rows
-    set text [header "cam_array: the 16x16 array with its drivers and decap"]
-    append text "\n.subckt cam_array PRE_N [bus WL_IN $rows] [bus SL_IN $bits] [bus SLB_IN $bits] [bus WD $bits] [bus CSEL $bits] [bus MATCH $rows] VDDA VDDD VSS\n"
+    set text [header "cam_core: the whole 16x16 core with its drivers, senses and decap, flat"]
+    append text "\n* leaf cells, so that LVS and the schematic simulation find them\n"
+    append text ".include ../build/xschem/dck_cell.spice\n.include ../cells/ignore_pd.spice\n.include ../cells/ml_sense.spice\n"
+    append text ".include ../cells/wl_driver.spice\n.include ../cells/sl_driver.spice\n.include ../cells/write_driver.spice\n"
+    append text ".include ../cells/decap.spice\n"
+    append text "\n.subckt cam_core PRE_N [bus WL_IN $rows] [bus SL_IN $bits] [bus SLB_IN $bits] [bus WD $bits] [bus CSEL $bits] [bus MATCH $rows] VDDA VDDD VSS\n"
     for {set r 0} {$r < $rows} {incr r} {
+        append text "\n* row $r\n"
         append text "Xwl$r WL_IN$r wl$r VDDD VSS wl_driver\n"
-        append text "Xrow$r wl$r [bus sl $bits] [bus slb $bits] [bus bl $bits] [bus blb $bits] MATCH$r PRE_N VDDA VSS cam_row\n"
+        for {set b 0} {$b < $bits} {incr b} {
+            set nodes "q${r}_$b qb${r}_$b q2_${r}_$b q2b${r}_$b"
+            append text "Xb${r}_$b wl$r bl$b blb$b sl$b slb$b ml$r $nodes VDDA VSS dck_cell\n"
+            append text "Xi${r}_$b ml$r $nodes VSS ignore_pd\n"
+        }
+        append text "Xs$r ml$r PRE_N MATCH$r VDDA VSS ml_sense\n"
     }
-    append text "[load_cap wire_pre_n PRE_N [pre_load 0 $rows]]\n"
     append text [columns 0 -1]
     append text "\n* supply\n"
     append text "Xdec VDDA VSS decap\n"
-    append text ".ends cam_array\n"
+    append text ".ends cam_core\n"
     return $text
 }
 
@@ -226,4 +236,4 @@ write_file [file join $outdir unit_array.spice] [unit_array]
 write_file [file join $outdir crit_bitrow.spice] [crit_bitrow]
 write_file [file join $outdir row15.spice] [row15]
 write_file [file join $outdir crit_array.spice] [crit_array]
-write_file [file join $outdir cam_array.spice] [cam_array]
+write_file [file join $outdir cam_array.spice] [cam_core]
