@@ -96,10 +96,12 @@ the core's own drivers and then searches six times, checking all 16 matchlines a
 core.decisions). Rows 0 and 14 hold 0x5555 and rows 1 and 15 its complement, each starting from the complement of
 its word, so two searches hit two rows each and four keys one bit away at bit 0 and at bit 15 give one-bit misses
 in both polarities at both ends of the array. The twelve rows that it does not write are set by .ic, on all four
-storage nodes, to words at least 7 bits away from every key. We shortened the sequence to ten cycles because the
-run is dominated by fixed costs: the kit's models take about 0.8 MB and a share of the parse for each of the
-core's 8,000 transistors (6.3 GB a run), and ngspice's operating point with 1,024 .ic nodes took 160 s of the
-run at tt.
+storage nodes, to words at least 7 bits away from every key. On the schematic the bench gives 0 wrong decisions of
+96, and every copy holds its word, at tt, ss_cold and ff_hot (`signoff run signoff/cam_core.toml -j 2` on
+2026-12-22, which ends SIGNOFF OPEN on the two pending rows). A run takes 6.5 to 8.7 minutes and 6.3 GB of memory,
+so the sequence was cut to ten cycles. Most of that time is fixed: the kit's models cost about 0.8 MB and some
+parse time for each of the core's 7,900 transistors, and the operating point with its 1,024 .ic nodes took about
+160 s of a run at tt.
 
 ## Results
 
@@ -690,6 +692,7 @@ over the 10 minutes that one run may take (see signoff/pending).
 | ctrl | the model's parameters at tt, the controller bench, the reset test and the upset campaign in Icarus | 294 | |
 | flow | the controller through OpenROAD on 4 cores (347 s), then the return cone at both corners side by side (297 s) | 644 | |
 | unit | the drawn 4x4 unit, 14 cycles (signoff/cam_unit.toml) | 34 | 35 (sf_hot) |
+| core | the whole core on its schematic, 10 cycles (signoff/cam_core.toml), two corners side by side outside CI | 447 | 522 (ff_hot) |
 
 The faults check of the same run took 465 s for the four planted faults, and the README's main command
 (`make`, the cam bench at tt) took about 6 minutes before the tests.
