@@ -116,13 +116,14 @@ unit: netlists
 	$(TCLSH) tests/ctrl_checks.tcl
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side: the drawn core's checks are mostly single-threaded, so they
-# fill the cores that the models' run leaves idle. Each log is printed whole once all have ended.
+# The configurations run side by side, each log printed whole once all have ended. The whole core's
+# bench holds about 6.5 GB in ngspice, so its corners run one at a time beside the models' run.
 signoff: netlists layout lef
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( $(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1; \
+		case $$name in cam_core) jobs="-j 1" ;; *) jobs="" ;; esac; \
+		( $(SIGNOFF) run $$config $$jobs > build/logs/signoff_$$name.log 2>&1; \
 		  echo $$? > build/logs/signoff_$$name.status ) & \
 	done; \
 	wait; \

@@ -62,7 +62,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports {match[*]}]
 # corners, with the core's own routes from the pin
 set core_rows [file join [file dirname $::env(CAM_CTRL_SDC)] .. signoff cam_core.toml]
 set_load [expr {[row_limit $core_rows core_pre_n_load max] / 1000.0}] [get_ports pre_n]
-set_load [expr {[row_limit $core_rows core_sl_in_load max] / 1000.0}] $search_lines
+set_load [expr {[row_limit $core_rows core_sl_in_load max] / 1000.0}] [get_ports {sl_in[*]}]
+set_load [expr {[row_limit $core_rows core_slb_in_load max] / 1000.0}] [get_ports {slb_in[*]}]
 set_load [expr {[row_limit $core_rows core_wl_in_load max] / 1000.0}] [get_ports {wl_en[*]}]
 set_load [expr {[row_limit $core_rows core_csel_load max] / 1000.0}] [get_ports {csel[*]}]
 set_load [expr {[row_limit $core_rows core_wd_load max] / 1000.0}] [get_ports {wd[*]}]

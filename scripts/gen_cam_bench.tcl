@@ -160,6 +160,12 @@ proc held_bits {row} {
     return $held
 }
 
+# The core's bench also weighs the controller's load on one pin of each kind, by the charge that
+# flows in over its first rise. A 1 F capacitor integrates the pin's current in the circuit, because
+# meas integ over the 200 ps steps read 25% high on a 0.1 ns edge.
+set load_pins [expr {$target eq "core" ? {pre_n wl_in0 sl_in0 slb_in0 wd0 csel0} : {}}]
+set load_window 2.5
+
 set inputs [list pre_n]
 for {set r 0} {$r < $rows} {incr r} { lappend inputs wl_in$r }
 for {set b 0} {$b < $bits} {incr b} { lappend inputs sl_in$b slb_in$b wd$b csel$b }
@@ -411,7 +417,15 @@ if {$controller} {
             lappend points $time [expr {$level ? "0" : "{vdd}"}]
         }
         lappend out "V$input ${input}_b 0 PWL([join $points])"
-        lappend out "Xdrv_$input ${input}_b $input vddd 0 bench_inv"
+        if {$input in $load_pins} {
+            lappend out "Xdrv_$input ${input}_b ${input}_drive vddd 0 bench_inv"
+            lappend out "Vload_$input ${input}_drive $input 0"
+            lappend out "Bcharge_$input 0 charge_$input i = i(Vload_$input)"
+            lappend out "Ccharge_$input charge_$input 0 1"
+            lappend out "Rcharge_$input charge_$input 0 1e12"
+        } else {
+            lappend out "Xdrv_$input ${input}_b $input vddd 0 bench_inv"
+        }
     }
 }
 lappend out ""
@@ -452,6 +466,10 @@ for {set i 0} {$i < [llength $ic]} {incr i 4} {
     lappend out ".ic [join [lrange $ic $i [expr {$i + 3}]]]"
 }
 lappend out ""
+if {$target eq "core"} {
+    # KLU halves the run time on the extracted core's 8,000 devices
+    lappend out ".options klu"
+}
 if {$controller} {
     # the largest step stays under the co-simulation bridge's delay
     lappend out ".tran 200p [format %.1fn $stop] 0 200p"
@@ -467,6 +485,7 @@ if {$controller} {
     lappend out "set xtrtol=7"
 }
 lappend out "save v(vdda)"
+foreach pin $load_pins { lappend out "save v($pin) v(charge_$pin)" }
 if {$controller} { lappend out "save v(ready) v(hit) v(hit_addr3) v(hit_addr2) v(hit_addr1) v(hit_addr0)" }
 for {set r 0} {$r < $rows} {incr r} {
     set saved [list v(match$r)]
@@ -509,6 +528,32 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 lappend out "let errors = errors + copy_errors"
+if {[llength $load_pins]} {
+    lappend out ""
+    lappend out "* pin loads: charge over the first rise, over the swing; a pin that does not swing prints nothing"
+    foreach pin $load_pins {
+        set rise {}
+        foreach {time level} $changes($pin) {
+            if {$level} {
+                set rise $time
+                break
+            }
+        }
+        if {$rise eq {}} { error "$pin never rises, so its load can't be weighed" }
+        set from [format %.3fn [expr {$rise - 0.05}]]
+        set to [format %.3fn [expr {$rise + $load_window}]]
+        set name [regsub {0$} $pin {}]
+        lappend out "meas tran start_$name find v(charge_$pin) at=$from"
+        lappend out "meas tran end_$name find v(charge_$pin) at=$to"
+        lappend out "let q_$name = end_$name - start_$name"
+        lappend out "meas tran low_$name find v($pin) at=$from"
+        lappend out "meas tran high_$name find v($pin) at=$to"
+        lappend out "if (high_$name - low_$name) gt half"
+        lappend out "  let ${name}_ff = 1e15 * q_$name / (high_$name - low_$name)"
+        lappend out "  echo \"${name}_ff = \$&${name}_ff\""
+        lappend out "end"
+    }
+}
 if {$controller} {
     lappend out ""
     lappend out "* the reset sweep: every held bit all ones in both copies before the first operation"

@@ -81,6 +81,10 @@ proc standin {wrong_search wrong_node {missing ""}} {
             }
         }
     }
+    # pin loads of known size, one a kind, each different
+    foreach {pin farads} {PRE_N 40f WL_IN0 6f SL_IN0 3f SLB_IN0 5f WD0 12f CSEL0 30f} {
+        lappend lines "Cload_$pin $pin VSS $farads"
+    }
     lappend lines ".ends cam_core" {.subckt bench_inv INB OUT VDD VSS} {R1 INB OUT 1k} {.ends bench_inv}
     lappend lines {.subckt bench_load IN VDD VSS} {.ends bench_load}
     return [join $lines "\n"]
@@ -89,6 +93,13 @@ proc standin {wrong_search wrong_node {missing ""}} {
 proc run_case {name wrong_search wrong_node {missing ""}} {
     global bench work
     return [run_standin $name $bench [join [list ".param vdd=1.8" [standin $wrong_search $wrong_node $missing]] "\n"] $work]
+}
+
+# the same with output stages that turn the bench's sources over, as the real ones do
+proc run_inverted {name {missing ""}} {
+    global bench work
+    set inserted [regsub {R1 INB OUT 1k} [standin {} {} $missing] {B1 OUT VSS v = vdd - v(INB)}]
+    return [run_standin $name $bench [join [list ".param vdd=1.8" $inserted] "\n"] $work]
 }
 
 # The sequence itself: two hits in each of the first two searches, none in the four others
@@ -144,6 +155,17 @@ expect_near core_copy_b $figures errors 1 0
 set figures [run_case core_copy_a {} {9 0 a}]
 expect_near core_copy_a $figures copy_errors 1 0
 expect_near core_copy_a $figures errors 1 0
+
+# pin loads: each pin's own capacitor
+set figures [run_inverted core_loads]
+foreach {figure farads} {pre_n_ff 40 wl_in_ff 6 sl_in_ff 3 slb_in_ff 5 wd_ff 12 csel_ff 30} {
+    expect_near core_loads $figures $figure $farads [expr {0.03 * $farads}]
+}
+# with stages that do not turn the sources over, every pin falls where it should rise: no load
+set figures [run_case core_load_falling {} {}]
+foreach figure {pre_n_ff wl_in_ff sl_in_ff slb_in_ff wd_ff csel_ff} {
+    expect_none core_load_falling $figures $figure
+}
 
 # a stored node that is not there must not pass as a right copy
 set figures [run_case core_missing_node {} {} q2_14_15]
