@@ -316,3 +316,23 @@ entry names another run.
   largest time step went from 20 to 50 ps, which moved the margins by 15 ps. The bench took 644 s in the CI run of
   2026-12-22 all the same. Not fixed: the cone's key, mask and search flip-flops (about 1,700 transistors) could
   become timed sources, as the plan allows.
+- **Magic drew the write driver over the kit's own.** `load write_driver` found the SRAM library's write_driver.mag
+  on Magic's search path and the script drew into it. Every cell is now created with `cellname create` before it
+  is loaded.
+- **The decap's MOS capacitors came out at half size.** Magic saved a device cell whose coordinates were all even
+  on its coarser 0.01 um grid, and the pad reader took them in 0.005 um units. The reader now takes the unit from
+  the cell's magscale line.
+- **Magic's LEF gave the supply straps as short stubs.** Each met4 strap had its via stacks inside it, and the LEF
+  writer took only the rectangle below the first via as the pin. The vias now sit in tabs beside each strap, so a
+  strap is one unbroken rectangle and the LEF's pin covers it whole.
+- **The whole-core bench ran out of memory.** Every kit transistor holds about 0.8 MB in ngspice, because the
+  header that signoff writes gives each one all of the model's bins, so a run of the core takes 6.5 GB. Three
+  corners side by side with other benches were killed by the kernel. The core's corners run one at a time in
+  `make test`, and `.options klu` brought a run from over 9 minutes to about 5 minutes at tt. Not fixed: loading
+  only the bins in use, as the return cone's deck does, is signoff's header and not ours.
+- **The pin loads read 25% high.** ngspice's `meas integ` over the bench's 200 ps steps overstated the charge of a
+  0.1 ns edge on a known capacitor by a quarter. A behavioural source now integrates each pin's current into a 1 F
+  capacitor inside the circuit, which gives the known charge exactly.
+- **PRE_N loads the controller with 77 fF, not the 55 fF first assumed.** The estimate took 1.2 fF of wire a row,
+  while the drawn route runs 144 um on met2 down the sense column and out to the pin. The row's limit is 85 fF, and
+  the controller's constraints take it.
