@@ -271,10 +271,14 @@ it is built.
      - minor
      - Row precharge_ss_hot; the wordlines and column selects gated by the low clock from voted latches, so
        the write budget holds; every match copy takes the delayed capture clock; the third searched copy is set
-       only when both search flags agree. The pre_n load, the supplies and the whole-core bench belong to the
-       drawn macro and are not built yet.
-     - row precharge_ss_hot; flow bench setup slack at both corners; the upset campaign. The core's loads,
-       the supply statement and the whole-core bench are open with the drawn macro.
+       only when both search flags agree. The controller's PRE_N, search-line, wordline, column-select and data
+       loads are rows of the drawn core, measured on its extraction with the route from each pin, and the
+       constraints take their limits. VDDA and VDDD are one supply at the package. The whole-core bench runs at
+       tt, ss_cold and ff_hot.
+     - row precharge_ss_hot; flow bench setup slack at both corners; the upset campaign. For the core: rows
+       core_pre_n_load, core_sl_in_load, core_slb_in_load, core_wl_in_load, core_csel_load and core_wd_load
+       and rows core_function and core_decisions at three corners, in signoff/cam_core.toml; the datasheet's
+       pin and supply sections.
    * - R26
      - The power bench drops its search lines at the same instant as pre_n, so precharge fights pull-downs
        still on, about 0.77 pJ of 11.04 pJ a search at tt.

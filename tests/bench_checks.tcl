@@ -212,3 +212,41 @@ proc expect_order {case order returns lead precharge} {
             $case $got_returns $got_lead $got_precharge]
     }
 }
+
+# A bench run on a stand-in with a stored node left out must not report errors = 0
+proc expect_not_clean {case figures} {
+    global failures
+    set errors [expr {[dict exists $figures errors] ? [dict get $figures errors] : "none"}]
+    set clean [expr {$errors ne "none" && $errors == 0}]
+    puts "[expr {$clean ? {FAIL} : {ok  }}] $case: errors = $errors[expr {$clean ? { with a stored node missing} : {}}]"
+    incr failures $clean
+}
+
+# An operation list that the bench generator must refuse
+proc expect_refused {case target text work root} {
+    global failures
+    set path [file join $work $case.txt]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    if {[catch {exec tclsh [file join $root scripts gen_cam_bench.tcl] $target $path [file join $work $case.sp]} message]} {
+        puts "ok   $case: refused ([lindex [split $message \n] 0])"
+    } else {
+        puts "FAIL $case: the generator accepted it"
+        incr failures
+    }
+}
+
+# Return order at the pins of a write-then-search bench, through stand-in output stages that turn the
+# bench's sources over: in each search every search line of the given columns falls 0.8 ns ahead of PRE_N,
+# and precharge lasts at least 4.2 ns.
+proc expect_bench_order {case bench standin work bits searches stop} {
+    set search_pins {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend search_pins sl_in$bit slb_in$bit
+    }
+    set inserted [regsub {R1 INB OUT 1k} $standin {B1 OUT VSS v = vdd - v(INB)}]
+    set crossings [pin_crossings $case $bench [join [list ".param vdd=1.8" $inserted] "\n"] $work \
+        [concat pre_n $search_pins] $stop 1.8]
+    expect_order $case [return_order $crossings pre_n $search_pins] $searches 0.8 4.2
+}

@@ -169,23 +169,10 @@ foreach figure {pre_n_ff wl_in_ff sl_in_ff slb_in_ff wd_ff csel_ff} {
 
 # a stored node that is not there must not pass as a right copy
 set figures [run_case core_missing_node {} {} q2_14_15]
-if {[dict exists $figures errors] && [dict get $figures errors] == 0} {
-    puts "FAIL core_missing_node: errors = 0 with a stored node missing"
-    incr failures
-} else {
-    puts "ok   core_missing_node: errors = [expr {[dict exists $figures errors] ? [dict get $figures errors] : {none}}]"
-}
+expect_not_clean core_missing_node $figures
 
-# Return order at the pins, through stand-in output stages that turn the bench's sources over: in each
-# of the six searches every search line falls 0.8 ns ahead of PRE_N, and precharge lasts at least 4.2 ns.
-set search_pins {}
-for {set bit 0} {$bit < 16} {incr bit} {
-    lappend search_pins sl_in$bit slb_in$bit
-}
-set inserted [regsub {R1 INB OUT 1k} [standin {} {}] {B1 OUT VSS v = vdd - v(INB)}]
-set crossings [pin_crossings core_order $bench [join [list ".param vdd=1.8" $inserted] "\n"] $work \
-    [concat pre_n $search_pins] 165 1.8]
-expect_order core_order [return_order $crossings pre_n $search_pins] 6 0.8 4.2
+# return order at the pins in every search
+expect_bench_order core_order $bench [standin {} {}] $work 16 6 165
 
 # a garbled or unsafe operation list must stop the generator
 set good [slurp $sequence]
@@ -196,29 +183,11 @@ foreach {case text} [list \
     core_preset_bad_row [regsub {preset 7 0xf0f0} $good {preset 16 0xf0f0}] \
     core_preset_short [regsub {preset 7 0xf0f0} $good {preset 7}] \
 ] {
-    set path [file join $work $case.txt]
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-    if {[catch {exec tclsh [file join $root scripts gen_cam_bench.tcl] core $path [file join $work $case.sp]} message]} {
-        puts "ok   $case: refused ([lindex [split $message \n] 0])"
-    } else {
-        puts "FAIL $case: the generator accepted it"
-        incr failures
-    }
+    expect_refused $case core $text $work $root
 }
 
 # the cam bench's rows come from the controller's sweep, never from a preset
-set path [file join $work cam_preset.txt]
-set channel [open $path w]
-puts $channel "preset 3 0x0001\nsearch 0x0001"
-close $channel
-if {[catch {exec tclsh [file join $root scripts gen_cam_bench.tcl] cam $path [file join $work cam_preset.sp]} message]} {
-    puts "ok   cam_preset: refused ([lindex [split $message \n] 0])"
-} else {
-    puts "FAIL cam_preset: the generator accepted it"
-    incr failures
-}
+expect_refused cam_preset cam "preset 3 0x0001\nsearch 0x0001" $work $root
 
 if {$failures} {
     puts "$failures core bench check(s) failed"

@@ -101,23 +101,10 @@ expect_near unit_copy $figures errors 1 0
 
 # a stored node that is not there must not pass as a right copy
 set figures [run_case unit_missing_node {} {} q2_3_3]
-if {[dict exists $figures errors] && [dict get $figures errors] == 0} {
-    puts "FAIL unit_missing_node: errors = 0 with a stored node missing"
-    incr failures
-} else {
-    puts "ok   unit_missing_node: errors = [expr {[dict exists $figures errors] ? [dict get $figures errors] : {none}}]"
-}
+expect_not_clean unit_missing_node $figures
 
-# Return order at the pins, through stand-in output stages that turn the bench's sources over: in each
-# of the ten searches every search line falls 0.8 ns ahead of PRE_N, and precharge lasts at least 4.2 ns.
-set search_pins {}
-for {set bit 0} {$bit < 4} {incr bit} {
-    lappend search_pins sl_in$bit slb_in$bit
-}
-set inserted [regsub {R1 INB OUT 1k} [standin {} {}] {B1 OUT VSS v = vdd - v(INB)}]
-set crossings [pin_crossings unit_order [file join $root benches unit.sp] \
-    [join [list ".param vdd=1.8" $inserted] "\n"] $work [concat pre_n $search_pins] 155 1.8]
-expect_order unit_order [return_order $crossings pre_n $search_pins] 10 0.8 4.2
+# return order at the pins in every search
+expect_bench_order unit_order [file join $root benches unit.sp] [standin {} {}] $work 4 10 155
 
 # a garbled operation list must stop the generator
 foreach {case text} {
@@ -125,16 +112,7 @@ foreach {case text} {
     unit_bad_op "read 0"
     unit_short_write "write 1 0x1"
 } {
-    set path [file join $work $case.txt]
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-    if {[catch {exec tclsh [file join $root scripts gen_cam_bench.tcl] unit $path [file join $work $case.sp]} message]} {
-        puts "ok   $case: refused ([lindex [split $message \n] 0])"
-    } else {
-        puts "FAIL $case: the generator accepted it"
-        incr failures
-    }
+    expect_refused $case unit $text $work $root
 }
 
 if {$failures} {

@@ -25,18 +25,25 @@ Only a last line of SIGNOFF PASS from `signoff run`, the project's sign-off comm
  +------v-------------------+
  | cam_ctrl (SystemVerilog) |--> hit, hit_addr[3:0], ready
  | sequencer, valid bits,   |
- | priority encoder         |<------------------------------------+ match[15:0]
- +--+-------------+--------------+-------------------+            |
-    | wl_en[15:0] | wd, csel     | sl_in, slb_in     | pre_n      |
- +--v--------+ +--v-----------+ +--v------------+    |            |
- | wl_driver | | write_driver | | sl_driver     |    |            |
- | x16       | | x16          | | x32           |    |            |
- +--+--------+ +--+-----------+ +--+------------+    |            |
-    | WL          | BL, BLB        | SL, SLB         |            |
- +--v-------------v----------------v--------+  ML  +-v------------+--+
- | 16 x 16 array: dck_cell + ignore_pd      |----->| ml_sense x16    |
- +------------------------------------------+      +-----------------+
-   VDD, VSS through decap (damped on-die decoupling)
+ | priority encoder         |
+ +--------------------------+
+   | WL_IN[15:0]     | SL_IN, SLB_IN, WD, CSEL [15:0]          | PRE_N    ^ MATCH[15:0]
+   |                 |                                         |          |
+ +-|-----------------|-----------------------------------------|----------|---+
+ | |  cam_core, drawn: 293.83 x 179.40 um, pins on met3 at its edges        | |
+ | |  +-----------+  |  +--------------------------+ ML  +-----v----------+ | |
+ | +->| wl_driver |--WL->| 16 x 16 bit tiles       |---->| ml_sense x16   |-+ |
+ |    | x16, left |  |  | dck_cell + ignore_pd     |     | right          |   |
+ |    +-----------+  |  +--^----------^------------+     +----------------+   |
+ |                   |     | SL, SLB  | BL, BLB                               |
+ |                   |  +--+----------+------------+                          |
+ |                   +->| column feet, bottom:     |                          |
+ |                      | sl_driver x32,           |                          |
+ |                      | write_driver x16         |                          |
+ |                      +--------------------------+                          |
+ |                      decap strip, damped, VDDA to VSS                      |
+ | VDDD and VSS met4 straps at the left, VDDA and VSS at the right            |
+ +----------------------------------------------------------------------------+
 ```
 
 ## Operation
@@ -78,7 +85,10 @@ own (6.7 by 4.6 um).
 | ml_sense | 4.2 x 9.0 | 37.8 |
 | nor11t_cell | 6.7 x 4.6 | 30.8 |
 | cam_unit (4 x 4 tiles, senses and straps) | 73.5 x 36.5 | 2,682 (as drawn, from `signoff run signoff/cam_unit.toml`) |
-| 16 x 16 core, estimated from the tile | 277 x 144 | about 40,000 |
+| wl_driver | 5.45 x 9.0 | 49.1 |
+| column_foot (two sl_driver and a write_driver under one column) | 16.98 x 16.4 | 278.5 |
+| decap (ten MOS capacitors of 13 by 20 um, each behind its poly resistor) | 203.9 x 16.0 | 3,262 |
+| cam_core, the whole macro | 293.83 x 179.40 | 52,713 (LEF size, from `signoff run signoff/cam_core.toml`) |
 
 signoff/cam_unit.toml (kind analog) judges cam_unit and nor11t_cell: zero DRC errors in KLayout and Magic, an LVS
 match against netlist/cam_unit.spice and build/xschem/nor11t_cell.spice, and benches/unit.sp, which writes the
@@ -87,21 +97,30 @@ every corner. `signoff run signoff/cam_unit.toml` on 2026-12-22 ended SIGNOFF PA
 at each corner. Its planted fault leaves out the via from copy A's compare pull-down to its matchline riser, and LVS
 catches it.
 
-signoff/cam_core.toml (kind analog, with limits of its own) judges the whole core, cam_core, against
-netlist/cam_array.spice. That netlist is flat: every bit tile, sense and driver of the 16 rows and 16 columns sits
-directly in cam_core, so that the bench's node names (xcam.q3_5 for copy A's Q of row 3, bit 5) are the same on the
-schematic and on the flat extraction. Until draw.tcl draws cam_core, its layout key is empty, the bench runs on the
-schematic, and both rows stand in signoff/pending. The bench, benches/core.sp, writes rows 0, 1, 14 and 15 through
-the core's own drivers and then searches six times, checking all 16 matchlines at each search (core.errors,
-core.decisions). Rows 0 and 14 hold 0x5555 and rows 1 and 15 its complement, each starting from the complement of
-its word, so two searches hit two rows each and four keys one bit away at bit 0 and at bit 15 give one-bit misses
-in both polarities at both ends of the array. The twelve rows that it does not write are set by .ic, on all four
-storage nodes, to words at least 7 bits away from every key. On the schematic the bench gives 0 wrong decisions of
-96, and every copy holds its word, at tt, ss_cold and ff_hot (`signoff run signoff/cam_core.toml -j 2` on
-2026-12-22, which ends SIGNOFF OPEN on the two pending rows). A run takes 6.5 to 8.7 minutes and 6.3 GB of memory,
-so the sequence was cut to ten cycles. Most of that time is fixed: the kit's models cost about 0.8 MB and some
-parse time for each of the core's 7,900 transistors, and the operating point with its 1,024 .ic nodes took about
-160 s of a run at tt.
+The whole macro, cam_core, is drawn by the same script. A wl_driver sits at the start of each row, opposite
+the sense, on the 9.0 um row pitch and mirrored with its row. Under each column sits a column foot, one tile wide,
+with the SL and SLB drivers under copy A's search lines and the write driver under copy B's bitlines, so every
+column wire runs straight down into its driver. The decap strip lies under the right part of the feet. Pins are
+on met3 at the edges (column inputs at the foot, WL_IN at the left, MATCH at the right, and PRE_N at the right
+beside row 8, half-way up the sense column), and VDDA, VDDD and VSS are met4 straps the full height of both sides.
+VDDA feeds the tiles, senses and decap and VDDD the drivers. They are one supply at the package; inside the core
+the wordline drivers keep their wells 1.3 um from the rows', so the two stay apart. `make lef` writes
+build/cam_core.lef.
+
+![cam_core](doc/cam_core_layout.png)
+
+signoff/cam_core.toml (kind analog, with limits of its own) judges cam_core alone: DRC in KLayout and Magic, the
+LEF, LVS against netlist/cam_array.spice, capacitance extraction, and benches/core.sp on the extracted core at tt,
+ss_cold and ff_hot. That netlist is flat, every bit tile, sense and driver directly in cam_core, so the bench's
+node names (xcam.q3_5 for copy A's Q of row 3, bit 5) are the same on the schematic and on the extraction. The
+bench writes rows 0, 1, 14 and 15 through the core's own drivers and then searches six times, checking all 16
+matchlines at each search (core.errors, core.decisions). Rows 0 and 14 hold 0x5555 and rows 1 and 15 its
+complement, each starting from the complement of its word, so two searches hit two rows each and four keys one
+bit away at bit 0 and at bit 15 give one-bit misses in both polarities at both ends of the array. The twelve rows
+that it does not write are set by .ic, on all four storage nodes, to words at least 7 bits away from every key.
+The same bench weighs the load that each kind of controller pin sees, by the charge that flows into it over its
+first rise, and the controller's constraints take those rows' limits as its output loads. The planted fault keeps
+the wordline driver's output 1.0 um short of its row, and LVS catches it.
 
 ## Results
 

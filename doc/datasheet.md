@@ -34,8 +34,8 @@ Bus index k is a column (bit of the word) and index i a row (entry).
 | VDDD | supply | Search-line, wordline and write drivers |
 | VSS | ground | Common ground |
 
-VDDA and VDDD are separate pins, which lets the power bench read the charge of the array and of the drivers
-apart. Both must be within the operating range below, and every bench feeds them at the same voltage.
+VDDA and VDDD are one supply at the package and must be joined there. They are separate pins so that the power
+bench can read the charge of the array and of the drivers apart, and every bench feeds them the same voltage.
 
 ## Operation
 
@@ -243,11 +243,12 @@ are centred on the tile edges, so each cell's bounding box is 0.48 um taller tha
 | ml_sense | 4.20 x 9.48 | 4.2 x 9.0 | 37.8 |
 | nor11t_cell, the minimum-size reference | 6.70 x 5.08 | 6.7 x 4.6 | 30.8 |
 | cam_unit, 4 by 4 tiles with senses and supply straps | 73.52 x 36.48 | | 2,682 (bounding box) |
-
-The 16 by 16 core is estimated from the tile as in cam_unit: 16 tiles of 16.98 um, one ml_sense and the 1.4 um of
-supply straps make 277.3 um across, and 16 rows of 9.0 um with the outer half rails make 144.5 um. That is about
-40,100 um2 (0.040 mm2). The drivers, the decap and the controller are not drawn yet and are not included. The
-decap alone holds ten MOS capacitors of 13 by 20 um.
+| wl_driver | 5.45 x 9.48 | 5.45 x 9.0 | 49.1 |
+| sl_driver | 3.2 x 15.4 | | 49.3 |
+| write_driver | 6.8 x 15.4 | | 104.7 |
+| column_foot, two sl_driver and a write_driver under one column | 16.98 x 16.64 | 16.98 x 16.4 | 278.5 |
+| decap, ten 13 by 20 um MOS capacitors with their poly resistors | 203.9 x 16.0 | | 3,262 |
+| cam_core, the whole macro without the controller | 293.83 x 179.40 | | 52,713 (LEF size) |
 
 The two copies of a bit sit at the two ends of dck_cell, with the eight L = 6 um coupling and keeper devices
 between them. The nearest storage junctions of copy A and copy B are therefore the two ends of a coupling gate,
@@ -257,6 +258,44 @@ between them. The nearest storage junctions of copy A and copy B are therefore t
 
 *Figure 3. cam_unit as drawn (4 by 4 bit tiles, ml_sense at the right of each row), from `make layout-png`
 (2026-12-22). Wells and implants are left out.*
+
+### The drawn core
+
+cam_core is the macro that an SoC places: 16 by 16 bit tiles, a wl_driver at the start of each row, an ml_sense
+at the end of each row, a column foot under each column and the decap strip below the feet. It measures
+293.83 by 179.40 um (0.0527 mm2), against 0.040 mm2 for the tiles and senses alone. The column foot is one tile
+wide, so the drivers sit exactly under their columns and the search lines and bitlines run straight down into
+them. The decap strip sits under the right part of the feet, where its VDDA rail is shortest to the supply strap.
+`make lef` writes build/cam_core.lef, with CLASS BLOCK, the size, every pin and obstructions on nwell, li1 and
+met1 to met4 over the whole macro, so a router reaches the macro only at its pins.
+
+![cam_core layout](cam_core_layout.png)
+
+*Figure 4. cam_core as drawn, from `make layout-png` (2026-12-22): the wordline drivers at the left, the senses
+at the right, the column feet and the decap strip at the bottom, and the met4 supply straps at both sides. Wells
+and implants are left out.*
+
+Pins sit on met3 at the edges and the supplies on met4 straps that run the full height. Coordinates are in um
+from the macro's lower-left corner, the LEF's origin; i is a row and k a column.
+
+| Pin | Layer | Edge | Centre |
+|---|---|---|---|
+| WL_IN[i] | met3, 0.3 wide | left | y = 39.145 + 9i for even i, 48.655 + 9(i - 1) for odd i |
+| SL_IN[k] | met3, 0.34 wide | bottom | x = 14.075 + 16.98k |
+| SLB_IN[k] | met3, 0.34 wide | bottom | x = 19.065 + 16.98k |
+| WD[k] | met3, 0.34 wide | bottom | x = 24.01 + 16.98k |
+| CSEL[k] | met3, 0.34 wide | bottom | x = 25.46 + 16.98k |
+| MATCH[i] | met3, 0.3 wide | right | y = 40.24 + 9i for even i, 47.56 + 9(i - 1) for odd i |
+| PRE_N | met3, 0.3 wide | right | y = 111.4, beside row 8, so that no sense is more than 72 um of route away |
+| VSS | met4, 2.0 wide | both sides | x = 0.5 to 2.5 and 291.33 to 293.33 |
+| VDDD | met4, 2.0 wide | left | x = 6.2 to 8.2 |
+| VDDA | met4, 2.0 wide | right | x = 285.63 to 287.63 |
+
+VDDA feeds the tiles, the senses and the decap, and VDDD the wordline, search-line and write drivers. The two are
+one supply at the package and must be joined there. Inside the core they stay apart: each wl_driver keeps its
+n-well 1.3 um from the row's well, so LVS sees two nets. They are separate pins only so that the benches can
+read the array's charge and the drivers' apart, and every bench feeds them the same voltage. A wordline driven
+from 1.62 V cannot be trusted to write cells held at 1.98 V.
 
 ## Supply current
 
@@ -340,12 +379,12 @@ specification's ratio of at least 2.5, and its stretch of 3.5, hold at every cor
 reference the cell gains 2.31 to 2.79 times, which is below 2.5 at ss_cold and fs_hot. The specification sets no
 limit on that ratio. For comparison, the paper's averages give 3.6 times against its own 11T-NOR cell at 90 nm.
 
-Figure 4 gives the Qcrit of every struck node. Copy B's nodes (Q2, Q2B) need nearly twice the charge of copy A's,
+Figure 5 gives the Qcrit of every struck node. Copy B's nodes (Q2, Q2B) need nearly twice the charge of copy A's,
 because they carry the keepers' long gates. The cell's Qcrit is therefore always set by copy A.
 
 ![Qcrit per node](qcrit_nodes.png)
 
-*Figure 4. Qcrit of each struck node of the DCK cell and of both references at the five corners, run Q (`make
+*Figure 5. Qcrit of each struck node of the DCK cell and of both references at the five corners, run Q (`make
 plots`, 2026-12-22).*
 
 ### Strike sweep
@@ -353,11 +392,11 @@ plots`, 2026-12-22).*
 The strike sweep strikes each storage node of an isolated cell (Q, QB, Q2 and Q2B, each storing 1 and 0) at 1.5,
 3, 10 and 20 times that node's own Qcrit and reads both copies 5 ns later. Run S, at tt on the extracted cells,
 struck from 93 fC up to 2.58 pC. Every one of the 32 strikes flipped exactly one copy, so each left a disagreement
-that the ignore stacks turn into a miss. None restored its cell and none flipped both copies (Figure 5).
+that the ignore stacks turn into a miss. None restored its cell and none flipped both copies (Figure 6).
 
 ![Strike sweep at tt](strike_sweep.png)
 
-*Figure 5. Outcome of each strike of the sweep at tt, extracted cells, run S (`make plots`, 2026-12-22).*
+*Figure 6. Outcome of each strike of the sweep at tt, extracted cells, run S (`make plots`, 2026-12-22).*
 
 ### Limits of the strike model
 
