@@ -48,17 +48,19 @@ file mkdir $work
 
 # Yosys writes its temporary files under TMPDIR, which must be a local folder
 set ::env(TMPDIR) /tmp
-set make [list make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
-    WORK_HOME=$work NUM_CORES=$cores]
+set make [list make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work]
 
-# stock flow, synthesis to the routed and filled layout
+# Stock flow, synthesis to the routed layout on every core, then fill and the final report on one thread.
+# With four threads the final report's timing update crashed in OpenSTA's search (signal 11 in tnsDecr) or
+# hung, from one run to the next.
 set start [clock seconds]
-if {[catch {exec {*}$make >& [file join $work flow.log]}]} {
+if {[catch {exec {*}$make NUM_CORES=$cores route >& [file join $work flow.log]}]
+        || [catch {exec {*}$make NUM_CORES=1 >>& [file join $work flow.log]}]} {
     fail "the stock flow stopped; see build/flow/flow.log" [file join $work flow.log]
 }
 
 # own timing on the extracted layout, and the flip-flop list
-if {[catch {exec {*}$make run RUN_SCRIPT=[file join $root scripts flow_final.tcl] \
+if {[catch {exec {*}$make NUM_CORES=$cores run RUN_SCRIPT=[file join $root scripts flow_final.tcl] \
         RUN_LOG_NAME_STEM=7_final_check >& [file join $work final.log]}]} {
     fail "the final timing session stopped; see build/flow/final.log" [file join $work final.log]
 }
