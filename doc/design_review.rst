@@ -169,14 +169,15 @@ it is built.
      - serious
      - Matchline on met4 inside the tile and search lines on their own met2 columns; power measured on
        the extracted cells against a budget of 1.1 mW.
-     - power bench on the extracted cells, with the search lines returning ahead of pre_n (R26):
-       1.025 mW at tt in the CI run of 2026-12-22, inside the 1.1 mW budget.
+     - power bench on the extracted cells, drivers included, with the search lines returning ahead of pre_n
+       (R26): 1.051 mW at tt in the CI run of 2026-12-23, inside the 1.1 mW budget.
    * - R18
      - Layout, extraction and more benches push CI past 30 minutes and the strike bench past 10 minutes
        a run.
      - minor
      - CI timed after each change; the strike benches split by copy.
-     - the README's bench times and the CI time of each green run.
+     - the README's bench times and the CI time of each run (34 minutes for the CI run of 2026-12-23, with
+       the strike benches at 299 s or less a run).
    * - D1
      - On the schematic, the Qcrit ratio of 6.4 at tt compares the DCK cell, whose latches are 1.3 and 1.6 um with 1.0 um
        access devices, with a minimum-size reference. The same reference at copy A's sizes has a Qcrit of
@@ -187,7 +188,7 @@ it is built.
        pull-down sizes and the drawn reference's storage-node wiring, and prints ratio_same_size. The datasheet gives both
        ratios with the area of each cell.
      - qcrit bench figure ratio_same_size at every corner (2.31 at ss_cold to 2.79 at ff_hot against the
-       extracted DCK cell, ``signoff run signoff/ocotillo.toml`` of 2026-12-22); a unit test holds
+       extracted DCK cell, ``signoff run signoff/ocotillo.toml`` in the CI run of 2026-12-23); a unit test holds
        nor11t_sized to copy A's sizes.
    * - D2
      - At 1.5 times the cell's least Qcrit no strike on copy B flips it, because its nodes carry the
@@ -237,7 +238,7 @@ it is built.
        array. The campaign also found that a disagreeing mask pair and a held select upset late in evaluate
        could move a hit, and both now force a miss.
      - the controller bench's upset campaign (rows controller_upset_false_hits, 0 false hits, and
-       controller_upset_trials, 10,000 trials, in the CI run of 2026-12-22); the planted fault
+       controller_upset_trials, 10,000 trials, in the CI run of 2026-12-23); the planted fault
        write_addr_single leaves the write address single and is caught by the false-hit row.
    * - R22
      - The precharge check's output delay of half the period less the budget is turned around by a change of
@@ -275,18 +276,20 @@ it is built.
        loads are rows of the drawn core, measured on its extraction with the route from each pin, and the
        constraints take their limits. VDDA and VDDD are one supply at the package. The whole-core bench runs at
        tt, ss_cold and ff_hot.
-     - row precharge_ss_hot; flow bench setup slack at both corners; the upset campaign. For the core: rows
-       core_pre_n_load, core_sl_in_load, core_slb_in_load, core_wl_in_load, core_csel_load and core_wd_load
-       and rows core_function and core_decisions at three corners, in signoff/cam_core.toml; the datasheet's
-       pin and supply sections.
+     - row precharge_ss_hot (1.109 ns on the extracted cells in the CI run of 2026-12-23); flow bench setup
+       slack at both corners; the upset campaign (0 false hits in 10,000 trials in the same CI run). For the
+       core: rows core_pre_n_load, core_sl_in_load, core_slb_in_load, core_wl_in_load, core_csel_load and
+       core_wd_load and rows core_function and core_decisions at three corners, in signoff/cam_core.toml, all
+       met on the extracted core in the same CI run (PRE_N at most 77.0 fF against 85, at ff_hot); the
+       datasheet's pin and supply sections.
    * - R26
      - The power bench drops its search lines at the same instant as pre_n, so precharge fights pull-downs
        still on, about 0.77 pJ of 11.04 pJ a search at tt.
      - serious
      - The power, cam, unit and miss benches drive the macro's pins in the return order, every search line
        falling 0.8 ns before pre_n.
-     - power bench at tt (1.025 mW in the CI run of 2026-12-22); the benches' unit tests check the order
-       at their pins.
+     - power bench at tt (1.051 mW on the extracted cells in the CI run of 2026-12-23); the benches' unit
+       tests check the order at their pins.
    * - F1
      - ``make`` on a fresh clone fails, because the cam bench needs build/layout and nothing builds it.
      - serious

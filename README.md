@@ -91,11 +91,11 @@ own (6.7 by 4.6 um).
 | cam_core, the whole macro | 293.83 x 179.40 | 52,713 (LEF size, from `signoff run signoff/cam_core.toml`) |
 
 signoff/cam_unit.toml (kind analog) judges cam_unit and nor11t_cell: zero DRC errors in KLayout and Magic, an LVS
-match against netlist/cam_unit.spice and build/xschem/nor11t_cell.spice, and benches/unit.sp, which writes the
-four words through the project's wordline and write drivers and searches them ten times on the extracted unit at
-every corner. `signoff run signoff/cam_unit.toml` on 2026-12-22 ended SIGNOFF PASS with 0 wrong decisions of 40
-at each corner. Its planted fault leaves out the via from copy A's compare pull-down to its matchline riser, and LVS
-catches it.
+match against netlist/cam_unit.spice and build/xschem/nor11t_cell.spice, and benches/unit.sp, which writes the four
+words through the project's wordline and write drivers and searches them ten times on the extracted unit at every
+corner. `signoff run signoff/cam_unit.toml` in the CI run of 2026-12-23 ended SIGNOFF PASS with 0 wrong decisions
+of 40 at each corner. Its planted fault leaves out the via from copy A's compare pull-down to its matchline riser,
+and LVS catches it.
 
 The whole macro, cam_core, is drawn by the same script. A wl_driver sits at the start of each row, opposite
 the sense, on the 9.0 um row pitch and mirrored with its row. Under each column sits a column foot, one tile wide,
@@ -125,28 +125,28 @@ the wordline driver's output 1.0 um short of its row, and LVS catches it.
 ## Results
 
 All figures of the next three tables come from one run, `signoff run signoff/ocotillo.toml` in the CI run of
-2026-12-22 (`.ci/run` on a fresh clone, 8 cores). The drawn cells (dck_cell, ignore_pd, ml_sense and nor11t_cell)
-are simulated from their capacitance-only extraction, while the drivers (sl_driver, write_driver, wl_driver) and
-decap stay schematic with estimated wire loads, and the cells that the critical netlists leave out are kit
-capacitors of the extracted tile's port capacitance (scripts/tile_ports.tcl, from benches/ports.sp). The cam bench
-runs the controller's RTL through d_cosim. The model rows come from the real-number model, the controller bench
-from its RTL around the model, its upset campaign from the RTL around a logic stand-in of the array, and the
-slack, routing and return order from the routed controller. The whole CI run took 52 minutes, and the
-sign-off run ended SIGNOFF PASS.
+2026-12-23 (`.ci/run` on a fresh clone, 8 cores). Every leaf cell is simulated from its capacitance-only
+extraction, the tile's cells (dck_cell, ignore_pd, ml_sense and nor11t_cell) as well as the drivers (sl_driver,
+write_driver, wl_driver) and the decap. The cells that the critical netlists leave out are kit capacitors of the
+extracted tile's port capacitance (scripts/tile_ports.tcl, from benches/ports.sp). The cam bench runs the
+controller's RTL through d_cosim. The model rows come from the real-number model, the controller bench from its
+RTL around the model, its upset campaign from the RTL around a logic stand-in of the array, and the slack,
+routing and return order from the routed controller. The whole CI run took 34 minutes, and in the same run
+`signoff run signoff/cam_unit.toml` and `signoff run signoff/cam_core.toml` ended SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_hot | Mismatch, 20 samples |
 |---|---|---|---|---|---|---|---|
 | Wrong decisions (cam.errors) | 0 | 0 | 0 | 0 | 0 | 0 | |
 | Decisions checked (cam.decisions) | >= 256 | 288 | 288 | 288 | 288 | 288 | |
-| One-bit-miss resolve (ns) | <= 3.0 (stretch 2.0) | 1.097 | 1.711 | 0.838 | 1.264 | 0.975 | 1.05 to 1.17 at tt, 1.62 to 1.83 at ss_cold |
-| Write settled in both copies (ns) | <= 4.0 | 1.230 | 1.587 | 1.088 | 1.567 | 1.213 | |
+| One-bit-miss resolve (ns) | <= 3.0 (stretch 2.0) | 1.129 | 1.760 | 0.862 | 1.304 | 1.002 | 1.06 to 1.20 at tt, 1.67 to 1.90 at ss_cold |
+| Write settled in both copies (ns) | <= 4.0 | 1.258 | 1.634 | 1.106 | 1.595 | 1.251 | |
 | Qcrit ratio DCK / 11T-NOR | >= 2.5 (stretch 3.5) | 4.39 | 4.27 | 4.51 | 4.28 | 4.62 | |
 | False hits under strike (40 searches) | 0 | 0 | 0 | 0 | 0 | 0 | |
-| Bounce margin at 1.62 V, 85 C (mV) | >= 250 | 597 | 597 | 591 | 501 | 694 | 564 to 636 at tt, 468 to 541 at fs_hot |
+| Bounce margin at 1.62 V, 85 C (mV) | >= 250 | 597 | 597 | 591 | 501 | 694 | 539 to 629 at tt, 441 to 534 at fs_hot |
 | Bits flipped by supply steps | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt and at fs_hot |
-| Average power, random searches (mW) | <= 1.2 | 1.025 | | | | | |
-| Model resolve (ns), model | <= 3.0 | 1.073 | 1.688 | 0.802 | 1.236 | 0.921 | |
-| Model resolve error against the transistors (%) | <= 15 | 2.17 | 1.36 | 4.31 | 2.21 | 5.58 | |
+| Average power, random searches (mW) | <= 1.2 | 1.051 | | | | | |
+| Model resolve (ns), model | <= 3.0 | 1.106 | 1.737 | 0.826 | 1.276 | 0.948 | |
+| Model resolve error against the transistors (%) | <= 15 | 2.09 | 1.32 | 4.17 | 2.14 | 5.39 | |
 | Controller bench failures, checks, unknown outputs after reset | 0, >= 1000, 0 | 0, 2821, 0 | | | | | |
 | Controller setup slack, slow and fast (ns) | >= 0 | 0.000 and 0.000 | | | | | |
 | Controller hold slack, slow and fast (ns), routing violations | >= 0, 0 | 0.166 and 0.077, 0 | | | | | |
@@ -161,12 +161,12 @@ The rows below are the project's own, from the design reviews.
 | Copies flipped: disagreement, clamped strike, masked write | 0 | 0 | 0 | 0 | 0 | 0 | 0 at tt |
 | Half-selected bits changed by a write | 0 | 0 | 0 | 0 | 0 | 0 | |
 | Keeper current (uA) | >= 20 at sf_hot | | | | | 33.7 | |
-| Keeper over the weaker pull-down | <= 0.5 | 0.26 | 0.24 | 0.25 | 0.34 | 0.22 | 0.31 to 0.40 at fs_hot |
+| Keeper over the weaker pull-down | <= 0.5 | 0.26 | 0.24 | 0.25 | 0.34 | 0.22 | 0.31 to 0.39 at fs_hot |
 | Copy A struck at 1.5 times each node's own Qcrit: false hits, strikes that flipped nothing | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
 | Copy B struck at 1.5 times each node's own Qcrit: false hits, strikes that flipped nothing | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
 | Precharge, PRE_N falling to ML at 95% of VDD (ns) | <= 1.5 | 0.816 | 1.214 | 0.652 | 0.888 | 0.760 | |
 | Least macro delay, PRE_N falling to MATCH rising (ns) | >= 0.35 | 0.673 | 1.097 | 0.514 | 0.793 | 0.577 | |
-| Compare node off after its search line falls (ns) | <= 0.7, <= 0.35 at ff_hot | 0.380 | 0.585 | 0.280 | 0.507 | 0.350 | |
+| Compare node off after its search line falls (ns) | <= 0.7, <= 0.35 at ff_hot | 0.419 | 0.645 | 0.305 | 0.546 | 0.383 | |
 | Controller return margin, slow and fast flow corners (ns) | >= 0.7, >= 0.35 | 0.795 and 0.371 | | | | | |
 | Search lines rising outside evaluate, routed cone | 0 | 0 | | | | | |
 | Upset campaign: false hits, trials (misses, not limited) | 0, >= 10,000 | 0, 10,000 (393) | | | | | |
@@ -186,7 +186,7 @@ The same run printed these figures, which no row limits:
 | Static current of a held disagreement (uA) | 32.6 | 23.3 | 41.2 | 20.2 | 37.2 |
 | Struck searches at 1.5 times the cell's least Qcrit that flipped nothing, of 40 | 20 | 20 | 20 | 20 | 20 |
 | Double flips in the 80 struck searches of strike, strike_a and strike_b | 0 | 0 | 0 | 0 | 0 |
-| Die-side peak step at 1.62 V, 85 C (mV) | 180.0 | 176.9 | 181.4 | 180.7 | 179.1 |
+| Die-side peak step at 1.62 V, 85 C (mV) | 181.2 | 177.5 | 182.9 | 182.1 | 180.1 |
 
 Every strike on copy A flips it, and the ignore stacks turn the search into a miss. At 1.5 times the cell's least
 Qcrit no strike on copy B flips it, because copy B's nodes carry the keepers' long gates and are heavier than copy
@@ -194,8 +194,25 @@ A's, so strike_a and strike_b strike each node at 1.5 times its own Qcrit, and e
 the struck copy. The reference with copy A's sizes (benches/nor11t_sized.spice, a schematic with the drawn
 reference's storage-node wiring) separates the two sources of the Qcrit ratio: against it the DCK cell gains 2.31
 to 2.79 times, which is what the keeping technique gives by itself, and the rest comes from the larger latch. The
-die-side step is 1.18 to 1.21 times the 150 mV step against a budget of 1.1, which leaves the bounce margin above
-460 mV all the same.
+die-side step is 1.18 to 1.22 times the 150 mV step against a budget of 1.1, which leaves the bounce margin above
+440 mV all the same, mismatch samples included.
+
+`signoff run signoff/cam_core.toml` in the same CI run judged the whole drawn core and ended SIGNOFF PASS. DRC in
+KLayout and Magic, the LEF, LVS (7,892 devices and 100 ports) and the extraction passed, and the core bench on the
+extracted core gave these rows, with the limits of signoff/cam_core.toml:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Wrong decisions and copies that do not hold their word (core_function) | 0 | 0 | 0 | 0 |
+| Decisions checked, 16 matchlines at each of 6 searches (core_decisions) | >= 96 | 96 | 96 | 96 |
+| Load on PRE_N, fF (core_pre_n_load) | <= 85 | 74.1 | 70.7 | 77.0 |
+| Load on an SL_IN pin, fF (core_sl_in_load) | <= 5 | 4.31 | 4.22 | 4.39 |
+| Load on an SLB_IN pin, fF (core_slb_in_load) | <= 5 | 4.19 | 4.09 | 4.27 |
+| Load on a WL_IN pin, fF (core_wl_in_load) | <= 10 | 6.18 | 5.84 | 6.47 |
+| Load on a CSEL pin, fF (core_csel_load) | <= 35 | 29.9 | 28.1 | 31.6 |
+| Load on a WD pin, fF (core_wd_load) | <= 15 | 13.0 | 12.4 | 13.6 |
+
+Every load is greatest at ff_hot, and the controller's constraints take each row's limit as the load of its pin.
 
 ## Strike sweep
 
@@ -264,8 +281,8 @@ keys and then one row per table point:
 The search delay is not the search line's 50% crossing. The search line rises slowly and the compare pull-down
 follows it through the transmission gate, so its current lags the line. We hold bit 0's matchline midway between
 VDD and the trip, run the miss bench's search, and take the time of a step of the final compare current that
-removes the same charge by 15 ns. At tt the far cell's SL crosses 50% 287 ps after its pin and that step falls
-536 ps after it (both in model_params.txt of the tt run below). The capacitance is read at 10 GHz because at low
+removes the same charge by 15 ns. At tt the far cell's SL crosses 50% 311 ps after its pin and that step falls
+564 ps after it (both in model_params.txt of the tt run below). The capacitance is read at 10 GHz because at low
 frequency the keeper's lag behind the first inverter reads as a large extra capacitance near the trip, which a
 matchline falling in a few hundred picoseconds never sees. The sense is timed on a real row rather than on an
 ideally ramped matchline, because the ramp hides the keeper's lag and the first inverter's kick back onto ML just
@@ -275,7 +292,7 @@ after the trip. The design failures give the figures behind these three choices.
 
 The model bench (scripts/model_bench.tcl, bench model of signoff/ocotillo.toml) builds its decks on
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so it simulates the extracted dck_cell, ignore_pd and ml_sense with the
-schematic drivers. It runs four ngspice decks one after another, each written with its log into $SIGNOFF_DIR:
+extracted drivers. It runs four ngspice decks one after another, each written with its log into $SIGNOFF_DIR:
 the matchline deck (capacitance, tables, trip), the sense deck, the search deck (the circuit of benches/miss.sp
 with bit 0's matchline split off, both stored values) and benches/miss.sp itself for the transistor figure. It
 writes model_params.txt, runs model/word_miss_tb.sv in Icarus for the same one-bit miss on bit 0, with the search
@@ -285,19 +302,20 @@ status 1. `tclsh scripts/model_params.tcl FILE` writes the parameter file alone,
 reads the same SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD (and SIGNOFF_CORNER for the file's title), and the
 netlist must hold dck_cell, ignore_pd, ml_sense, sl_driver, write_driver, wl_driver and decap.
 
-Each corner below is one run of `signoff sim signoff/ocotillo.toml model --corner CORNER --samples 0 -j 1` on
-2026-12-22, one at a time, with the extracted cells. The model figure comes from the model, the transistor figure
-from the extracted cells. The run time is wall-clock on the shared 8-core machine.
+Each corner below is the model bench of `signoff run signoff/ocotillo.toml` in the CI run of 2026-12-23, on the
+extracted cells and drivers, with the parameters from that run's model_params.txt. The model figure comes from the
+model, the transistor figure from the extracted cells. The run time is wall-clock from the time stamps of the run's
+files, while the other benches of the CI run shared the 8-core machine.
 
 | Corner | Model resolve (ns) | Transistor resolve (ns) | Error (%) | C_ML (fF) | Trip (V) | Sense (ps) | Search (ps) | Run (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.074 | 1.097 | 2.17 | 84.2 | 0.930 | 213 | 536 | 73 |
-| ss_cold | 1.688 | 1.711 | 1.36 | 84.1 | 0.801 | 407 | 984 | 90 |
-| ff_hot | 0.802 | 0.838 | 4.31 | 85.1 | 1.081 | 134 | 356 | 112 |
-| fs_hot | 1.236 | 1.264 | 2.21 | 85.8 | 0.983 | 262 | 601 | 91 |
-| sf_hot | 0.921 | 0.975 | 5.58 | 86.4 | 0.982 | 139 | 463 | 96 |
+| tt | 1.106 | 1.129 | 2.09 | 84.2 | 0.930 | 213 | 564 | 92 |
+| ss_cold | 1.737 | 1.760 | 1.32 | 84.1 | 0.801 | 407 | 1028 | 103 |
+| ff_hot | 0.826 | 0.862 | 4.17 | 85.1 | 1.081 | 134 | 376 | 103 |
+| fs_hot | 1.276 | 1.304 | 2.14 | 85.8 | 0.983 | 262 | 634 | 92 |
+| sf_hot | 0.948 | 1.002 | 5.39 | 86.4 | 0.982 | 139 | 485 | 110 |
 
-The model is fast by 1.4 to 5.6% at every corner, against the specification's 15%. Its keeper turns off as the
+The model is fast by 1.3 to 5.4% at every corner, against the specification's 15%. Its keeper turns off as the
 static table says, while the real keeper lags behind the first inverter, and from the equivalent step on it draws
 the full compare current, which the real pull-down reaches only as its search line settles.
 
@@ -426,7 +444,7 @@ file, and the campaign's judging: no false hit and no miss without upsets, every
 are moved to the next row, every one counted a miss with hit tied low, hits outside searches caught, and each
 planted fault caught by its own kind of false hit.
 
-The CI run of 2026-12-22 (`signoff run signoff/ocotillo.toml`, model parameters from the extracted cells at tt,
+The CI run of 2026-12-23 (`signoff run signoff/ocotillo.toml`, model parameters from the extracted cells at tt,
 campaign on the stand-in) gave:
 
 | Row | Figure | Limit | Result |
@@ -602,9 +620,10 @@ rows at every corner.
 | rst_n | 5 ns, no hold check | asynchronous, synchronised inside |
 
 The least clock-low time is therefore 3.7 ns (pre_n, the miss and the capture), and the least clock-high time is
-the latest fall of pre_n at the slow corner plus the 1.5 ns precharge. The macro pins are loaded with their gates
-and wire: 55 fF on pre_n, which reaches the precharge PMOS of all 16 ml_sense cells, 30 fF on each csel, 15 fF on
-wd, 10 fF on wl_en and 5 fF on each search line. There are two timing exceptions. The hold check of the evaluate
+the latest fall of pre_n at the slow corner plus the 1.5 ns precharge. Each macro pin is loaded with the limit of
+its load row in signoff/cam_core.toml, which the core bench measures on the extracted core with the route from the
+pin. That is 85 fF on pre_n, which reaches the precharge PMOS of all 16 ml_sense cells, 35 fF on each csel, 15 fF
+on wd, 10 fF on wl_en and 5 fF on each search line. There are two timing exceptions. The hold check of the evaluate
 latches' D input against the drive latches' set is false, because at that moment each evaluate latch is held by
 its own set, or pre_n by the other latch of the pair. A path from a search flag through a latch's set pin is false
 as well, because the clock holds the set gates off while the flags change, and the set gates' own clock-gating
@@ -690,31 +709,34 @@ sign-off. While any row in signoff/pending is open, the run ends SIGNOFF OPEN.
 
 ## Bench times
 
-The times below are wall-clock seconds from the CI run of 2026-12-22 (`.ci/run` on a fresh clone, 8 cores, 52
-minutes in all), taken from the time stamps of each run's files, at tt and at the slowest corner. All eight cores
-were busy for most of the run, so a bench alone runs faster. The longest single run is the flow bench at 644 s,
-over the 10 minutes that one run may take (see signoff/pending).
+The times below are wall-clock seconds from the CI run of 2026-12-23 (`.ci/run` on a fresh clone, 8 cores, 34
+minutes in all), taken from the time stamps of each run's files, at tt and at the slowest corner. The three
+sign-off runs went side by side and all eight cores were busy for most of the run, so a bench alone runs faster.
+The longest single run is the flow bench at 644 s, over the 10 minutes that one run may take (see signoff/pending).
 
 | Bench | What it simulates | Seconds at tt | Slowest corner (s) |
 |---|---|---|---|
-| cam | critical row and column, the controller's RTL through d_cosim: reset sweep, then 35 cycles | 408 | 408 (tt) |
-| miss | row 15, both polarities with the return, and the keeper sweep | 70 | 86 (ss_cold), and 253 at ff_hot and -20 C |
-| write | row 15, a word and its complement | 68 | 77 (ss_cold) |
-| hold | dck_cell pairs | 16 | 17 (sf_hot) |
-| bounce | row 15 behind the package, at 1.62 V and 85 C | 41 | 64 (fs_hot) |
-| power | row 15, 33 random searches | 145 | |
-| qcrit | both cells and the reference with copy A's sizes, one session each | 117 | 117 (tt) |
-| strike | DCK Qcrit, then 40 struck searches on row 15 | 421 | 475 (ff_hot) |
-| strike_a | Qcrit of copy A's nodes, then 20 struck searches on row 15 | 254 | 283 (ff_hot) |
-| strike_b | Qcrit of copy B's nodes, then 20 struck searches on row 15 | 275 | 275 (tt) |
-| model | the model's parameters (four ngspice runs), the model and row 15's miss | 149 | 171 (ss_cold) |
-| ctrl | the model's parameters at tt, the controller bench, the reset test and the upset campaign in Icarus | 294 | |
+| cam | critical row and column, the controller's RTL through d_cosim: reset sweep, then 35 cycles | 319 | 336 (sf_hot) |
+| miss | row 15, both polarities with the return, and the keeper sweep | 60 | 72 (ff_hot) |
+| write | row 15, a word and its complement | 48 | 54 (sf_hot) |
+| hold | dck_cell pairs | 7 | 7 (sf_hot) |
+| bounce | row 15 behind the package, at 1.62 V and 85 C | 22 | 23 (fs_hot) |
+| power | row 15, 33 random searches | 98 | |
+| qcrit | both cells and the reference with copy A's sizes, one session each | 60 | 60 (tt) |
+| strike | DCK Qcrit, then 40 struck searches on row 15 | 284 | 299 (ff_hot) |
+| strike_a | Qcrit of copy A's nodes, then 20 struck searches on row 15 | 141 | 146 (ss_cold) |
+| strike_b | Qcrit of copy B's nodes, then 20 struck searches on row 15 | 137 | 141 (ff_hot) |
+| model | the model's parameters (four ngspice runs), the model and row 15's miss | 92 | 110 (sf_hot) |
+| ctrl | the model's parameters at tt, the controller bench, the reset test and the upset campaign in Icarus | 235 | |
 | flow | the controller through OpenROAD on 4 cores (347 s), then the return cone at both corners side by side (297 s) | 644 | |
-| unit | the drawn 4x4 unit, 14 cycles (signoff/cam_unit.toml) | 34 | 35 (sf_hot) |
-| core | the whole core on its schematic, 10 cycles (signoff/cam_core.toml), two corners side by side outside CI | 447 | 522 (ff_hot) |
+| unit | the drawn 4x4 unit, 14 cycles (signoff/cam_unit.toml) | 37 | 39 (ss_cold) |
+| core | the whole extracted core, 10 cycles (signoff/cam_core.toml), its corners one at a time (-j 1) in CI | 591 | 591 (tt) |
 
-The faults check of the same run took 465 s for the four planted faults, and the README's main command
-(`make`, the cam bench at tt) took about 6 minutes before the tests.
+Each later corner of the core wrote its netlist before the corner ahead of it had finished, so ss_cold and ff_hot
+are timed from the end of the corner before them, at 567 s and 346 s. The faults checks of the same run took 274 s
+for the four planted faults of signoff/ocotillo.toml, 7 s for the one of signoff/cam_unit.toml and 53 s for the one
+of signoff/cam_core.toml. The README's main command (`make`, the cam bench at tt) took about 3 minutes before the
+tests.
 
 The mismatch rows add 20 runs of miss at tt and at ss_cold, of bounce at tt and at fs_hot, of hold at tt, and of
 miss at fs_hot for the keeper ratio. `make strike-sweep` (eight isolated cells, their Qcrit, then 32 strikes) took

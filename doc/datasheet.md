@@ -81,11 +81,11 @@ clock-high half.
 |---|---|---|---|
 | Clock | 100 MHz, 5 ns low | | |
 | SL_IN and SLB_IN rise after PRE_N rises | 0 to 0.2 ns | | benches drive them 0.2 ns apart |
-| One-bit-miss resolve, PRE_N at 50% to MATCH at 50% | at most 3.0 ns (stretch 2.0 ns) | 0.838 ns (ff_hot) to 1.711 ns (ss_cold) | extracted, run M |
-| Write, WL_IN at 50% to all four storage nodes within 10% of their rails | at most 4.0 ns | 1.088 ns (ff_hot) to 1.587 ns (ss_cold) | extracted, run W |
-| Wordline, WL_IN at 50% to the row's wordline at 90% | | 0.264 ns (ff_hot) to 0.436 ns (ss_cold) | extracted, run W |
+| One-bit-miss resolve, PRE_N at 50% to MATCH at 50% | at most 3.0 ns (stretch 2.0 ns) | 0.862 ns (ff_hot) to 1.760 ns (ss_cold) | extracted, run C |
+| Write, WL_IN at 50% to all four storage nodes within 10% of their rails | at most 4.0 ns | 1.106 ns (ff_hot) to 1.634 ns (ss_cold) | extracted, run C |
+| Wordline, WL_IN at 50% to the row's wordline at 90% | | 0.285 ns (ff_hot) to 0.474 ns (ss_cold) | extracted, run C |
 | Return at the capture edge, SL_IN and SLB_IN falling (50%) before PRE_N falls (50%) | at least 0.7 ns (0.35 ns at the controller's fast corner) | benches drive 0.8 ns | |
-| Compare node off, SL_IN or SLB_IN falling (50%) to the compare node under 25% of VDD | at most 0.7 ns (0.35 ns at ff_hot) | 0.280 ns (ff_hot) to 0.585 ns (ss_cold) | extracted, run C |
+| Compare node off, SL_IN or SLB_IN falling (50%) to the compare node under 25% of VDD | at most 0.7 ns (0.35 ns at ff_hot) | 0.305 ns (ff_hot) to 0.645 ns (ss_cold) | extracted, run C |
 | Precharge, PRE_N falling (50%) to ML back at 95% of VDD after a one-bit miss | at most 1.5 ns | 0.652 ns (ff_hot) to 1.214 ns (ss_cold) | extracted, run C |
 | Least macro delay, PRE_N falling (50%) to MATCH rising (50%) after a miss | at least 0.35 ns | 0.514 ns (ff_hot) to 1.097 ns (ss_cold) | extracted, run C |
 | Clock low | at least 3.7 ns | | controller budgets |
@@ -105,7 +105,8 @@ differ by under 1 ps in every run.
 
 ![One-bit miss at five corners](miss_corners.png)
 
-*Figure 1. One-bit miss of row 15 at the five corners, extracted cells, run M (`make plots`, 2026-12-22).*
+*Figure 1. One-bit miss of row 15 at the five corners, extracted cells with the drivers still schematic, run M
+(`make plots`, 2026-12-22).*
 
 ## Controller
 
@@ -219,15 +220,16 @@ Every simulated figure in this datasheet was taken at the five corners below, or
 | sf_hot | fast NMOS, slow PMOS | 1.98 | 85 | typical |
 
 Under the supply steps a fully matching ML must stay at least 250 mV above the sense trip and no stored bit may
-flip. Run B (extracted) gives 501 mV at fs_hot, 1.62 V and 85 C, the process with the least margin, in the worse
-polarity (VDD falling while ground rises), with no bit flipped. The die sees a step of 180.7 mV, 1.20 times the 150
+flip. Run C (extracted) gives 501 mV at fs_hot, 1.62 V and 85 C, the process with the least margin, in the worse
+polarity (VDD falling while ground rises), with no bit flipped. The die sees a step of 182.1 mV, 1.21 times the 150
 mV step, which exceeds the project's budget of 1.1 times. The margin holds all the same, and the budget is listed as
-an open item. Figure 2 shows that run.
+an open item. Figure 2 shows the same bench in run B, made while the drivers were still schematic, which also gave
+501 mV.
 
 ![Supply bounce at fs_hot](bounce.png)
 
-*Figure 2. Full match under supply steps at fs_hot, 1.62 V, 85 C, extracted cells, run B (`make plots`,
-2026-12-22).*
+*Figure 2. Full match under supply steps at fs_hot, 1.62 V, 85 C, extracted cells with the drivers still
+schematic, run B (`make plots`, 2026-12-22).*
 
 ## Area
 
@@ -301,8 +303,8 @@ from 1.62 V cannot be trusted to write cells held at 1.98 V.
 
 | Figure | tt | ss_cold | ff_hot | fs_hot | sf_hot | Source |
 |---|---|---|---|---|---|---|
-| Average power, random searches at 100 MHz (mW) | 1.025 | | | | | extracted, run C |
-| Extra current of one held disagreement (uA) | 32.6 | 23.3 | 41.2 | 20.2 | 37.2 | extracted, run Q |
+| Average power, random searches at 100 MHz (mW) | 1.051 | | | | | extracted, run C |
+| Extra current of one held disagreement (uA) | 32.6 | 23.3 | 41.2 | 20.2 | 37.2 | extracted, run C |
 
 The specification limits average power to 1.2 mW at tt, and the project's budget is 1.1 mW. The power bench
 scales the energy of row 15 to 16 rows and adds fully loaded search lines, with random stored words and keys, and
@@ -354,7 +356,7 @@ Qcrit against 7.13 fC for the 11T-NOR cell, and 11.4 um2 against 5.2 um2 of area
 4. **Keeper and gate sizes chosen against write time.** The paper sizes its transmission gates to limit the write
    delay that the second copy adds (up to 60% over its 1x cell). Here both copies are written through their own
    access transistors, so the coupling and keeper sizes follow the rule in item 1, and the write was checked against
-   them. Both copies settle within 1.59 ns at the worst corner against the 4.0 ns limit (extracted, run W). When the
+   them. Both copies settle within 1.63 ns at the worst corner against the 4.0 ns limit (extracted, run C). When the
    larger pull-ups slowed the write, the write driver's pull-down stacks were widened from 2 to 4 um.
 
 ### Qcrit against both references
@@ -374,7 +376,7 @@ nor11t_sized is not drawn, so its figures are schematic.
 | fs_hot | 56.27 | 13.15 | 4.28 | 22.84 | 2.46 |
 | sf_hot | 69.53 | 15.04 | 4.62 | 26.37 | 2.64 |
 
-DCK and the minimum-size reference are extracted, and the same-size reference is schematic (run Q). The
+DCK and the minimum-size reference are extracted, and the same-size reference is schematic (run C). The
 specification's ratio of at least 2.5, and its stretch of 3.5, hold at every corner. Against the same-size
 reference the cell gains 2.31 to 2.79 times, which is below 2.5 at ss_cold and fs_hot. The specification sets no
 limit on that ratio. For comparison, the paper's averages give 3.6 times against its own 11T-NOR cell at 90 nm.
@@ -385,7 +387,7 @@ because they carry the keepers' long gates. The cell's Qcrit is therefore always
 ![Qcrit per node](qcrit_nodes.png)
 
 *Figure 5. Qcrit of each struck node of the DCK cell and of both references at the five corners, run Q (`make
-plots`, 2026-12-22).*
+plots`, 2026-12-22, with the drivers still schematic).*
 
 ### Strike sweep
 
@@ -396,7 +398,8 @@ that the ignore stacks turn into a miss. None restored its cell and none flipped
 
 ![Strike sweep at tt](strike_sweep.png)
 
-*Figure 6. Outcome of each strike of the sweep at tt, extracted cells, run S (`make plots`, 2026-12-22).*
+*Figure 6. Outcome of each strike of the sweep at tt, extracted cells with the drivers still schematic, run S
+(`make plots`, 2026-12-22).*
 
 ### Limits of the strike model
 
@@ -426,24 +429,24 @@ All rows of the specification and the project's own rows from the design review,
 The bounce rows are taken at 1.62 V and 85 C for each process, as the specification sets them. "Extracted" has
 the meaning given below, "model" is the real-number model of a word's search in Icarus with its parameters taken
 from the extracted cells at that corner, and the controller's rows come from its RTL around the model (and around a
-logic stand-in of the array for the upset campaign) and from its routed layout. The run ended SIGNOFF PASS.
+logic stand-in of the array for the upset campaign) and from its routed layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_hot | Mismatch, 20 samples | From |
 |---|---|---|---|---|---|---|---|---|
 | Wrong hit or miss decisions, typical | <= 0 | 0 |  |  |  |  |  | extracted, run C |
 | Wrong hit or miss decisions | <= 0 | 0 | 0 | 0 | 0 | 0 |  | extracted, run C |
 | Hit or miss decisions checked | >= 256 | 288 | 288 | 288 | 288 | 288 |  | extracted, run C |
-| One-bit-miss resolve after evaluate (ns) | <= 3 | 1.097 | 1.711 | 0.838 | 1.264 | 0.975 | 1.053 to 1.170 at tt; 1.623 to 1.830 at ss_cold | extracted, run C |
-| One-bit-miss resolve, stretch (ns) | <= 2 | 1.097 | 1.711 | 0.838 | 1.264 | 0.975 |  | extracted, run C |
-| Write settled in both copies (ns) | <= 4 | 1.230 | 1.587 | 1.088 | 1.567 | 1.213 |  | extracted, run C |
+| One-bit-miss resolve after evaluate (ns) | <= 3 | 1.129 | 1.760 | 0.862 | 1.304 | 1.002 | 1.064 to 1.203 at tt; 1.673 to 1.896 at ss_cold | extracted, run C |
+| One-bit-miss resolve, stretch (ns) | <= 2 | 1.129 | 1.760 | 0.862 | 1.304 | 1.002 |  | extracted, run C |
+| Write settled in both copies (ns) | <= 4 | 1.258 | 1.634 | 1.106 | 1.595 | 1.251 |  | extracted, run C |
 | DCK Qcrit over 11T-NOR Qcrit | >= 2.5 | 4.389 | 4.266 | 4.507 | 4.280 | 4.623 |  | extracted, run C |
 | DCK Qcrit over 11T-NOR Qcrit, stretch | >= 3.5 | 4.389 | 4.266 | 4.507 | 4.280 | 4.623 |  | extracted, run C |
 | False hits under strike | <= 0 | 0 | 0 | 0 | 0 | 0 |  | extracted, run C |
 | Struck Hamming-distance-one searches | >= 40 | 40 | 40 | 40 | 40 | 40 |  | extracted, run C |
-| Full-match matchline above sense trip under supply steps (mV) | >= 250 | 597.4 | 597.5 | 590.6 | 501.1 | 694.5 | 564.3 to 635.7 at tt; 467.6 to 540.9 at fs_hot | extracted, run C |
+| Full-match matchline above sense trip under supply steps (mV) | >= 250 | 597.3 | 597.3 | 590.6 | 501.0 | 694.3 | 538.6 to 629.4 at tt; 441.4 to 534.3 at fs_hot | extracted, run C |
 | Stored bits flipped by supply steps | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 to 0 at tt; 0 to 0 at fs_hot | extracted, run C |
-| Average power, random searches at 100 MHz (mW) | <= 1.2 | 1.025 |  |  |  |  |  | extracted, run C |
-| Model one-bit-miss resolve error against transistors (%) | <= 15 | 2.170 | 1.360 | 4.310 | 2.210 | 5.580 |  | model and extracted, run C |
+| Average power, random searches at 100 MHz (mW) | <= 1.2 | 1.051 |  |  |  |  |  | extracted, run C |
+| Model one-bit-miss resolve error against transistors (%) | <= 15 | 2.090 | 1.320 | 4.170 | 2.140 | 5.390 |  | model and extracted, run C |
 | Controller bench failures | <= 0 | 0 |  |  |  |  |  | RTL around the model, run C |
 | Controller bench checks made | >= 1000 | 2821 |  |  |  |  |  | RTL around the model, run C |
 | Unknown controller outputs after reset | <= 0 | 0 |  |  |  |  |  | RTL around the model, run C |
@@ -454,8 +457,8 @@ logic stand-in of the array for the upset campaign) and from its routed layout. 
 | Copies flipped: held disagreement, clamped strike, masked write | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 to 0 at tt | extracted, run C |
 | Half-selected bits changed by a write | <= 0 | 0 | 0 | 0 | 0 | 0 |  | extracted, run C |
 | Matchline keeper current (uA) | >= 20 |  |  |  |  | 33.68 |  | extracted, run C |
-| Keeper over the weaker of one compare pull-down and one ignore stack | <= 0.5 | 0.259 | 0.238 | 0.252 | 0.339 | 0.216 | 0.310 to 0.398 at fs_hot | extracted, run C |
-| Model one-bit-miss resolve after evaluate (ns) | <= 3 | 1.073 | 1.688 | 0.802 | 1.236 | 0.921 |  | model, run C |
+| Keeper over the weaker of one compare pull-down and one ignore stack | <= 0.5 | 0.259 | 0.238 | 0.252 | 0.339 | 0.216 | 0.306 to 0.395 at fs_hot | extracted, run C |
+| Model one-bit-miss resolve after evaluate (ns) | <= 3 | 1.106 | 1.737 | 0.826 | 1.276 | 0.948 |  | model, run C |
 | False hits, copy A struck at 1.5 times each node's own Qcrit | <= 0 | 0 | 0 | 0 | 0 | 0 |  | extracted, run C |
 | Copy A strikes at 1.5 times the node's own Qcrit that flipped nothing | <= 0 | 0 | 0 | 0 | 0 | 0 |  | extracted, run C |
 | Struck searches on copy A | >= 20 | 20 | 20 | 20 | 20 | 20 |  | extracted, run C |
@@ -464,7 +467,7 @@ logic stand-in of the array for the upset campaign) and from its routed layout. 
 | Struck searches on copy B | >= 20 | 20 | 20 | 20 | 20 | 20 |  | extracted, run C |
 | Matchline precharge after a one-bit miss (ns) | <= 1.5 | 0.816 | 1.214 | 0.652 | 0.888 | 0.760 | 1.109 at ss, 1.62 V, 85 C | extracted, run C |
 | PRE_N falling to MATCH rising after a one-bit miss (ns) | >= 0.35 | 0.673 | 1.097 | 0.514 | 0.793 | 0.577 | 0.504 at ff, 1.98 V, -20 C | extracted, run C |
-| Search line falling to the compare node under 25% of VDD (ns) | <= 0.7 (0.35 at ff_hot) | 0.380 | 0.585 | 0.280 | 0.507 | 0.350 |  | extracted, run C |
+| Search line falling to the compare node under 25% of VDD (ns) | <= 0.7 (0.35 at ff_hot) | 0.419 | 0.645 | 0.305 | 0.546 | 0.383 |  | extracted, run C |
 | Return margin of the routed controller, slow and fast (ns) | >= 0.7, >= 0.35 | slow 0.795, fast 0.371 |  |  |  |  |  | routed cone at transistor level, run C |
 | Search lines rising outside evaluate, routed cone | <= 0 | 0 |  |  |  |  |  | routed cone at transistor level, run C |
 | Upset campaign false hits | <= 0 | 0 |  |  |  |  |  | RTL around the logic stand-in, run C |
@@ -472,22 +475,21 @@ logic stand-in of the array for the upset campaign) and from its routed layout. 
 
 ## Runs behind the figures
 
-Every figure above names one of these runs. "Extracted" means that the drawn leaf cells (dck_cell, ignore_pd,
-ml_sense, nor11t_cell) are simulated from their capacitance-only extraction, while the search-line, wordline and
-write drivers and the decap stay schematic with estimated wire loads. signoff's own table marks such a run
-schematic, because not every cell in it is drawn. The model's figures are marked model.
+Every figure above names one of these runs. "Extracted" means that every leaf cell (dck_cell, ignore_pd,
+ml_sense, nor11t_cell, the search-line, wordline and write drivers and the decap) is simulated from its
+capacitance-only extraction. The runs that the table marks as made before the drivers were drawn simulated the
+drivers and the decap from their schematics with estimated wire loads. The model's figures are marked model.
 
 | Run | Command | Date | Netlist |
 |---|---|---|---|
-| M | `signoff sim signoff/ocotillo.toml miss --corner CORNER --samples 0 -j 1 --out build/plots/miss/CORNER`, at each of the five corners | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
-| W | `signoff sim signoff/ocotillo.toml write --corner CORNER --samples 0 -j 1 --out build/plots/write/CORNER`, at each of the five corners | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
-| Q | `signoff sim signoff/ocotillo.toml qcrit --corner CORNER --samples 0 -j 1 --out build/plots/qcrit/CORNER`, at each of the five corners | 2026-12-22 | extracted dck_cell, ignore_pd and nor11t_cell, schematic nor11t_sized |
-| S | `signoff sim signoff/ocotillo.toml strike_sweep --corner tt --samples 0 -j 1 --out build/plots/strike_sweep/tt` | 2026-12-22 | extracted dck_cell, ignore_pd |
-| B | `signoff sim signoff/ocotillo.toml bounce --corner fs_hot --samples 0 -j 1 --out build/plots/bounce/fs_hot` (at 1.62 V and 85 C, as the bounce rows set) | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
-| I | `signoff sim signoff/ocotillo.toml standby --corner CORNER -j 1 --out build/standby/CORNER`, at each of the five corners (tt without `--out`) | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense |
-| C | `signoff run signoff/ocotillo.toml`, from `.ci/run` on a fresh clone on 8 cores | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense, nor11t_cell; model; controller RTL and routed layout |
+| M | `signoff sim signoff/ocotillo.toml miss --corner CORNER --samples 0 -j 1 --out build/plots/miss/CORNER`, at each of the five corners | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense, made before the drivers were drawn |
+| Q | `signoff sim signoff/ocotillo.toml qcrit --corner CORNER --samples 0 -j 1 --out build/plots/qcrit/CORNER`, at each of the five corners | 2026-12-22 | extracted dck_cell, ignore_pd and nor11t_cell, schematic nor11t_sized, made before the drivers were drawn |
+| S | `signoff sim signoff/ocotillo.toml strike_sweep --corner tt --samples 0 -j 1 --out build/plots/strike_sweep/tt` | 2026-12-22 | extracted dck_cell, ignore_pd, made before the drivers were drawn |
+| B | `signoff sim signoff/ocotillo.toml bounce --corner fs_hot --samples 0 -j 1 --out build/plots/bounce/fs_hot` (at 1.62 V and 85 C, as the bounce rows set) | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense, made before the drivers were drawn |
+| I | `signoff sim signoff/ocotillo.toml standby --corner CORNER -j 1 --out build/standby/CORNER`, at each of the five corners (tt without `--out`) | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense, made before the drivers were drawn |
+| C | `signoff run signoff/ocotillo.toml`, from `.ci/run` on a fresh clone on 8 cores, beside `signoff run` of signoff/cam_unit.toml and signoff/cam_core.toml | 2026-12-23 | every leaf cell extracted (dck_cell, ignore_pd, ml_sense, nor11t_cell, sl_driver, write_driver, wl_driver, decap), schematic nor11t_sized; model; controller RTL and routed layout |
 | F | the flow bench of run C (`tclsh scripts/flow.tcl`, 4 cores), with its return cone | 2026-12-22 | routed controller with OpenRCX parasitics, and the cone at transistor level with the kit's cell netlists |
 | L | `make layout`, then Magic's `box` on each cell loaded from build/layout (`load CELL`, `select top cell`, `box`) | 2026-12-22 | drawn layout |
 
-`make plots` makes runs M, Q, S and B and then draws Figures 1, 2, 4 and 5 with scripts/plots.tcl, which needs
+`make plots` makes runs M, Q, S and B and then draws Figures 1, 2, 5 and 6 with scripts/plots.tcl, which needs
 gnuplot. The caption line in each picture names its runs, their date and the netlist of every cell.
