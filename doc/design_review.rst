@@ -215,8 +215,8 @@ it is built.
        bench; the constraints read their precharge budget and the hold-side credit of the capture from those
        rows, and the datasheet states the least clock-low and clock-high times.
      - miss bench figures precharge_ns and pre_to_match_ns with their rows at every corner; flow bench rows
-       controller_setup_slack and controller_hold_slack (0.000 and 0.000 and 0.166 and 0.077 ns at slow and fast in the CI
-       run of 2026-12-22).
+       controller_setup_slack and controller_hold_slack (0.000 and 0.000 and 0.184 and 0.110 ns at slow and fast in the
+       flow bench of 2026-12-23).
    * - R20
      - The return order (search lines fall before pre_n) is shown by no check, because static timing does not
        trace the earliest path through the evaluate latches, and precharge fighting a pull-down that is still
@@ -226,7 +226,7 @@ it is built.
        evaluate latches let it fall; the flow bench simulates the routed cone that sets the order at
        transistor level at both flow corners.
      - flow bench figures return_margin_slow_ns and return_margin_fast_ns (rows controller_return_margin_slow
-       and controller_return_margin_fast: 0.795 and 0.371 ns in the CI run of 2026-12-22).
+       and controller_return_margin_fast: 0.823 and 0.390 ns in the flow bench of 2026-12-23).
    * - R21
      - One upset in an unpaired controller register gives a false hit: the sweep-write flag, the write
        address, a wordline toggle, the reset synchroniser or the sweep flag, and the match and valid pairs
@@ -247,7 +247,7 @@ it is built.
      - The output delay of that check is the budget itself, against the falling edge, and the flow prints the
        required time it gives.
      - flow bench figures precharge_required_slow_ns and precharge_required_fast_ns, from the clock source
-       (4.751 and 3.990 ns in the CI run of 2026-12-22, that is 3.5 ns after the registers' rising edge).
+       (4.731 and 3.984 ns in the flow bench of 2026-12-23, that is 3.5 ns after the registers' rising edge).
    * - R23
      - The order holds at the controller's pins but the fight is in the array, where a search line passes
        its driver and compare gate; and the key and mask registers take the next request while drive is

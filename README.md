@@ -149,7 +149,7 @@ routing and return order from the routed controller. The whole CI run took 34 mi
 | Model resolve error against the transistors (%) | <= 15 | 2.09 | 1.32 | 4.17 | 2.14 | 5.39 | |
 | Controller bench failures, checks, unknown outputs after reset | 0, >= 1000, 0 | 0, 2821, 0 | | | | | |
 | Controller setup slack, slow and fast (ns) | >= 0 | 0.000 and 0.000 | | | | | |
-| Controller hold slack, slow and fast (ns), routing violations | >= 0, 0 | 0.166 and 0.077, 0 | | | | | |
+| Controller hold slack, slow and fast (ns), routing violations | >= 0, 0 | 0.184 and 0.110, 0 | | | | | |
 
 In the bounce row the columns name the process corner, each at 1.62 V and 85 C. Power also meets the project's
 own budget of 1.1 mW, now that the power bench returns its search lines ahead of PRE_N (see the design failures).
@@ -167,7 +167,7 @@ The rows below are the project's own, from the design reviews.
 | Precharge, PRE_N falling to ML at 95% of VDD (ns) | <= 1.5 | 0.816 | 1.214 | 0.652 | 0.888 | 0.760 | |
 | Least macro delay, PRE_N falling to MATCH rising (ns) | >= 0.35 | 0.673 | 1.097 | 0.514 | 0.793 | 0.577 | |
 | Compare node off after its search line falls (ns) | <= 0.7, <= 0.35 at ff_hot | 0.419 | 0.645 | 0.305 | 0.546 | 0.383 | |
-| Controller return margin, slow and fast flow corners (ns) | >= 0.7, >= 0.35 | 0.795 and 0.371 | | | | | |
+| Controller return margin, slow and fast flow corners (ns) | >= 0.7, >= 0.35 | 0.823 and 0.390 | | | | | |
 | Search lines rising outside evaluate, routed cone | 0 | 0 | | | | | |
 | Upset campaign: false hits, trials (misses, not limited) | 0, >= 10,000 | 0, 10,000 (393) | | | | | |
 
@@ -655,18 +655,18 @@ of every worst, missing edges, garbled files and an unknown cell.
 
 ### Results
 
-These figures come from the flow bench of the CI run of 2026-12-22 (`signoff run signoff/ocotillo.toml`, 4 cores),
-on the controller's routed and extracted layout, and match `tclsh scripts/flow.tcl` run alone the same day.
+These figures come from the flow bench run alone on 2026-12-23 (`signoff sim signoff/ocotillo.toml flow`, 4 cores),
+on the controller's routed and extracted layout, with the pin loads of the drawn core.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
 | Worst setup slack (ns) | 0.000 | 0.000 | controller_setup_slack, at least 0 |
-| Worst hold slack (ns) | 0.166 | 0.077 | controller_hold_slack, at least 0 |
+| Worst hold slack (ns) | 0.184 | 0.110 | controller_hold_slack, at least 0 |
 | Routing violations (DRC errors, antenna nets) | 0 (0, 0) | | controller_route, 0 |
-| Return margin, last search line to pre_n (ns) | 0.795 | 0.371 | controller_return_margin_slow (0.7) and _fast (0.35) |
+| Return margin, last search line to pre_n (ns) | 0.823 | 0.390 | controller_return_margin_slow (0.7) and _fast (0.35) |
 | Search lines that rise outside evaluate | 0 | | controller_sl_glitches, 0 |
-| Latest fall of pre_n after the rising edge at the clock pin (ns) | 2.948 | | |
-| Precharge check's required time, from the clock source (ns) | 4.751 | 3.990 | |
+| Latest fall of pre_n after the rising edge at the clock pin (ns) | 3.001 | | |
+| Precharge check's required time, from the clock source (ns) | 4.731 | 3.984 | |
 | Pair and triple bits whole in the final netlist | 67 pairs, 127 triples | | |
 
 The worst setup slack is a latch that borrows time, which OpenSTA reports at zero. The controller has 515

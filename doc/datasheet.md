@@ -89,7 +89,7 @@ clock-high half.
 | Precharge, PRE_N falling (50%) to ML back at 95% of VDD after a one-bit miss | at most 1.5 ns | 0.652 ns (ff_hot) to 1.214 ns (ss_cold) | extracted, run C |
 | Least macro delay, PRE_N falling (50%) to MATCH rising (50%) after a miss | at least 0.35 ns | 0.514 ns (ff_hot) to 1.097 ns (ss_cold) | extracted, run C |
 | Clock low | at least 3.7 ns | | controller budgets |
-| Clock high | at least 4.45 ns | | latest PRE_N fall, run F, and the precharge |
+| Clock high | at least 4.50 ns | | latest PRE_N fall, run F, and the precharge |
 
 The capture edge must also cover a miss that the ignore stacks alone make, when a strike has flipped copy A at the
 start of evaluate. That case is budgeted at 3.0 ns from PRE_N, and the controller must keep PRE_N's output
@@ -178,27 +178,27 @@ the specification's resolve limit.
 
 | Path | Budget | slow | fast |
 |---|---|---|---|
-| PRE_N rise after the falling edge (ns) | at most 0.45 | -0.37 | -0.16 |
-| Last search line rise after the falling edge (ns) | at most 0.65 | 0.44 | 0.11 |
-| match into the capture flip-flops, setup slack (ns) | at least 0 | 0.010 | 0.194 |
-| Hold slack of the capture flip-flops on match, with the 0.35 ns least macro delay (ns) | at least 0 | 0.166 | 0.410 |
-| First fall of PRE_N after the rising edge (ns) | at least 0.2 | 0.85 | 0.28 |
-| Last fall of PRE_N after the rising edge (ns) | at most 3.5 (precharge 1.5 before the falling edge) | 3.25 | 1.00 |
-| Last search-line fall after the rising edge (ns) | at most 3.5 | 1.89 | 0.55 |
-| WL_IN, CSEL and WD after the falling edge, the latest (ns) | at most 2.0 | 1.76 | 0.60 |
-| Worst setup and hold slack (ns) | at least 0 | 0.000 and 0.166 | 0.000 and 0.077 |
+| PRE_N rise after the falling edge (ns) | at most 0.45 | -0.27 | -0.12 |
+| Last search line rise after the falling edge (ns) | at most 0.65 | 0.49 | 0.12 |
+| match into the capture flip-flops, setup slack (ns) | at least 0 | 0.018 | 0.194 |
+| Hold slack of the capture flip-flops on match, with the 0.35 ns least macro delay (ns) | at least 0 | 0.184 | 0.417 |
+| First fall of PRE_N after the rising edge (ns) | at least 0.2 | 0.96 | 0.31 |
+| Last fall of PRE_N after the rising edge (ns) | at most 3.5 (precharge 1.5 before the falling edge) | 3.36 | 1.03 |
+| Last search-line fall after the rising edge (ns) | at most 3.5 | 1.95 | 0.57 |
+| WL_IN, CSEL and WD after the falling edge, the latest (ns) | at most 2.0 | 1.76 | 0.60 (both read from the flow of 2026-12-22, before the core's pin loads; this run's reports do not hold the path) |
+| Worst setup and hold slack (ns) | at least 0 | 0.000 and 0.184 | 0.000 and 0.110 |
 | Routing violations | 0 | 0 | |
 
 The worst setup slack of 0.000 at both corners is a latch that borrows time, which OpenSTA reports at zero. The
 return order at the capture edge is shown at transistor level (run F): the flow simulates the routed cone that sets
 it, with the kit's cell netlists and the routed loads, through two back-to-back searches whose keys differ in every
-bit. Every search line falls at least 0.795 ns before PRE_N at the slow corner and 0.371 ns at the fast one,
-against 0.7 and 0.35 ns, PRE_N falls at the latest 2.948 ns after the rising edge at the clock pin, and no search
+bit. Every search line falls at least 0.823 ns before PRE_N at the slow corner and 0.390 ns at the fast one,
+against 0.7 and 0.35 ns, PRE_N falls at the latest 3.001 ns after the rising edge at the clock pin, and no search
 line rises outside evaluate.
 
 The clock-low half must last at least 3.7 ns: PRE_N's 0.45 ns, the 3.0 ns slowest miss and 0.25 ns into the
-capture flip-flops. The clock-high half must last at least 4.45 ns: the latest fall of PRE_N at the slow corner
-(2.948 ns) and the 1.5 ns precharge budget. At 100 MHz with an even duty cycle both halves are 5 ns.
+capture flip-flops. The clock-high half must last at least 4.50 ns: the latest fall of PRE_N at the slow corner
+(3.001 ns) and the 1.5 ns precharge budget. At 100 MHz with an even duty cycle both halves are 5 ns.
 
 ## Operating range
 
@@ -450,9 +450,9 @@ logic stand-in of the array for the upset campaign) and from its routed layout.
 | Controller bench failures | <= 0 | 0 |  |  |  |  |  | RTL around the model, run C |
 | Controller bench checks made | >= 1000 | 2821 |  |  |  |  |  | RTL around the model, run C |
 | Unknown controller outputs after reset | <= 0 | 0 |  |  |  |  |  | RTL around the model, run C |
-| Controller worst setup slack, slow and fast (ns) | >= 0 | slow 0.000, fast 0.000 |  |  |  |  |  | routed controller, run C |
-| Controller worst hold slack, slow and fast (ns) | >= 0 | slow 0.166, fast 0.077 |  |  |  |  |  | routed controller, run C |
-| Controller routing violations | <= 0 | 0 |  |  |  |  |  | routed controller, run C |
+| Controller worst setup slack, slow and fast (ns) | >= 0 | slow 0.000, fast 0.000 |  |  |  |  |  | routed controller, run F |
+| Controller worst hold slack, slow and fast (ns) | >= 0 | slow 0.184, fast 0.110 |  |  |  |  |  | routed controller, run F |
+| Controller routing violations | <= 0 | 0 |  |  |  |  |  | routed controller, run F |
 | Worst storage node from its rail: held disagreement, clamped strike, masked write (%) | <= 10 | 5.154 | 6.277 | 4.397 | 3.780 | 4.882 |  | extracted, run C |
 | Copies flipped: held disagreement, clamped strike, masked write | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 to 0 at tt | extracted, run C |
 | Half-selected bits changed by a write | <= 0 | 0 | 0 | 0 | 0 | 0 |  | extracted, run C |
@@ -468,8 +468,8 @@ logic stand-in of the array for the upset campaign) and from its routed layout.
 | Matchline precharge after a one-bit miss (ns) | <= 1.5 | 0.816 | 1.214 | 0.652 | 0.888 | 0.760 | 1.109 at ss, 1.62 V, 85 C | extracted, run C |
 | PRE_N falling to MATCH rising after a one-bit miss (ns) | >= 0.35 | 0.673 | 1.097 | 0.514 | 0.793 | 0.577 | 0.504 at ff, 1.98 V, -20 C | extracted, run C |
 | Search line falling to the compare node under 25% of VDD (ns) | <= 0.7 (0.35 at ff_hot) | 0.419 | 0.645 | 0.305 | 0.546 | 0.383 |  | extracted, run C |
-| Return margin of the routed controller, slow and fast (ns) | >= 0.7, >= 0.35 | slow 0.795, fast 0.371 |  |  |  |  |  | routed cone at transistor level, run C |
-| Search lines rising outside evaluate, routed cone | <= 0 | 0 |  |  |  |  |  | routed cone at transistor level, run C |
+| Return margin of the routed controller, slow and fast (ns) | >= 0.7, >= 0.35 | slow 0.823, fast 0.390 |  |  |  |  |  | routed cone at transistor level, run F |
+| Search lines rising outside evaluate, routed cone | <= 0 | 0 |  |  |  |  |  | routed cone at transistor level, run F |
 | Upset campaign false hits | <= 0 | 0 |  |  |  |  |  | RTL around the logic stand-in, run C |
 | Upset campaign trials | >= 10000 | 10000 |  |  |  |  |  | RTL around the logic stand-in, run C |
 
@@ -488,7 +488,7 @@ drivers and the decap from their schematics with estimated wire loads. The model
 | B | `signoff sim signoff/ocotillo.toml bounce --corner fs_hot --samples 0 -j 1 --out build/plots/bounce/fs_hot` (at 1.62 V and 85 C, as the bounce rows set) | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense, made before the drivers were drawn |
 | I | `signoff sim signoff/ocotillo.toml standby --corner CORNER -j 1 --out build/standby/CORNER`, at each of the five corners (tt without `--out`) | 2026-12-22 | extracted dck_cell, ignore_pd, ml_sense, made before the drivers were drawn |
 | C | `signoff run signoff/ocotillo.toml`, from `.ci/run` on a fresh clone on 8 cores, beside `signoff run` of signoff/cam_unit.toml and signoff/cam_core.toml | 2026-12-23 | every leaf cell extracted (dck_cell, ignore_pd, ml_sense, nor11t_cell, sl_driver, write_driver, wl_driver, decap), schematic nor11t_sized; model; controller RTL and routed layout |
-| F | the flow bench of run C (`tclsh scripts/flow.tcl`, 4 cores), with its return cone | 2026-12-22 | routed controller with OpenRCX parasitics, and the cone at transistor level with the kit's cell netlists |
+| F | the flow bench alone (`signoff sim signoff/ocotillo.toml flow`, 4 cores), with its return cone and the drawn core's pin loads | 2026-12-23 | routed controller with OpenRCX parasitics, and the cone at transistor level with the kit's cell netlists |
 | L | `make layout`, then Magic's `box` on each cell loaded from build/layout (`load CELL`, `select top cell`, `box`) | 2026-12-22 | drawn layout |
 
 `make plots` makes runs M, Q, S and B and then draws Figures 1, 2, 5 and 6 with scripts/plots.tcl, which needs
