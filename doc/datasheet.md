@@ -473,6 +473,23 @@ logic stand-in of the array for the upset campaign) and from its routed layout.
 | Upset campaign false hits | <= 0 | 0 |  |  |  |  |  | RTL around the logic stand-in, run C |
 | Upset campaign trials | >= 10000 | 10000 |  |  |  |  |  | RTL around the logic stand-in, run C |
 
+### The whole drawn core
+
+signoff/cam_core.toml judges cam_core alone on its extraction (run C): DRC in KLayout and Magic, the LEF, LVS
+against netlist/cam_array.spice, and the core bench at three corners. The load rows are the controller's output
+loads, taken by its constraints.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Wrong decisions and copies that do not hold their word | 0 | 0 | 0 | 0 | extracted core, run C |
+| Decisions checked, 16 matchlines at each of 6 searches | >= 96 | 96 | 96 | 96 | extracted core, run C |
+| Load on PRE_N (fF) | <= 85 | 74.1 | 70.7 | 77.0 | extracted core, run C |
+| Load on an SL_IN pin (fF) | <= 5 | 4.31 | 4.22 | 4.39 | extracted core, run C |
+| Load on an SLB_IN pin (fF) | <= 5 | 4.19 | 4.09 | 4.27 | extracted core, run C |
+| Load on a WL_IN pin (fF) | <= 10 | 6.18 | 5.84 | 6.47 | extracted core, run C |
+| Load on a CSEL pin (fF) | <= 35 | 29.9 | 28.1 | 31.6 | extracted core, run C |
+| Load on a WD pin (fF) | <= 15 | 13.0 | 12.4 | 13.6 | extracted core, run C |
+
 ## Runs behind the figures
 
 Every figure above names one of these runs. "Extracted" means that every leaf cell (dck_cell, ignore_pd,
