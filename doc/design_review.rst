@@ -176,8 +176,8 @@ it is built.
        a run.
      - minor
      - CI timed after each change; the strike benches split by copy.
-     - the README's bench times and the CI time of each run (34 minutes for the CI run of 2026-12-23, with
-       the strike benches at 299 s or less a run).
+     - the README's bench times and the CI time of each run (34 and 31 minutes for the two CI runs of
+       2026-12-23, with the strike benches at 299 s or less a run and the flow bench at 396 s).
    * - D1
      - On the schematic, the Qcrit ratio of 6.4 at tt compares the DCK cell, whose latches are 1.3 and 1.6 um with 1.0 um
        access devices, with a minimum-size reference. The same reference at copy A's sizes has a Qcrit of

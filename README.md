@@ -132,7 +132,10 @@ extracted tile's port capacitance (scripts/tile_ports.tcl, from benches/ports.sp
 controller's RTL through d_cosim. The model rows come from the real-number model, the controller bench from its
 RTL around the model, its upset campaign from the RTL around a logic stand-in of the array, and the slack,
 routing and return order from the routed controller. The whole CI run took 34 minutes, and in the same run
-`signoff run signoff/cam_unit.toml` and `signoff run signoff/cam_core.toml` ended SIGNOFF PASS.
+`signoff run signoff/cam_unit.toml` and `signoff run signoff/cam_core.toml` ended SIGNOFF PASS. In that run the
+flow bench stopped in OpenROAD's final report, so its figures come from the flow bench run alone (see Controller
+flow). A second CI run on 2026-12-23, with the final report on one thread, took 31 minutes, gave the same flow
+figures and ended SIGNOFF PASS on all three configurations.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | sf_hot | Mismatch, 20 samples |
 |---|---|---|---|---|---|---|---|
@@ -712,7 +715,9 @@ sign-off. While any row in signoff/pending is open, the run ends SIGNOFF OPEN.
 The times below are wall-clock seconds from the CI run of 2026-12-23 (`.ci/run` on a fresh clone, 8 cores, 34
 minutes in all), taken from the time stamps of each run's files, at tt and at the slowest corner. The three
 sign-off runs went side by side and all eight cores were busy for most of the run, so a bench alone runs faster.
-The longest single run is the flow bench at 644 s, over the 10 minutes that one run may take (see signoff/pending).
+The flow bench's time comes from the second CI run of the same day (31 minutes in all), because it stopped in the
+first. The longest single runs are the flow bench at 396 s and the core at tt at 591 s, inside the 10 minutes
+that one run may take.
 
 | Bench | What it simulates | Seconds at tt | Slowest corner (s) |
 |---|---|---|---|
@@ -728,7 +733,7 @@ The longest single run is the flow bench at 644 s, over the 10 minutes that one 
 | strike_b | Qcrit of copy B's nodes, then 20 struck searches on row 15 | 137 | 141 (ff_hot) |
 | model | the model's parameters (four ngspice runs), the model and row 15's miss | 92 | 110 (sf_hot) |
 | ctrl | the model's parameters at tt, the controller bench, the reset test and the upset campaign in Icarus | 235 | |
-| flow | the controller through OpenROAD on 4 cores (347 s), then the return cone at both corners side by side (297 s) | 644 | |
+| flow | the controller through OpenROAD on 4 cores, its final report on one (230 s), then the return cone at both corners side by side (166 s) | 396 | |
 | unit | the drawn 4x4 unit, 14 cycles (signoff/cam_unit.toml) | 37 | 39 (ss_cold) |
 | core | the whole extracted core, 10 cycles (signoff/cam_core.toml), its corners one at a time (-j 1) in CI | 591 | 591 (tt) |
 

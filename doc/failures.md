@@ -315,7 +315,8 @@ entry names another run.
   Three changes were tried: the flow went from 2 to 4 cores, the cone's run was cut from 48 to 42 ns, and its
   largest time step went from 20 to 50 ps, which moved the margins by 15 ps. The bench took 644 s in the CI run of
   2026-12-22 all the same. Not fixed: the cone's key, mask and search flip-flops (about 1,700 transistors) could
-  become timed sources, as the plan allows.
+  become timed sources, as the plan allows. Later the flow's fill and final report moved to one thread (next entry),
+  and in the CI run of 2026-12-23 the bench took 396 s (230 s of flow, 166 s of cone), inside the limit.
 - **Magic drew the write driver over the kit's own.** `load write_driver` found the SRAM library's write_driver.mag
   on Magic's search path and the script drew into it. Every cell is now created with `cellname create` before it
   is loaded.
@@ -336,3 +337,6 @@ entry names another run.
 - **PRE_N loads the controller with 77 fF, not the 55 fF first assumed.** The estimate took 1.2 fF of wire a row,
   while the drawn route runs 144 um on met2 down the sense column and out to the pin. The row's limit is 85 fF, and
   the controller's constraints take it.
+- **OpenROAD's final report crashed or hung once the controller took the core's pin loads.** With four threads
+  its timing update died in OpenSTA's search (signal 11 in tnsDecr) in one run and never finished in another. The
+  flow now routes on four cores and runs fill and the final report on one thread, which takes seconds.
