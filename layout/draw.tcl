@@ -85,11 +85,12 @@ proc cut {kind x y {direction h}} {
     }
 }
 
-# vias from met1 up to the given metal; a met3 that only carries a via2 up to a via3
-# is too small for met3's least area, so it is widened
-proc cut_stack {top x y} {
+# vias from the given metal (met1 by default) up to another; a met3 that only carries a
+# via2 up to a via3 is too small for met3's least area, so it is widened
+proc cut_stack {top x y {from m1}} {
     set order {m2 via1 m3 via2 m4 via3}
-    foreach {metal kind} $order {
+    set start [expr {$from eq "m1" ? 0 : [lsearch $order $from] + 2}]
+    foreach {metal kind} [lrange $order $start end] {
         cut $kind $x $y
         if {$metal eq $top} break
     }
@@ -131,14 +132,20 @@ proc device_cell {type w l contact metal} {
     # the kit's drain is the left end
     set drain [expr {$metal in {both s} ? 100 : 0}]
     set source [expr {$metal in {both d} ? 100 : 0}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf 1 m 1 \
+    set cell [kit_cell $key sky130_fd_pr__$type w $w l $l nf 1 m 1 \
         guard 0 topc $top botc 0 viadrn $drain viasrc $source]
+    set ::device_pads($cell) [read_pads $cell.mag $top $metal]
+    return $cell
+}
+
+# A kit generator's cell, saved into the folder and cached under key
+proc kit_cell {key device args} {
+    set cell [magic::gencell_makecell sky130::$device {*}$args]
     load $cell
     select top cell
     save $cell
     load $::edit_cell
     set ::device_cache($key) $cell
-    set ::device_pads($cell) [read_pads $cell.mag $top $metal]
     return $cell
 }
 
@@ -956,13 +963,7 @@ proc resistor_cell {w l} {
     if {[info exists ::device_cache($key)]} {
         return $::device_cache($key)
     }
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po w $w l $l m 1 nx 1 guard 0]
-    load $cell
-    select top cell
-    save $cell
-    load $::edit_cell
-    set ::device_cache($key) $cell
-    return $cell
+    return [kit_cell $key sky130_fd_pr__res_generic_po w $w l $l m 1 nx 1 guard 0]
 }
 
 # decap: the ten MOS capacitors are the ten fingers of one diffusion, sources and drains
@@ -1040,32 +1041,37 @@ proc array_rows {rows bits} {
     }
 }
 
-# Supply straps beyond the senses join the rails of every row pair on met2, which crosses
-# the other rails without a contact. The straps reach down to y = bottom. Returns the
-# straps' x positions, VDD first.
-proc end_straps {rows bits spacing {bottom ""}} {
+# A met2 supply strap at x that joins every second row rail from y = first up to top, each
+# rail carried on met1 from the rows' edge at x = edge; met2 crosses the other rails without
+# a contact. The strap reaches down to y = bottom.
+proc rail_strap {x first top edge {bottom ""}} {
     set half [expr {$::rail_w / 2.0}]
+    set beyond [expr {$x < $edge ? $x - 0.2 : $x + 0.2}]
+    set last $first
+    for {set rail $first} {$rail <= $top} {set rail [expr {$rail + 2 * $::row_pitch}]} {
+        rect m1 [expr {min($edge, $beyond)}] [expr {$rail - $half}] [expr {max($edge, $beyond)}] [expr {$rail + $half}]
+        cut via1 $x $rail v
+        set last $rail
+    }
+    set low [expr {$bottom eq "" ? $first - 0.16 : $bottom}]
+    rect m2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] [expr {$last + 0.16}]
+}
+
+# Supply straps beyond the senses, VDD's then VSS's. Returns their x positions.
+proc end_straps {rows bits spacing {bottom ""}} {
     set top [expr {$rows * $::row_pitch}]
     set right [expr {$bits * $::tile_w + $::sense_w}]
-    set straps {}
-    foreach {x first} [list [expr {$right + 0.5}] $::row_pitch [expr {$right + 0.5 + $spacing}] 0] {
-        set last $first
-        for {set rail $first} {$rail <= $top} {set rail [expr {$rail + 2 * $::row_pitch}]} {
-            rect m1 $right [expr {$rail - $half}] [expr {$x + 0.2}] [expr {$rail + $half}]
-            cut via1 $x $rail v
-            set last $rail
-        }
-        set low [expr {$bottom eq "" ? $first - 0.16 : $bottom}]
-        rect m2 [expr {$x - 0.13}] $low [expr {$x + 0.13}] [expr {$last + 0.16}]
-        lappend straps $x
-    }
-    return $straps
+    set vdd_x [expr {$right + 0.5}]
+    set vss_x [expr {$vdd_x + $spacing}]
+    rail_strap $vdd_x $::row_pitch $top $right $bottom
+    rail_strap $vss_x 0 $top $right $bottom
+    return [list $vdd_x $vss_x]
 }
 
 # MATCH pad of the sense in row r
-proc match_box {row} {
+proc match_box {row bits} {
     lassign $::match_pad x1 y1 x2 y2
-    set sense_x [expr {$::bits_drawn * $::tile_w}]
+    set sense_x [expr {$bits * $::tile_w}]
     lassign [row_span $row $y1 $y2] y1 y2
     return [list [expr {$sense_x + $x1}] $y1 [expr {$sense_x + $x2}] $y2]
 }
@@ -1073,7 +1079,6 @@ proc match_box {row} {
 # Four rows of four tiles with the sense at each row's end
 proc draw_cam_unit {} {
     set size 4
-    set ::bits_drawn $size
     set half [expr {$::rail_w / 2.0}]
     set sense_x [expr {$size * $::tile_w}]
     start_cell cam_unit
@@ -1084,7 +1089,7 @@ proc draw_cam_unit {} {
     for {set row 0} {$row < $size} {incr row} {
         lassign [row_span $row [expr {$::wl_y - $::wl_w / 2.0}] [expr {$::wl_y + $::wl_w / 2.0}]] y1 y2
         pin WL$row m3 0 $y1 0.3 $y2
-        pin MATCH$row m2 {*}[match_box $row]
+        pin MATCH$row m2 {*}[match_box $row $size]
     }
 
     # column ports at the bottom edge
@@ -1335,12 +1340,10 @@ set ::decap_gap 1.5
 
 proc draw_cam_core {} {
     set size 16
-    set ::bits_drawn $size
     set half [expr {$::rail_w / 2.0}]
     set top [expr {$size * $::row_pitch}]
     set array_w [expr {$size * $::tile_w}]
     set sense_x $array_w
-    set right [expr {$array_w + $::sense_w}]
     set foot_y [expr {-$::foot_h}]
     set decap_y [expr {$foot_y - $::decap_gap - $::decap_h}]
     set bottom [expr {$decap_y - 1.0}]
@@ -1360,12 +1363,6 @@ proc draw_cam_core {} {
         lassign [row_span $row [expr {$::driver_gap_y - 0.15}] [expr {$::driver_gap_y + 0.15}]] y1 y2
         rect m3 $left $y1 [expr {$driver_x + 0.3}] $y2
         pin WL_IN$row m3 $left $y1 [expr {$left + 0.5}] $y2
-    }
-    foreach {x first} [list $vddd_x $::row_pitch $vss_left_x 0] {
-        for {set rail $first} {$rail <= $top} {set rail [expr {$rail + 2 * $::row_pitch}]} {
-            rect m1 [expr {$x - 0.2}] [expr {$rail - $half}] $driver_x [expr {$rail + $half}]
-            cut via1 $x $rail v
-        }
     }
 
     # column feet, with their inputs carried down over the decap to the bottom edge
@@ -1394,14 +1391,13 @@ proc draw_cam_core {} {
         rect m1 [expr {$decap_x + $::decap_w}] [expr {$y - $half}] [expr {$x + 0.2}] [expr {$y + $half}]
         cut via1 $x $y v
     }
-    foreach x [list $vddd_x $vss_left_x] {
-        rect m2 [expr {$x - 0.13}] [expr {$bottom + 0.5}] [expr {$x + 0.13}] [expr {$top + 0.16}]
-    }
+    rail_strap $vddd_x $::row_pitch $top $driver_x [expr {$bottom + 0.5}]
+    rail_strap $vss_left_x 0 $top $driver_x [expr {$bottom + 0.5}]
 
     # MATCH to the right edge
     set edge [expr {$vss_right_x + 3.1}]
     for {set row 0} {$row < $size} {incr row} {
-        lassign [pad_mid [match_box $row]] x y
+        lassign [pad_mid [match_box $row $size]] x y
         cut via2 $x $y
         rect m3 $x [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
         pin MATCH$row m3 [expr {$edge - 0.5}] [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
@@ -1422,7 +1418,7 @@ proc draw_cam_core {} {
         set near [expr {$x + $side * 0.6}]
         set far [expr {$x + $side * 2.6}]
         for {set rail $first} {$rail <= $top} {set rail [expr {$rail + 2 * $::row_pitch}]} {
-            cut_stack m4 $x $rail
+            cut_stack m4 $x $rail m2
             rect m4 [expr {min($x, $near)}] [expr {$rail - 0.2}] [expr {max($x, $near)}] [expr {$rail + 0.2}]
         }
         pin $net m4 [expr {min($near, $far)}] [expr {$bottom + 0.5}] [expr {max($near, $far)}] [expr {$top + 0.5}]
