@@ -164,25 +164,42 @@ proc crit_array {} {
     return $text
 }
 
+# the leaf cells' netlists, so that LVS and the schematic simulation find them
+proc leaf_includes {paths} {
+    set text "\n* leaf cells, so that LVS and the schematic simulation find them\n"
+    foreach path $paths {
+        append text ".include $path.spice\n"
+    }
+    return $text
+}
+
+# One row of a flat array: every bit and ignore stack, then the sense. The wordline and column
+# nets are upper-case ports (case toupper) or lower-case inner nets (tolower), and the cells take
+# the given supply.
+proc flat_row {r bits case vdd} {
+    lassign [lmap name {WL BL BLB SL SLB} {string $case $name}] wl bl blb sl slb
+    set text ""
+    for {set b 0} {$b < $bits} {incr b} {
+        set nodes "q${r}_$b qb${r}_$b q2_${r}_$b q2b${r}_$b"
+        append text "Xb${r}_$b $wl$r $bl$b $blb$b $sl$b $slb$b ml$r $nodes $vdd VSS dck_cell\n"
+        append text "Xi${r}_$b ml$r $nodes VSS ignore_pd\n"
+    }
+    append text "Xs$r ml$r PRE_N MATCH$r $vdd VSS ml_sense\n"
+    return $text
+}
+
 # cam_core: the whole drawn core, flat, so that every bit's nets keep the names that the
 # extraction and the benches use
 proc cam_core {} {
     global bits rows
     set text [header "cam_core: the whole 16x16 core with its drivers, senses and decap, flat"]
-    append text "\n* leaf cells, so that LVS and the schematic simulation find them\n"
-    append text ".include ../build/xschem/dck_cell.spice\n.include ../cells/ignore_pd.spice\n.include ../cells/ml_sense.spice\n"
-    append text ".include ../cells/wl_driver.spice\n.include ../cells/sl_driver.spice\n.include ../cells/write_driver.spice\n"
-    append text ".include ../cells/decap.spice\n"
+    append text [leaf_includes {../build/xschem/dck_cell ../cells/ignore_pd ../cells/ml_sense ../cells/wl_driver
+        ../cells/sl_driver ../cells/write_driver ../cells/decap}]
     append text "\n.subckt cam_core PRE_N [bus WL_IN $rows] [bus SL_IN $bits] [bus SLB_IN $bits] [bus WD $bits] [bus CSEL $bits] [bus MATCH $rows] VDDA VDDD VSS\n"
     for {set r 0} {$r < $rows} {incr r} {
         append text "\n* row $r\n"
         append text "Xwl$r WL_IN$r wl$r VDDD VSS wl_driver\n"
-        for {set b 0} {$b < $bits} {incr b} {
-            set nodes "q${r}_$b qb${r}_$b q2_${r}_$b q2b${r}_$b"
-            append text "Xb${r}_$b wl$r bl$b blb$b sl$b slb$b ml$r $nodes VDDA VSS dck_cell\n"
-            append text "Xi${r}_$b ml$r $nodes VSS ignore_pd\n"
-        }
-        append text "Xs$r ml$r PRE_N MATCH$r VDDA VSS ml_sense\n"
+        append text [flat_row $r $bits tolower VDDA]
     }
     append text [columns 0 -1]
     append text "\n* supply\n"
@@ -195,17 +212,11 @@ proc cam_core {} {
 proc cam_unit {} {
     set size 4
     set text [header "cam_unit: the drawn 4x4 unit array of dck_cell and ignore_pd with an ml_sense on each row"]
-    append text "\n* leaf cells, so that LVS and the schematic simulation find them\n"
-    append text ".include ../build/xschem/dck_cell.spice\n.include ../cells/ignore_pd.spice\n.include ../cells/ml_sense.spice\n"
+    append text [leaf_includes {../build/xschem/dck_cell ../cells/ignore_pd ../cells/ml_sense}]
     append text "\n.subckt cam_unit [bus WL $size] [bus BL $size] [bus BLB $size] [bus SL $size] [bus SLB $size] [bus MATCH $size] PRE_N VDD VSS\n"
     for {set r 0} {$r < $size} {incr r} {
         append text "\n* row $r\n"
-        for {set b 0} {$b < $size} {incr b} {
-            set nodes "q${r}_$b qb${r}_$b q2_${r}_$b q2b${r}_$b"
-            append text "Xb${r}_$b WL$r BL$b BLB$b SL$b SLB$b ml$r $nodes VDD VSS dck_cell\n"
-            append text "Xi${r}_$b ml$r $nodes VSS ignore_pd\n"
-        }
-        append text "Xs$r ml$r PRE_N MATCH$r VDD VSS ml_sense\n"
+        append text [flat_row $r $size toupper VDD]
     }
     append text ".ends cam_unit\n"
     return $text
