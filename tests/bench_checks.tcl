@@ -250,3 +250,38 @@ proc expect_bench_order {case bench standin work bits searches stop} {
         [concat pre_n $search_pins] $stop 1.8]
     expect_order $case [return_order $crossings pre_n $search_pins] $searches 0.8 4.2
 }
+
+# A stand-in's MATCH source for one row: high in precharge and for a hit, falling 2 ns into evaluate for a
+# miss. searches holds {index cycle hits} for every search; wrong_search {index row} turns one decision over.
+proc standin_match {row searches wrong_search} {
+    set points {0 1.8}
+    foreach search $searches {
+        lassign $search index cycle hits
+        set hit [lindex $hits $row]
+        if {$wrong_search eq [list $index $row]} { set hit [expr {!$hit}] }
+        if {!$hit} {
+            set fall [expr {$cycle * 10 + 7}]
+            lappend points ${fall}n 1.8 [expr {$fall + 0.1}]n 0 [expr {$fall + 3.2}]n 0 [expr {$fall + 3.3}]n 1.8
+        }
+    }
+    return "Vmatch$row MATCH$row VSS pwl([join $points])"
+}
+
+# A stand-in's stored nodes, each a source behind 1 ohm so that the bench's initial conditions can
+# reach it, holding the given words of a size by size array. wrong {row bit copy} stores that copy's bit
+# wrong; the node named missing is left out.
+proc standin_nodes {words size missing wrong} {
+    set lines {}
+    for {set row 0} {$row < $size} {incr row} {
+        for {set bit 0} {$bit < $size} {incr bit} {
+            set value [expr {([lindex $words $row] >> $bit) & 1}]
+            foreach node [list q${row}_$bit qb${row}_$bit q2_${row}_$bit q2b${row}_$bit] copy {a a b b} true {1 0 1 0} {
+                if {$node eq $missing} continue
+                set level [expr {$true ? $value : 1 - $value}]
+                if {$wrong eq [list $row $bit $copy]} { set level [expr {1 - $level}] }
+                lappend lines "V$node ${node}_source VSS [expr {$level ? 1.8 : 0}]" "R$node ${node}_source $node 1"
+            }
+        }
+    }
+    return $lines
+}

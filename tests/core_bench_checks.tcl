@@ -55,32 +55,12 @@ proc standin {wrong_search wrong_node {missing ""}} {
         for {set index 0} {$index < 16} {incr index} { lappend ports $prefix$index }
     }
     set lines [list ".subckt cam_core $ports VDDA VDDD VSS"]
+    set index -1
+    set plan [lmap search $searches {list [incr index] {*}$search}]
     for {set row 0} {$row < 16} {incr row} {
-        set points {0 1.8}
-        set index 0
-        foreach search $searches {
-            lassign $search cycle hits
-            set hit [lindex $hits $row]
-            if {$wrong_search eq [list $index $row]} { set hit [expr {!$hit}] }
-            if {!$hit} {
-                set fall [expr {$cycle * 10 + 7}]
-                lappend points ${fall}n 1.8 [expr {$fall + 0.1}]n 0 [expr {$fall + 3.2}]n 0 [expr {$fall + 3.3}]n 1.8
-            }
-            incr index
-        }
-        lappend lines "Vmatch$row MATCH$row VSS pwl([join $points])"
+        lappend lines [standin_match $row $plan $wrong_search]
     }
-    for {set row 0} {$row < 16} {incr row} {
-        for {set bit 0} {$bit < 16} {incr bit} {
-            set value [expr {([lindex $words $row] >> $bit) & 1}]
-            foreach node [list q${row}_$bit qb${row}_$bit q2_${row}_$bit q2b${row}_$bit] copy {a a b b} true {1 0 1 0} {
-                if {$node eq $missing} continue
-                set level [expr {$true ? $value : 1 - $value}]
-                if {$wrong_node eq [list $row $bit $copy]} { set level [expr {1 - $level}] }
-                lappend lines "V$node ${node}_source VSS [expr {$level ? 1.8 : 0}]" "R$node ${node}_source $node 1"
-            }
-        }
-    }
+    lappend lines {*}[standin_nodes $words 16 $missing $wrong_node]
     # pin loads of known size, one a kind, each different
     foreach {pin farads} {PRE_N 40f WL_IN0 6f SL_IN0 3f SLB_IN0 5f WD0 12f CSEL0 30f} {
         lappend lines "Cload_$pin $pin VSS $farads"

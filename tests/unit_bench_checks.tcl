@@ -51,31 +51,12 @@ proc standin {wrong_search wrong_node {missing ""}} {
         for {set index 0} {$index < 4} {incr index} { lappend ports $prefix$index }
     }
     set lines [list ".subckt unit_array $ports VDDA VDDD VSS" "Xunit VSS standin_unit"]
+    set plan [lmap search $searches cycle $cycles {list [lindex $search 0] $cycle [lindex $search 1]}]
     for {set row 0} {$row < 4} {incr row} {
-        set points {0 1.8}
-        foreach search $searches cycle $cycles {
-            lassign $search index hits
-            set hit [lindex $hits $row]
-            if {$wrong_search eq [list $index $row]} { set hit [expr {!$hit}] }
-            if {!$hit} {
-                set fall [expr {$cycle * 10 + 7}]
-                lappend points ${fall}n 1.8 [expr {$fall + 0.1}]n 0 [expr {$fall + 3.2}]n 0 [expr {$fall + 3.3}]n 1.8
-            }
-        }
-        lappend lines "Vmatch$row MATCH$row VSS pwl([join $points])"
+        lappend lines [standin_match $row $plan $wrong_search]
     }
     lappend lines ".ends unit_array" ".subckt standin_unit VSS"
-    for {set row 0} {$row < 4} {incr row} {
-        for {set bit 0} {$bit < 4} {incr bit} {
-            set value [expr {([lindex $words $row] >> $bit) & 1}]
-            foreach node [list q${row}_$bit qb${row}_$bit q2_${row}_$bit q2b${row}_$bit] copy {a a b b} true {1 0 1 0} {
-                if {$node eq $missing} continue
-                set level [expr {$true ? $value : 1 - $value}]
-                if {$copy eq "b" && $wrong_node eq [list $row $bit]} { set level [expr {1 - $level}] }
-                lappend lines "V$node ${node}_source VSS [expr {$level ? 1.8 : 0}]" "R$node ${node}_source $node 1"
-            }
-        }
-    }
+    lappend lines {*}[standin_nodes $words 4 $missing [expr {$wrong_node eq {} ? {} : [list {*}$wrong_node b]}]]
     lappend lines ".ends standin_unit" {.subckt bench_inv INB OUT VDD VSS} {R1 INB OUT 1k} {.ends bench_inv}
     lappend lines {.subckt bench_load IN VDD VSS} {.ends bench_load}
     return [join $lines "\n"]
