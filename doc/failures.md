@@ -329,12 +329,14 @@ entry names another run.
 - **The whole-core bench ran out of memory.** Every kit transistor holds about 0.8 MB in ngspice, because the
   header that signoff writes gives each one all of the model's bins, so a run of the core takes 6.5 GB. Three
   corners side by side with other benches were killed by the kernel. The core's corners run one at a time in
-  `make test`, and `.options klu` brought a run from over 9 minutes to about 5 minutes at tt. Not fixed: loading
+  `make test`, and `.options klu` brought a run from over 9 minutes to about 5 minutes at tt (`signoff sim
+  signoff/cam_core.toml` at tt on the extracted core, 2026-12-22, with and without KLU side by side). Not fixed: loading
   only the bins in use, as the return cone's deck does, is signoff's header and not ours.
 - **The pin loads read 25% high.** ngspice's `meas integ` over the bench's 200 ps steps overstated the charge of a
   0.1 ns edge on a known capacitor by a quarter. A behavioural source now integrates each pin's current into a 1 F
   capacitor inside the circuit, which gives the known charge exactly.
-- **PRE_N loads the controller with 77 fF, not the 55 fF first assumed.** The estimate took 1.2 fF of wire a row,
+- **PRE_N loads the controller with 77 fF, not the 55 fF first assumed** (ff_hot, extracted core, `signoff run
+  signoff/cam_core.toml` of 2026-12-22). The estimate took 1.2 fF of wire a row,
   while the drawn route runs 144 um on met2 down the sense column and out to the pin. The row's limit is 85 fF, and
   the controller's constraints take it.
 - **OpenROAD's final report crashed or hung once the controller took the core's pin loads.** With four threads
